@@ -1,0 +1,42 @@
+Braze amplifier loop gain by Middlebrook injection at the mirror gate vg, normal mode
+.include ../spice/braze_analog.sp
+.include drivers.sp
+
+vsupply vdda 0 {vdd}
+vlogic vddd 0 {vddd}
+ren vddd en 1k
+xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
+
+* braze_analog taken apart at vg: the servo side (hold switch and Chold) drives the core side
+xprereg vdda vreg 0 ibn kick en_h vreg braze_prereg
+xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vgservo vgcore braze_ref
+vinject vgcore vgservo dc 0 ac 0
+iinject 0 vgcore dc 0 ac 0
+cload vref 0 1p
+
+.control
+op
+let vref_op_v = v(vref)
+echo "vref_op_v = $&vref_op_v"
+if vref_op_v > 0.55
+  if vref_op_v < 0.65
+    alter vinject acmag = 1
+    ac dec 20 10 100meg
+    let tv = -v(vgservo) / v(vgcore)
+    alter vinject acmag = 0
+    alter iinject acmag = 1
+    ac dec 20 10 100meg
+    let ti = i(vinject) / (1 - i(vinject))
+    let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    let dc_gain_db = loop_db[0]
+    echo "dc_gain_db = $&dc_gain_db"
+    meas ac ugf_hz when loop_db=0 fall=1
+    meas ac phase_deg find loop_deg at=ugf_hz
+    let pm_deg = 180 + phase_deg - 360 * floor((loop_deg[0] + 180) / 360)
+    echo "pm_deg = $&pm_deg"
+  end
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+Braze supply rejection from vdda to vref, normal mode
+.include ../spice/braze_analog.sp
+.include drivers.sp
+
+vsupply vdda 0 dc {vdd} ac 1
+vlogic vddd 0 {vddd}
+ren vddd en 1k
+xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
+xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog
+cload vref 0 1p
+
+.control
+op
+let vref_op_v = v(vref)
+let vreg_op_v = v(xanalog.vreg)
+echo "vref_op_v = $&vref_op_v"
+echo "vreg_op_v = $&vreg_op_v"
+
+* a false operating point would read a very high rejection, so nothing is written outside 0.55 to 0.65 V
+if vref_op_v > 0.55
+  if vref_op_v < 0.65
+    ac dec 20 1 10meg
+    set wr_singlescale
+    set wr_vecnames
+    let vref = v(vref)
+    let vreg = v(xanalog.vreg)
+    let core = v(vref) / v(xanalog.vreg)
+    wrdata psrr.txt vref vreg core
+  end
+end
+.endc
+.end

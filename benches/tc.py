@@ -1,0 +1,100 @@
+"""VREF against temperature with the trim code that the logic finds at 27 C, held through a DC sweep from 0 to 110 C."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+import assemble  # noqa: E402
+
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CALIBRATE_UNTIL = 45e-6
+NODES = {"vreg": "xanalog.vreg", "vg": "xanalog.vg", "x": "xanalog.xref.x", "y": "xanalog.xref.y", "vref": "vref"}
+
+
+def project_lines(relative):
+    return "\n".join(assemble.lines(ROOT / relative))
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1500)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*[Ss]imulation interrupted|.*failed)", done.stdout):
+        raise RuntimeError(f"{name}: ngspice failed, see {folder / name}.log")
+    return done.stdout
+
+
+def calibrate(folder, header, netlist):
+    """The whole macro powers up and calibrates at 27 C; returns the code bits and the end state."""
+    probes = {node: f"v({'xbraze.' if path != 'vref' else ''}{path})" for node, path in NODES.items()}
+    text = "\n".join([
+        "* calibration at 27 C",
+        f".include {header}", f".include {netlist}", f".include {STDCELLS}",
+        project_lines("spice/braze.sp"),
+        ".param t0=1u tramp=1u",
+        project_lines("benches/power_up.sp"),
+        ".temp 27",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
+        f"tran 20n {CALIBRATE_UNTIL}",
+        f"meas tran ready_at when v(ready)={{vddd/2}} rise=1",
+        *[f"meas tran code{bit}_v find v(code{bit}) at={CALIBRATE_UNTIL * 0.99}" for bit in range(6)],
+        *[f"meas tran end_{node} find {probe} at={CALIBRATE_UNTIL * 0.99}" for node, probe in probes.items()],
+        ".endc", ".end", ""])
+    log = simulate(folder, "calibrate", text)
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
+    if "ready_at" not in values:
+        raise RuntimeError("the logic never raised ready at 27 C")
+    return values
+
+
+def sweep(folder, header, netlist, values, vddd):
+    """braze_analog alone, en high, the found code held by kit drivers, 0 to 110 C."""
+    bits = {f"code{bit}": values[f"code{bit}_v"] > vddd / 2 for bit in range(6)}
+    held = {"s": bits["code5"], **{f"m{bit}": bits[f"code{bit}"] for bit in range(5)}}
+    drivers = [f"xd{pin} {pin} {'vddd' if held.get(pin) else '0'} vddd 0 sg13g2_buf_1"
+               for pin in ("hold", "short", "cal", "rst", "s", "h", "m0", "m1", "m2", "m3", "m4")]
+    nodesets = [f".nodeset v({path})={values['end_' + node]}" for node, path in NODES.items()]
+    text = "\n".join([
+        "* held code over temperature",
+        f".include {header}", f".include {netlist}", f".include {STDCELLS}",
+        project_lines("spice/braze_analog.sp"),
+        "vsupply vdda 0 {vdd}", "vlogic vddd 0 {vddd}", "ren vddd en 1k",
+        *drivers,
+        "xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog",
+        "cload vref 0 1p",
+        *nodesets,
+        ".control",
+        "dc temp 0 110 5",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata tc.txt v(vref)",
+        ".endc", ".end", ""])
+    simulate(folder, "sweep", text)
+    return bits
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    try:
+        values = calibrate(folder, header, netlist)
+        sweep(folder, header, netlist, values, vddd)
+    except (RuntimeError, subprocess.TimeoutExpired, KeyError) as error:
+        print(f"tc: {error}", file=sys.stderr)
+        return 1
+    print(f"vref_cal_v = {values['end_vref']:.6f}")
+    measured = subprocess.run([sys.executable, "-m", "braze_measure.tc", str(folder / "tc.txt")],
+                              cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(measured.stdout)
+    sys.stderr.write(measured.stderr)
+    return measured.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

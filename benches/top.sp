@@ -1,0 +1,29 @@
+Braze top: power-up from all nodes at zero, calibration by the logic, 20 us after ready
+.include ../spice/braze.sp
+
+.param t0=1u tramp=1u tstop=62u
+
+.include power_up.sp
+
+.options method=gear reltol=1e-4
+.tran 20n {tstop}
+
+.control
+save v(vref) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xbraze.xanalog.xref.x) v(xbraze.xanalog.xref.y) v(xbraze.hold)
+run
+set wr_singlescale
+set wr_vecnames
+let vx = v(xbraze.xanalog.xref.x)
+let vy = v(xbraze.xanalog.xref.y)
+let vref = v(vref)
+let hold = v(xbraze.hold)
+let ready = v(ready)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let code4 = v(code4)
+let code5 = v(code5)
+wrdata top.txt vx vy vref hold ready code0 code1 code2 code3 code4 code5
+.endc
+.end
