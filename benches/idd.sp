@@ -18,16 +18,18 @@ rclock clock_source clk 1k
 xbraze vdda vddd 0 en clk vref ready code0 code1 code2 code3 code4 code5 braze
 cload vref 0 1p
 
-.options method=gear reltol=1e-4
+* reltol 1e-5 and gmin 1e-11: looser settings let the npn13G2 models stop power-up runs on 'timestep too small'
+.options method=gear reltol=1e-5 gmin=1e-11
 .tran 20n 62u
 
-.meas tran tready when v(ready)={vddd/2} rise=1
-.meas tran ianalog avg i(vsupply) from=52u to=62u
-.meas tran ilogic avg i(vlogic) from=52u to=62u
-.meas tran vref_end avg v(vref) from=52u to=62u
+.csparam ready_level={vddd/2}
 
 .control
 run
+meas tran tready when v(ready)=$&ready_level rise=last
+meas tran ianalog avg i(vsupply) from=52u to=62u
+meas tran ilogic avg i(vlogic) from=52u to=62u
+meas tran vref_end avg v(vref) from=52u to=62u
 if tready < 44.9u
   if vref_end > 0.5
     if vref_end < 0.7

@@ -14,7 +14,13 @@ vinject sense vreg dc 0 ac 0
 iinject 0 sense dc 0 ac 0
 cload vref 0 1p
 
+* The whole reference has a zero-current state and a cold DC solve of it does not converge.
+* The operating point is therefore taken by ngspice's transient op (optran): 60 us of power-up
+* from all nodes at zero with the supplies switched on, kept as the point the AC analysis uses.
+.options reltol=1e-5 gmin=1e-11
+
 .control
+optran 0 0 0 20n 60u 0
 op
 let vref_op_v = v(vref)
 echo "vref_op_v = $&vref_op_v"
@@ -26,7 +32,7 @@ if vref_op_v > 0.55
     alter vinject acmag = 0
     alter iinject acmag = 1
     ac dec 20 10 100meg
-    let ti = i(vinject) / (1 - i(vinject))
+    let ti = -i(vinject) / (1 - i(vinject))
     let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
@@ -34,7 +40,11 @@ if vref_op_v > 0.55
     echo "dc_gain_db = $&dc_gain_db"
     meas ac ugf_hz when loop_db=0 fall=1
     meas ac phase_deg find loop_deg at=ugf_hz
-    let pm_deg = 180 + phase_deg - 360 * floor((loop_deg[0] + 180) / 360)
+    * margin = angle between T at the crossing and -1; T(0) < 0 when the vreg-ibn loop stays closed (see the design notes)
+    let phase_wrapped = phase_deg - 360 * floor((phase_deg + 180) / 360)
+    let pm_deg = 180 - abs(phase_wrapped)
+    let dc_phase_deg = loop_deg[0] - 360 * floor((loop_deg[0] + 180) / 360)
+    echo "dc_phase_deg = $&dc_phase_deg"
     echo "pm_deg = $&pm_deg"
   end
 end

@@ -9,7 +9,13 @@ xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
 xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog
 cload vref 0 1p
 
+* The whole reference has a zero-current state and a cold DC solve of it does not converge.
+* The operating point is therefore taken by ngspice's transient op (optran): 60 us of power-up
+* from all nodes at zero with the supplies switched on, kept as the point the AC analysis uses.
+.options reltol=1e-5 gmin=1e-11
+
 .control
+optran 0 0 0 20n 60u 0
 op
 let vref_op_v = v(vref)
 let vreg_op_v = v(xanalog.vreg)

@@ -5,7 +5,8 @@ Braze start-up: vdda ramp of tramp from all nodes at zero, en tied high, 2 MHz c
 
 .include power_up.sp
 
-.options method=gear reltol=1e-4
+* reltol 1e-5 and gmin 1e-11: looser settings let the npn13G2 models stop power-up runs on 'timestep too small'
+.options method=gear reltol=1e-5 gmin=1e-11
 .tran 20n {t0+tramp*3.0/vdd+55u}
 
 .control

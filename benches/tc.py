@@ -1,4 +1,4 @@
-"""VREF against temperature with the trim code that the logic finds at 27 C, held through a DC sweep from 0 to 110 C."""
+"""VREF against temperature with the trim code that the logic finds at 27 C, held at each of 13 temperatures from 0 to 110 C."""
 import os
 import re
 import subprocess
@@ -11,7 +11,8 @@ import assemble  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CALIBRATE_UNTIL = 45e-6
-NODES = {"vreg": "xanalog.vreg", "vg": "xanalog.vg", "x": "xanalog.xref.x", "y": "xanalog.xref.y", "vref": "vref"}
+TEMPS = (0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 110)
+NODES = {"vref": "vref", "h": "h"}
 
 
 def project_lines(relative):
@@ -28,7 +29,7 @@ def simulate(folder, name, text):
     return done.stdout
 
 
-def calibrate(folder, header, netlist):
+def calibrate(folder, header, netlist, vddd):
     """The whole macro powers up and calibrates at 27 C; returns the code bits and the end state."""
     probes = {node: f"v({'xbraze.' if path != 'vref' else ''}{path})" for node, path in NODES.items()}
     text = "\n".join([
@@ -38,11 +39,11 @@ def calibrate(folder, header, netlist):
         ".param t0=1u tramp=1u",
         project_lines("benches/power_up.sp"),
         ".temp 27",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-5 gmin=1e-11",
         ".control",
         f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
         f"tran 20n {CALIBRATE_UNTIL}",
-        f"meas tran ready_at when v(ready)={{vddd/2}} rise=1",
+        f"meas tran ready_at when v(ready)={vddd / 2} rise=last",
         *[f"meas tran code{bit}_v find v(code{bit}) at={CALIBRATE_UNTIL * 0.99}" for bit in range(6)],
         *[f"meas tran end_{node} find {probe} at={CALIBRATE_UNTIL * 0.99}" for node, probe in probes.items()],
         ".endc", ".end", ""])
@@ -56,25 +57,35 @@ def calibrate(folder, header, netlist):
 def sweep(folder, header, netlist, values, vddd):
     """braze_analog alone, en high, the found code held by kit drivers, 0 to 110 C."""
     bits = {f"code{bit}": values[f"code{bit}_v"] > vddd / 2 for bit in range(6)}
-    held = {"s": bits["code5"], **{f"m{bit}": bits[f"code{bit}"] for bit in range(5)}}
+    held = {"s": bits["code5"], "h": values["end_h"] > vddd / 2, **{f"m{bit}": bits[f"code{bit}"] for bit in range(5)}}
     drivers = [f"xd{pin} {pin} {'vddd' if held.get(pin) else '0'} vddd 0 sg13g2_buf_1"
                for pin in ("hold", "short", "cal", "rst", "s", "h", "m0", "m1", "m2", "m3", "m4")]
-    nodesets = [f".nodeset v({path})={values['end_' + node]}" for node, path in NODES.items()]
-    text = "\n".join([
-        "* held code over temperature",
-        f".include {header}", f".include {netlist}", f".include {STDCELLS}",
-        project_lines("spice/braze_analog.sp"),
-        "vsupply vdda 0 {vdd}", "vlogic vddd 0 {vddd}", "ren vddd en 1k",
-        *drivers,
-        "xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog",
-        "cload vref 0 1p",
-        *nodesets,
-        ".control",
-        "dc temp 0 110 5",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata tc.txt v(vref)",
-        ".endc", ".end", ""])
-    simulate(folder, "sweep", text)
+    points = []
+    for temp in TEMPS:
+        text = "\n".join([
+            f"* held code at {temp} C",
+            f".include {header}", f".include {netlist}", f".include {STDCELLS}",
+            project_lines("spice/braze_analog.sp"),
+            "vsupply vdda 0 {vdd}", "vlogic vddd 0 {vddd}", "ren vddd en 1k",
+            *drivers,
+            "xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog",
+            "cload vref 0 1p",
+            ".options method=gear reltol=1e-5 gmin=1e-11",
+            ".control",
+            # A cold DC solve finds no point, and a DC temperature sweep's own transient op stops
+            # with 'timestep too small', so each temperature is a fresh power-up from zero.
+            "optran 0 0 0 20n 60u 0",
+            f"option temp={temp}",
+            "op",
+            "let vref_t = v(vref)",
+            'echo "tc_point $&vref_t"',
+            ".endc", ".end", ""])
+        log = simulate(folder, f"sweep_{temp}c", text)
+        found = re.findall(r"(?m)^tc_point (\S+)$", log)
+        if len(found) != 1:
+            raise RuntimeError(f"sweep at {temp} C gave no VREF, see {folder}/sweep_{temp}c.log")
+        points.append((temp, float(found[0])))
+    (folder / "tc.txt").write_text("temp v(vref)\n" + "".join(f"{temp:g} {value:.9g}\n" for temp, value in sorted(points)))
     return bits
 
 
@@ -83,7 +94,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
     try:
-        values = calibrate(folder, header, netlist)
+        values = calibrate(folder, header, netlist, vddd)
         sweep(folder, header, netlist, values, vddd)
     except (RuntimeError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"tc: {error}", file=sys.stderr)

@@ -1,11 +1,12 @@
 Braze top: power-up from all nodes at zero, calibration by the logic, 20 us after ready
 .include ../spice/braze.sp
 
-.param t0=1u tramp=1u tstop=62u
+.param t0=1u tramp=1u tstop=70u
 
 .include power_up.sp
 
-.options method=gear reltol=1e-4
+* reltol 1e-5 and gmin 1e-11: looser settings let the npn13G2 models stop power-up runs on 'timestep too small'
+.options method=gear reltol=1e-5 gmin=1e-11
 .tran 20n {tstop}
 
 .control

@@ -226,12 +226,12 @@ C {lab_pin.sym} 480 580 0 0 {name=l138 lab=ibn}
 C {lab_pin.sym} 520 610 0 1 {name=l139 lab=s1}
 C {lab_pin.sym} 520 580 0 1 {name=l140 lab=vss}
 T {ibn flows} 590 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 720 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1 selft=0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 720 0 0 {name=MD l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 690 0 1 {name=l141 lab=s1}
 C {lab_pin.sym} 480 720 0 0 {name=l142 lab=y}
 C {lab_pin.sym} 520 750 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 520 720 0 1 {name=l144 lab=vss}
-T {copies Q2's current, which is nA in the state with both npn off; M8 keeps its Vce low} 590 710 0 0 0.2 0.2 {}
+T {gate on y: about 1 uA once Q2 conducts, nA with both npn off (y below 0.3 V); an npn copy of Q2 here stalled the solver in saturation} 590 710 0 0 0.2 0.2 {}
 T {KICK LOGIC} 940 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -370 0 1 {name=l145 lab=kickb}
@@ -276,23 +276,23 @@ C {lab_pin.sym} 980 580 0 0 {name=l174 lab=nrun}
 C {lab_pin.sym} 1020 610 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1020 580 0 1 {name=l176 lab=vss}
 T {KICKS} 1440 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -400 0 0 {name=M18 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -400 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l177 lab=vg}
 C {lab_pin.sym} 1480 -400 0 0 {name=l178 lab=nrun}
 C {lab_pin.sym} 1520 -370 0 1 {name=l179 lab=kg1}
 C {lab_pin.sym} 1520 -400 0 1 {name=l180 lab=vss}
-T {pull on the amplifier output, eased by nrun as Q2's copy takes current, so the kick hands over without overshoot} 1590 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=M19 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull of about 10 uA on the amplifier output, so it overcomes the amplifier in the state with both npn off; eased by nrun as the detector MD takes current} 1590 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=M19 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -290 0 1 {name=l181 lab=kg1}
 C {lab_pin.sym} 1480 -260 0 0 {name=l182 lab=en_h}
 C {lab_pin.sym} 1520 -230 0 1 {name=l183 lab=kg2}
 C {lab_pin.sym} 1520 -260 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=M20 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -150 0 1 {name=l185 lab=kg2}
 C {lab_pin.sym} 1480 -120 0 0 {name=l186 lab=en_h}
 C {lab_pin.sym} 1520 -90 0 1 {name=l187 lab=kg3}
 C {lab_pin.sym} 1520 -120 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 20 0 0 {name=M21 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 20 0 0 {name=M21 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -10 0 1 {name=l189 lab=kg3}
 C {lab_pin.sym} 1480 20 0 0 {name=l190 lab=en_h}
 C {lab_pin.sym} 1520 50 0 1 {name=l191 lab=vss}

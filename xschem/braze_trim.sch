@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=vreg}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=vss}
-C {ipin.sym} -700 -440 0 0 {name=p3 lab=y}
+C {ipin.sym} -700 -440 0 0 {name=p3 lab=vg}
 C {iopin.sym} -700 -410 0 0 {name=p4 lab=lda}
 C {iopin.sym} -700 -380 0 0 {name=p5 lab=ldb}
 C {ipin.sym} -700 -350 0 0 {name=p6 lab=s}
@@ -18,69 +18,13 @@ C {ipin.sym} -700 -200 0 0 {name=p11 lab=m1}
 C {ipin.sym} -700 -170 0 0 {name=p12 lab=m2}
 C {ipin.sym} -700 -140 0 0 {name=p13 lab=m3}
 C {ipin.sym} -700 -110 0 0 {name=p14 lab=m4}
-T {FOLLOWER COPIES V(Y) ON RT} -300 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=MPD l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -370 0 1 {name=l15 lab=pd}
-C {lab_pin.sym} -320 -400 0 0 {name=l16 lab=pd}
-C {lab_pin.sym} -280 -430 0 1 {name=l17 lab=vreg}
-C {lab_pin.sym} -280 -400 0 1 {name=l18 lab=vreg}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=MNS l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -30 0 1 {name=l19 lab=pd}
-C {lab_pin.sym} -320 0 0 0 {name=l20 lab=o2}
-C {lab_pin.sym} -280 30 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} -280 0 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 150 0 0 {name=MNK l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 120 0 1 {name=l23 lab=pd}
-C {lab_pin.sym} -320 150 0 0 {name=l24 lab=y}
-C {lab_pin.sym} -280 180 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} -280 150 0 1 {name=l26 lab=vss}
-T {start leak, nA only} -210 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -400 0 0 {name=MPP l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -370 0 1 {name=l27 lab=r}
-C {lab_pin.sym} -120 -400 0 0 {name=l28 lab=pd}
-C {lab_pin.sym} -80 -430 0 1 {name=l29 lab=vreg}
-C {lab_pin.sym} -80 -400 0 1 {name=l30 lab=vreg}
-C {sg13g2_pr/rppd.sym} -100 -150 0 0 {name=RT w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=18 m=1}
-C {lab_pin.sym} -100 -180 0 1 {name=l31 lab=r}
-C {lab_pin.sym} -100 -120 0 1 {name=l32 lab=vss}
-T {one serpentine strip, about 2 MOhm} -40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -400 0 0 {name=MPT l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -370 0 1 {name=l33 lab=ot}
-C {lab_pin.sym} 130 -400 0 0 {name=l34 lab=pd}
-C {lab_pin.sym} 170 -430 0 1 {name=l35 lab=vreg}
-C {lab_pin.sym} 170 -400 0 1 {name=l36 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -250 0 0 {name=MPI1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -220 0 1 {name=l37 lab=o1}
-C {lab_pin.sym} 130 -250 0 0 {name=l38 lab=y}
-C {lab_pin.sym} 170 -280 0 1 {name=l39 lab=ot}
-C {lab_pin.sym} 170 -250 0 1 {name=l40 lab=vreg}
-T {gate only on y} 240 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 -250 0 0 {name=MPI2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 370 -220 0 1 {name=l41 lab=o2}
-C {lab_pin.sym} 330 -250 0 0 {name=l42 lab=r}
-C {lab_pin.sym} 370 -280 0 1 {name=l43 lab=ot}
-C {lab_pin.sym} 370 -250 0 1 {name=l44 lab=vreg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 0 0 0 {name=MNL1 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -30 0 1 {name=l45 lab=o1}
-C {lab_pin.sym} 130 0 0 0 {name=l46 lab=o1}
-C {lab_pin.sym} 170 30 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 170 0 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=MNL2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 -30 0 1 {name=l49 lab=o2}
-C {lab_pin.sym} 330 0 0 0 {name=l50 lab=o1}
-C {lab_pin.sym} 370 30 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 370 0 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 550 0 0 0 {name=CO model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 550 -30 0 1 {name=l53 lab=o2}
-C {lab_pin.sym} 550 30 0 1 {name=l54 lab=vss}
-T {dominant pole of the follower} 610 -10 0 0 0.2 0.2 {}
 T {UNIT CURRENT REFERENCE} 800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MPC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l55 lab=nd}
-C {lab_pin.sym} 780 -400 0 0 {name=l56 lab=pd}
+C {lab_pin.sym} 780 -400 0 0 {name=l56 lab=vg}
 C {lab_pin.sym} 820 -430 0 1 {name=l57 lab=vreg}
 C {lab_pin.sym} 820 -400 0 1 {name=l58 lab=vreg}
-T {half of the RT current} 890 -410 0 0 0.2 0.2 {}
+T {a tenth of a core mirror leg, so the step follows the mirror current} 890 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MND1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l59 lab=nd}
 C {lab_pin.sym} 780 -200 0 0 {name=l60 lab=nd}

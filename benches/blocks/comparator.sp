@@ -17,7 +17,7 @@ cvref vref 0 1p
 xcalsw vreg 0 out vg x y inps inn hold holdb short shortb braze_calsw
 vtrial inp inps pwl(0 0.15m 1.49u 0.15m 1.5u -0.15m 2.99u -0.15m 3u 0.15m 4.49u 0.15m 4.5u -0.15m)
 xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 y lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
+xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
 cout out 0 20f
 
 * CALIBRATION CONTROLS
@@ -46,8 +46,8 @@ vm4 m4 0 0
 .nodeset v(xcore.vcp)={0.75+hot*(0.1390)} v(xcore.nb)={0.8+hot*(-0.0810)} v(iptat)=1.0 v(ibn)=1.0 v(out)={1.39+hot*(0.0625)}
 .nodeset v(inps)={0.676+hot*(-0.1130)} v(inn)={0.676+hot*(-0.1130)} v(xamp.tail)={1.72+hot*(-0.2100)}
 .nodeset v(xamp.da)={0.91+hot*(-0.1300)} v(lda)={0.71+hot*(-0.1100)} v(ldb)={0.71+hot*(-0.1100)} v(xamp.pb)={1.4+hot*(0.1100)} v(xamp.sa)={0.2+hot*(-0.0100)}
-.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.nz)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)} v(xtrim.r)={0.676+hot*(-0.1130)} v(xtrim.pd)={1.4+hot*(0.0500)}
-.nodeset v(xtrim.ot)={1.5+hot*(-0.1000)} v(xtrim.o1)={0.8+hot*(-0.1500)} v(xtrim.o2)={0.8+hot*(-0.1500)} v(xtrim.nd)={0.7+hot*(-0.1000)}
+.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.nz)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)}
+.nodeset v(xtrim.nd)={0.7+hot*(-0.1000)}
 
 .options method=gear reltol=1e-4
 .control

@@ -5,7 +5,7 @@ vreg vreg 0 dc 2.4 ac 0
 * BLOCKS
 xcore vreg 0 vg x y vref ibn iptat braze_core
 xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 y lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
+xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
 xcalsw vreg 0 back vg x y inp inn hold holdb short shortb braze_calsw
 vibn ibn nibn 0
 xnibn nibn nibn 0 0 sg13_hv_nmos w=2u l=10u ng=1 m=1
@@ -42,8 +42,8 @@ vm4 m4 0 0
 .nodeset v(xcore.vcp)={0.75+hot*(0.1390)} v(xcore.nb)={0.8+hot*(-0.0810)} v(iptat)=1.0 v(ibn)=1.0 v(out)={1.39+hot*(0.0625)}
 .nodeset v(back)={1.39+hot*(0.0625)} v(drive)={1.39+hot*(0.0625)} v(inp)={0.676+hot*(-0.1130)} v(inn)={0.676+hot*(-0.1130)} v(xamp.tail)={1.72+hot*(-0.2100)}
 .nodeset v(xamp.da)={0.91+hot*(-0.1300)} v(lda)={0.71+hot*(-0.1100)} v(ldb)={0.71+hot*(-0.1100)} v(xamp.pb)={1.4+hot*(0.1100)} v(xamp.sa)={0.2+hot*(-0.0100)}
-.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.nz)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)} v(xtrim.r)={0.676+hot*(-0.1130)} v(xtrim.pd)={1.4+hot*(0.0500)}
-.nodeset v(xtrim.ot)={1.5+hot*(-0.1000)} v(xtrim.o1)={0.8+hot*(-0.1500)} v(xtrim.o2)={0.8+hot*(-0.1500)} v(xtrim.nd)={0.7+hot*(-0.1000)}
+.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.nz)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)}
+.nodeset v(xtrim.nd)={0.7+hot*(-0.1000)}
 
 .control
 op

@@ -16,7 +16,7 @@ eservo inp inn servo 0 1
 eerror servo 0 mid out 0.1
 vmid mid 0 1.2
 xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 y lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
+xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
 
 * CONTROLS
 vcal cal 0 0
@@ -37,7 +37,7 @@ vm4 m4 0 0
 .nodeset v(vg)=1.39 v(x)=0.676 v(y)=0.676 v(vref)=0.599 v(xcore.q1)=0.62 v(xcore.vcp)=0.95 v(xcore.nb)=0.8
 .nodeset v(iptat)=1.0 v(ibn)=1.0 v(out)=1.2 v(xamp.tail)=1.72 v(xamp.da)=0.91 v(lda)=0.71 v(ldb)=0.71
 .nodeset v(xamp.pb)=1.40 v(xamp.sa)=0.2 v(xamp.sb)=0.2 v(xamp.nz)=0.71 v(xamp.nc)=0.71
-.nodeset v(xtrim.r)=0.676 v(xtrim.pd)=1.4 v(xtrim.ot)=1.5 v(xtrim.o1)=0.8 v(xtrim.o2)=0.8 v(xtrim.nd)=0.7
+.nodeset v(xtrim.nd)=0.7
 
 .control
 * codes: m = 0, 1, 15, 16, 31 with s = 0, then m = 31 and 1 with s = 1, then h alone

@@ -1,0 +1,173 @@
+Braze datasheet
+===============
+
+Braze is a 0.6 V bandgap reference for the always-on domain, in IHP SG13G2. A pre-regulator
+isolates the core and its amplifier from the shared 3.3 V rail, a Banba-style core with a 1:8
+npn13G2 pair and resistive division sets VREF, and a small block of 1.2 V logic nulls the
+amplifier's offset with a 6-bit trim each time en rises. VREF is a high-impedance output for a
+gate load.
+
+Every figure below comes from schematic simulations with estimated wire loads; nothing has
+been extracted from layout yet. Each figure names its bench and corner, and the run is
+``signoff run signoff/braze.toml`` unless another is named.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply, shared with the SoC's 3.3 V rail
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - Always-on logic supply of the calibration logic and shifters
+   * - vss
+     - ground
+     -
+     - One ground for both domains
+   * - en
+     - input
+     - vddd
+     - High enables the macro; each rising edge repeats start-up and calibration
+   * - clk
+     - input
+     - vddd
+     - 2 MHz calibration clock; it may be stopped once ready is high
+   * - vref
+     - output
+     - analog
+     - 0.6 V reference, for a gate load (1 pF in the benches, no DC load)
+   * - ready
+     - output
+     - vddd
+     - High once calibration is done and VREF has settled
+   * - code0 to code5
+     - output
+     - vddd
+     - Trim code found by the calibration (code5 is the sign)
+
+Operating conditions
+--------------------
+
+vdda 3.0 to 3.6 V, vddd 1.08 to 1.32 V, junction temperature 0 to 110 C, clock 2 MHz. The
+corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 0 C, worst-case passives) and fast (ff, 3.6 V,
+110 C, best-case passives).
+
+Power-up and calibration
+------------------------
+
+After vdda rises, the start-up block kicks the pre-regulator and the core until the run
+detector sees y at the level of a conducting Q2, then raises ok. While en is low or por is low
+the logic is held in reset. Once ok is seen, the logic waits 8 clocks, opens the hold switch so
+that Chold keeps vg, shorts the amplifier inputs to y and runs the amplifier open-loop as a
+comparator. It decides the sign at zero magnitude, then five magnitude bits from the MSB, then a
+final half-LSB step, resetting the first-stage output before each trial. Each trial is four
+clocks (five for the last three bits), 31 clocks in all. It then reconnects the inputs, closes
+the hold switch, waits 12 clocks and raises ready. code[5:0] then holds the result.
+
+.. figure:: img/power_up.png
+
+   VREF and ready during power-up and calibration at tt with a 1 us ramp (top bench, schematic).
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Source
+   * - VREF after calibration
+     - tt
+     - 0.5991 V
+     - 0.594 to 0.606 V
+     - top, tt, schematic
+   * - VREF after calibration
+     - slow, fast
+     - 0.6010 V, 0.5968 V
+     - 0.582 to 0.618 V
+     - top, slow and fast, schematic
+   * - Temperature coefficient, code held from 27 C
+     - box method, 0 to 110 C
+     - DATASHEET_TC
+     - 80 ppm/C
+     - tc, schematic
+   * - Supply rejection, DC to 10 kHz
+     - lowest over the band
+     - DATASHEET_PSRR
+     - 60 dB
+     - psrr, schematic
+   * - Supply rejection at 1 MHz
+     -
+     - DATASHEET_PSRR1M
+     - 40 dB (stretch)
+     - psrr, schematic
+   * - Residual offset after calibration
+     - 10 mismatch samples each at slow and fast
+     - DATASHEET_OFFSET
+     - 1 mV
+     - top with mismatch, schematic
+   * - Raw amplifier offset before trim
+     - same samples
+     - DATASHEET_RAW
+     - reported
+     - top with mismatch, schematic
+   * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
+     - 1 us and 100 us ramps
+     - DATASHEET_STARTUP
+     - 40 us
+     - startup, schematic
+   * - Supply current, clock stopped
+     - tt, 3.3 V, 27 C
+     - DATASHEET_IDD
+     - 60 uA
+     - idd, tt, schematic
+   * - Phase margin, amplifier loop
+     -
+     - DATASHEET_PMA
+     - 50 deg
+     - loop_amp, schematic
+   * - Phase margin, pre-regulator loop
+     -
+     - DATASHEET_PMP
+     - 50 deg
+     - loop_prereg, schematic
+   * - Trim LSB and range at the amplifier input
+     - tt, 27 C
+     - 0.299 mV, -9.25 to +9.26 mV
+     -
+     - ``benches/blocks/trim_step.sp`` with ``sim/run``, tt
+   * - Trim LSB drift
+     - 0 to 110 C
+     - 26%
+     - 10% (budget)
+     - ``benches/blocks/trim_step.sp``, tt
+
+.. figure:: img/vref_temperature.png
+
+   VREF against temperature with the code found at 27 C held (tc bench, schematic).
+
+.. figure:: img/psrr.png
+
+   Supply rejection from vdda to vref in normal mode (psrr bench, schematic).
+
+Known limits
+------------
+
+- The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
+  this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
+  reach it. The spread of VREF over the top bench's mismatch samples is listed above; the
+  model's yield run is not built yet.
+- Output noise has not been estimated yet.
+- The rows still open are listed in ``signoff/pending``.

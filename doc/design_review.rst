@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second time on paper later. This table
+keeps every finding with the case that fails, the fix we made or the reason there is none, and
+the test or run that covers it. Figures are from schematic runs; the run that made each one is
+named beside it. "Open" means the case is still listed in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 28 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR1
+     - serious
+     - Power-up from all nodes at zero. The pre-regulator's only bias is ibn from the core, which
+       runs on vreg, so the zero state is stable.
+     - braze_startup kicks the pre-regulator's bias node and the core's vg, and releases the
+       kicks only when the run detector sees y at the level of a conducting Q2.
+     - top and startup decks start from all nodes at zero (no ``.ic``, no ``uic``); the AC
+       benches take their operating point from a power-up transient. top and startup at every
+       corner in CI.
+   * - DR2
+     - serious
+     - en tied high from power-up leaves the logic in a random state, possibly done with any code.
+     - Reset is !en or !por, with two-flop synchronisers on the reset release, ok and cmp
+       (``rtl/braze_cal.sv``). Every logic-driven bench starts Verilator from a random state with
+       a fixed seed.
+     - Random start: top, startup, idd and tc in CI. The Icarus reset test (logic_reset row)
+       and the vddd power-on pulse are not built yet, and no run with vddd rising after vdda has
+       been made. Open.
+   * - DR3
+     - serious
+     - A first-stage output left clamped from the previous trial decides the last bits on stale
+       data.
+     - Reset of the first-stage output before every trial, four clocks a bit (five for the last
+       three, one more than planned because of the cmp synchroniser), final half-LSB step.
+     - ``make comparator`` (fast, 110 C, alternating 0.15 mV): the positive trial decides in
+       875 ns, but the negative one does not fall through the threshold within its slot and
+       ends at 0.61 V. Open; offset_trimmed at slow and fast with 10 samples in CI.
+   * - DR4
+     - serious
+     - At slow, 3.0 V, a measure of v(vdda) = 3.0 V never fires.
+     - The startup bench takes the crossing from the programmed ramp, t0 + tramp x 3.0 / vdd.
+     - startup row at slow, both ramps, in CI.
+   * - DR5
+     - serious
+     - The first resistor values give VREF = 0.572 V and about +500 ppm/C.
+     - Resistors restated with the kit's npn constants, then set by a DC sweep of the core.
+     - ``make core-tc`` (core alone, ideal amplifier, tt): VREF 0.599 V at 27 C, 11.4 ppm/C.
+       vref_typ and tc_box rows in CI.
+   * - DR6
+     - moderate
+     - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
+     - Switch sized for R_on at most 1/(3 gm2).
+     - pm_amp at every corner in CI, with the switch in the loop.
+   * - DR7
+     - moderate
+     - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
+     - psrr, loop_amp and loop_prereg print their figures only for an operating-point vref
+       between 0.55 and 0.65 V.
+     - The three decks in CI. The planted fault that breaks the start-up and must fail psrr_10k
+       is not built yet. Open.
+   * - DR8
+     - moderate
+     - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
+     - Budgets of 30 dB (pre-regulator) and 35 dB (core with amplifier); the psrr bench prints
+       both.
+     - psrr at every corner in CI. The core with amplifier gives 27 to 29 dB, under its budget,
+       while the total is 72 to 73 dB.
+   * - DR9
+     - moderate
+     - A held code drifts with temperature because the trim step follows gm of the input pair.
+     - Tail current from iptat. A unit current from V(y) through a follower was tried and never
+       started in a transient (see the design notes), so the unit current is now a tenth of a
+       mirror leg.
+     - ``benches/blocks/trim_step.sp`` at tt over 0 to 110 C: LSB 0.280 to 0.358 mV, a drift of
+       26% against the 10% budget. Open.
+   * - DR10
+     - moderate
+     - At 3.6 V, rail-to-rail swings on vdda put 3.6 V across gate oxide rated 3.3 V.
+     - en_h and the kicks swing within vhv, a level below vdda.
+     - Block run of braze_prereg at 3.6 V: with the pre-regulator disabled the pass device sees
+       3.48 to 3.59 V from gate to drain. The fast top run that prints the largest gate voltages
+       is not built. Open.
+   * - DR11
+     - moderate
+     - The npn13G2 area spread moves VREF by about 11 mV and its TC by about 60 ppm/C per sigma.
+     - Recorded as a known limit; no row holds VREF or TC over mismatch.
+     - The model's yield run and the datasheet, both not built yet. Open.
+   * - DR12
+     - moderate
+     - CI time with about 30 long top runs.
+     - A top run must stay under 1.5 minutes; faults only on short benches.
+     - A top run takes about 3 minutes on this machine, so the target is missed. CI wall time
+       is printed by ``.ci/run``. Open.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - 1
+     - With both npn off the core can rest near vref = 0.13 V, steered there by an amplifier
+       offset of the wrong sign, while offset_mv reads about zero and the startup bench compares
+       vref only with its own final value.
+     - The run detector is an NMOS with its gate on y (MD), which trips between about 0.47 and
+       0.66 V over the corners, so the kicks stay on until Q2 conducts. The kick on the
+       amplifier output is about 10 uA, so it also pulls the core out of that state when the
+       amplifier holds it there. The top and startup measurements give no figure unless the final vref lies
+       between 0.5 and 0.7 V.
+     - ``benches/blocks/startup_offset.sp`` powers up from zero with the trim held at full scale
+       (about 9.3 mV at the amplifier input, ``sim/run``). Both signs start and settle at
+       0.557 V and 0.644 V at tt, and at 0.562 V and 0.643 V at slow. In the top runs with
+       mismatch no sample ends in the state with both npn off. Fixed.
+   * - 2
+     - A mirror leg carries I_Q + (V(y) - vref) / R2, which is not PTAT, so a trim step set from
+       vref drifts about 20% and a 3-sigma code moves VREF by about 3 mV over temperature.
+     - The unit current from V(y) sensed by a gate was built, but its follower did not start in
+       a power-up transient and oscillated after it. The unit current is now a mirror copy,
+       which drifts more.
+     - trim_step at tt over 0 to 110 C: 26% drift. The tc bench with a skewed input pair is not
+       built. Still open.

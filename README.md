@@ -1,0 +1,105 @@
+# Braze
+
+Braze is a self-calibrating 0.6 V bandgap reference macro in IHP SG13G2 for the always-on domain
+of an accelerator SoC. It runs from the shared 3.3 V analog rail (vdda, 3.0 to 3.6 V) behind its
+own pre-regulator, and a small block of 1.2 V logic (vddd) nulls the amplifier's offset with a
+6-bit trim each time en rises. The analog part is built from sg13_hv MOS, npn13G2, rppd and
+cap_cmim only. This is the first cut: every block is a transistor schematic, and none is drawn yet.
+
+```
+ vdda ─┬─ braze_prereg ── vreg (2.4 V isolated rail) ─┬─ braze_core ── vref
+       │   pass PMOS + gm loop, 5 pF on vreg          ├─ braze_amp ─┐ (drives vg)
+       │        ^ kick                                ├─ braze_trim ┘ (first-stage load)
+       └─ braze_startup (kick core and prereg, ok, por)└─ braze_calsw (hold, short, Chold)
+ vddd ── braze_cal (SystemVerilog) ── braze_lsup ──> calsw, trim, amp, prereg
+             ^──── braze_lsdn x3 <── cmp (amp out), ok, por
+```
+
+## Results
+
+Every figure below is from a schematic simulation (no layout is extracted yet), from the run of
+`signoff run signoff/braze.toml` named in the last column. Rows that are not met, and every part
+of the specification that is not built, are listed in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| vref_typ, VREF after calibration | 0.594 to 0.606 V | RESULT_vref_typ | | | top, schematic |
+| vref_corners | 0.582 to 0.618 V | RESULT_vref_tt | RESULT_vref_slow | RESULT_vref_fast | top, schematic |
+| offset_trimmed, 10 samples | at most 1 mV | | RESULT_off_slow | RESULT_off_fast | top, schematic, mismatch |
+| tc_box, code held from 27 C | at most 80 ppm/C | RESULT_tc_tt | RESULT_tc_slow | RESULT_tc_fast | tc, schematic |
+| psrr_10k, DC to 10 kHz | at least 60 dB | RESULT_psrr_tt | RESULT_psrr_slow | RESULT_psrr_fast | psrr, schematic |
+| pm_amp | at least 50 deg | RESULT_pma_tt | RESULT_pma_slow | RESULT_pma_fast | loop_amp, schematic |
+| pm_prereg | at least 50 deg | RESULT_pmp_tt | RESULT_pmp_slow | RESULT_pmp_fast | loop_prereg, schematic |
+| startup, 1 us ramp | at most 40 us | RESULT_su1_tt | RESULT_su1_slow | RESULT_su1_fast | startup, schematic |
+| startup, 100 us ramp | at most 40 us | RESULT_su100_tt | RESULT_su100_slow | RESULT_su100_fast | startup, schematic |
+| idd, clock stopped | at most 60 uA | RESULT_idd | | | idd, schematic |
+| psrr_1m (stretch) | at least 40 dB | RESULT_p1m_tt | RESULT_p1m_slow | RESULT_p1m_fast | psrr, schematic |
+| tc_typ (stretch) | at most 30 ppm/C | RESULT_tc_tt | | | tc, schematic |
+
+RESULT_NOTE
+
+## Getting started
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
+xschem, Verilator, Icarus Verilog, Python 3 with pytest, and the `signoff` command. `signoff` is
+the project's sign-off: it runs every bench at every corner and holds each figure to its limit.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
+
+```
+make          # netlists the schematics, builds the logic for ngspice, runs the top bench at tt
+make test     # what CI runs: build, pytest, then signoff run on each configuration
+```
+
+`make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
+residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
+
+```
+signoff sim signoff/braze.toml psrr --corner slow
+```
+
+Design runs that are kept out of CI are make targets, and their last results are recorded in
+`doc/design_review.rst`:
+
+| Target | Does |
+|---|---|
+| `make core-tc` | DC temperature sweep of the core alone with an ideal amplifier, tt |
+| `make comparator` | first-stage decision on alternating 0.15 mV inputs, fast 110 C |
+| `make logic-bench` | self-checking Icarus bench of the calibration logic |
+
+`doc/plots.py` (which needs matplotlib) draws the datasheet's curves from the tables of a finished
+`signoff run --out DIR`.
+
+## Blocks and ports
+
+Leaf cells are xschem schematics in `xschem/`, netlisted by `make` with the kit's xschemrc. Their
+first placement was typed out by small scripts that are not kept; the schematics are now edited as
+sources.
+The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calibration logic is
+`rtl/braze_cal.sv`, run in ngspice through d_cosim and Verilator.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| braze_prereg | vdda vreg vss ibn kick en_h sense | Pass PMOS from vdda to vreg, driven by a gm stage that compares sense (tied to vreg) with a reference set by ibn. 5 pF on vreg, 2.4 pF on the ibn reference node. |
+| braze_core | vreg vss vg x y vref ibn iptat | Four cascoded PMOS mirrors, Q1 as eight npn13G2 units and Q2 as one, R1, R2 and R3 as rppd strips. Matched legs give ibn and iptat. |
+| braze_amp | vreg vss inp inn out iptat lda ldb cal calb rst rstb | Two-stage amplifier, PMOS input pair with its tail from iptat, self-biased cascode load, Rz and Cc. cal opens Cc, rst resets the first-stage output. |
+| braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 | Sign-magnitude current DAC on the amplifier load, unit current from a PMOS on the mirror gate vg, h adds the half-LSB step. |
+| braze_calsw | vreg vss out vg x y inp inn hold holdb short shortb | Hold switch from out to vg, Chold from vg to vreg, input switches. |
+| braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv | Run detector (npn on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
+| braze_lsup | vddd vhi vss in out outb | Cross-coupled up shifter. |
+| braze_lsdn | vddd vss in en out | Gated down shifter. |
+| braze_cal | clk en por ok cmp hold short cal rst s h m[4:0] ready code[5:0] | Calibration sequencer and SAR register. |
+
+The ports of the plan changed in four places. braze_prereg has a separate `sense` input so that
+its loop can be broken there. braze_startup drives the amplifier output (`vg` port) rather than
+the mirror gate, reads `y` for its run detector and puts out `vhv`. braze_trim takes the mirror
+gate `vg` for its unit current instead of vref. The switched cells take both polarities of each control (`calb`, `rstb`, `sb`,
+`hb`, `holdb`, `shortb`) from the up shifters.
+
+The macro `braze` has the ports vdda, vddd, vss, en, clk, vref, ready and code0 to code5.
+
+## Documents
+
+- `doc/datasheet.rst`: the macro's figures and curves.
+- `doc/design_review.rst`: review findings, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: failures met during the design, with cause and fix.
