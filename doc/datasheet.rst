@@ -95,52 +95,52 @@ Characteristics
      - top, tt, schematic
    * - VREF after calibration
      - slow, fast
-     - 0.6010 V, 0.5968 V
+     - 0.6016 V, 0.5968 V
      - 0.582 to 0.618 V
      - top, slow and fast, schematic
    * - Temperature coefficient, code held from 27 C
      - box method, 0 to 110 C
-     - DATASHEET_TC
+     - 11.5 ppm/C (tt), 28.3 ppm/C (slow); fast not measured (its calibration run stops)
      - 80 ppm/C
      - tc, schematic
    * - Supply rejection, DC to 10 kHz
      - lowest over the band
-     - DATASHEET_PSRR
+     - 84.8 dB (tt), 82.8 dB (slow), 84.7 dB (fast)
      - 60 dB
      - psrr, schematic
    * - Supply rejection at 1 MHz
      -
-     - DATASHEET_PSRR1M
+     - 66.2 dB (tt), 62.8 dB (slow), 63.0 dB (fast)
      - 40 dB (stretch)
      - psrr, schematic
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - DATASHEET_OFFSET
+     - 0.04 to 1.91 mV; 4 of 20 samples above 1 mV
      - 1 mV
      - top with mismatch, schematic
    * - Raw amplifier offset before trim
      - same samples
-     - DATASHEET_RAW
+     - -3.20 to +3.10 mV
      - reported
      - top with mismatch, schematic
    * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
      - 1 us and 100 us ramps
-     - DATASHEET_STARTUP
+     - 32.8 / 10.3 us (tt), 35.7 / 15.7 us (slow), 31.4 / 2.4 us (fast), 1 us / 100 us ramp
      - 40 us
      - startup, schematic
    * - Supply current, clock stopped
      - tt, 3.3 V, 27 C
-     - DATASHEET_IDD
+     - 30.0 uA
      - 60 uA
      - idd, tt, schematic
    * - Phase margin, amplifier loop
      -
-     - DATASHEET_PMA
+     - 50.3 deg (tt), 53.5 deg (slow), 44.6 deg (fast)
      - 50 deg
      - loop_amp, schematic
    * - Phase margin, pre-regulator loop
      -
-     - DATASHEET_PMP
+     - 100.7 deg (tt), 90.6 deg (slow), 82.4 deg (fast)
      - 50 deg
      - loop_prereg, schematic
    * - Trim LSB and range at the amplifier input
@@ -167,7 +167,12 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
-  reach it. The spread of VREF over the top bench's mismatch samples is listed above; the
-  model's yield run is not built yet.
+  reach it. Over the top bench's mismatch samples VREF spans 0.589 to 0.631 V at slow and
+  0.580 to 0.629 V at fast. The model's yield run is not built yet.
+- The amplifier loop's margin is read as the angle between its return ratio at the unity
+  crossing and -1. Its return ratio is negative at DC, because the loop from vreg through ibn
+  back to the pre-regulator stays closed when the amplifier loop is broken.
+- From a random power-up state, ready is high for about 0.2 us before the reset takes hold
+  (visible at the left of the power-up plot).
 - Output noise has not been estimated yet.
 - The rows still open are listed in ``signoff/pending``.

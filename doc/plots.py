@@ -35,7 +35,11 @@ def save(fig, path):
 def vref_temperature(run, out):
     fig, axes = figure("VREF, code held from 27 C (tc bench, schematic)", "temperature (C)", "VREF (V)")
     for corner in CORNERS:
-        columns = table.read(run / "spec" / "tc" / corner / "tc.txt")
+        path = run / "spec" / "tc" / corner / "tc.txt"
+        if not path.is_file():
+            print(f"no tc table at {corner}, left out of the plot")
+            continue
+        columns = table.read(path)
         axes.plot(columns["temp"], table.column(columns, "v(vref)"), marker="o", markersize=3, label=corner)
     axes.legend(fontsize=8)
     save(fig, out / "vref_temperature.png")

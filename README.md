@@ -23,20 +23,25 @@ of the specification that is not built, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| vref_typ, VREF after calibration | 0.594 to 0.606 V | RESULT_vref_typ | | | top, schematic |
-| vref_corners | 0.582 to 0.618 V | RESULT_vref_tt | RESULT_vref_slow | RESULT_vref_fast | top, schematic |
-| offset_trimmed, 10 samples | at most 1 mV | | RESULT_off_slow | RESULT_off_fast | top, schematic, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | RESULT_tc_tt | RESULT_tc_slow | RESULT_tc_fast | tc, schematic |
-| psrr_10k, DC to 10 kHz | at least 60 dB | RESULT_psrr_tt | RESULT_psrr_slow | RESULT_psrr_fast | psrr, schematic |
-| pm_amp | at least 50 deg | RESULT_pma_tt | RESULT_pma_slow | RESULT_pma_fast | loop_amp, schematic |
-| pm_prereg | at least 50 deg | RESULT_pmp_tt | RESULT_pmp_slow | RESULT_pmp_fast | loop_prereg, schematic |
-| startup, 1 us ramp | at most 40 us | RESULT_su1_tt | RESULT_su1_slow | RESULT_su1_fast | startup, schematic |
-| startup, 100 us ramp | at most 40 us | RESULT_su100_tt | RESULT_su100_slow | RESULT_su100_fast | startup, schematic |
-| idd, clock stopped | at most 60 uA | RESULT_idd | | | idd, schematic |
-| psrr_1m (stretch) | at least 40 dB | RESULT_p1m_tt | RESULT_p1m_slow | RESULT_p1m_fast | psrr, schematic |
-| tc_typ (stretch) | at most 30 ppm/C | RESULT_tc_tt | | | tc, schematic |
+| vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5991 V | | | top, schematic |
+| vref_corners | 0.582 to 0.618 V | 0.5991 V | 0.6016 V | 0.5968 V | top, schematic |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.04 to 1.91 mV (3 of 10 missed) | 0.04 to 1.34 mV (1 of 10 missed) | top, schematic, mismatch |
+| tc_box, code held from 27 C | at most 80 ppm/C | 11.5 ppm/C | 28.3 ppm/C | not measured | tc, schematic |
+| psrr_10k, DC to 10 kHz | at least 60 dB | 84.8 dB | 82.8 dB | 84.7 dB | psrr, schematic |
+| pm_amp | at least 50 deg | 50.3 deg | 53.5 deg | 44.6 deg (missed) | loop_amp, schematic |
+| pm_prereg | at least 50 deg | 100.7 deg | 90.6 deg | 82.4 deg | loop_prereg, schematic |
+| startup, 1 us ramp | at most 40 us | 32.8 us | 35.7 us | 31.4 us | startup, schematic |
+| startup, 100 us ramp | at most 40 us | 10.3 us | 15.7 us | 2.4 us | startup, schematic |
+| idd, clock stopped | at most 60 uA | 30.0 uA | | | idd, schematic |
+| psrr_1m (stretch) | at least 40 dB | 66.2 dB | 62.8 dB | 63.0 dB | psrr, schematic |
+| tc_typ (stretch) | at most 30 ppm/C | 11.5 ppm/C | | | tc, schematic |
 
-RESULT_NOTE
+All figures are from the CI configuration's run on the schematic. The raw amplifier offset of
+the same samples, before trim, spans -3.20 to +3.10 mV. The tc bench gives no figure at fast,
+because the calibration transient there stops with 'timestep too small' in the kit's resistor
+model. The amplifier loop's phase margin is read as the angle between its return ratio at the
+unity crossing and -1 (see `doc/design_notes.rst`). A whole `signoff run` took 25 minutes for its
+benches on 8 cores; CI's wall time is printed at the end of `.ci/run`.
 
 ## Getting started
 
