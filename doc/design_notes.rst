@@ -117,6 +117,12 @@ Held code without the half-LSB step
    The tc bench first held only code[5:0] and left h low. The VREF it swept at 27 C then sat
    1.35 mV below the calibrated value. It now reads h at the end of calibration and holds it too.
 
+Planted faults that stop the solver
+   The first planted circuit faults moved VREF (Q1 with its eighth unit left floating, then
+   R1 one unit short). Both made the top run at tt stop on 'timestep too small' on Q2, and a
+   crash does not count as a catch. The planted fault now halves the Miller capacitor, which
+   the loop_amp bench reads as 29.5 deg at tt instead of 50.3 deg.
+
 Calibration logic and its co-simulation
 ---------------------------------------
 

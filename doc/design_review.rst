@@ -101,7 +101,7 @@ Findings of the first review
      - moderate
      - CI time with about 30 long top runs.
      - A top run must stay under 1.5 minutes; faults only on short benches.
-     - A top run takes about 3 minutes on this machine, so the target is missed. CI wall time
+     - A top run at tt takes 2.6 minutes (``make top``), so the target is missed. CI wall time
        is printed by ``.ci/run``. Open.
 
 Cases of the second review

@@ -56,6 +56,9 @@ make          # netlists the schematics, builds the logic for ngspice, runs the 
 make test     # what CI runs: build, pytest, then signoff run on each configuration
 ```
 
+The planted circuit fault (`tests/faults/cc_half.patch`, a Miller capacitor drawn at half size) is
+run by the faults check of `signoff run` and must fail pm_amp.
+
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
 
