@@ -102,7 +102,7 @@ Findings of the first review
      - CI time with about 30 long top runs.
      - A top run must stay under 1.5 minutes; faults only on short benches.
      - A top run at tt takes 2.6 minutes (``make top``), so the target is missed. CI wall time
-       is printed by ``.ci/run``. Open.
+       is printed by ``.ci/run``: 2249 s on a fresh clone, over the 30-minute aim. Open.
 
 Cases of the second review
 --------------------------

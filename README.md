@@ -40,8 +40,8 @@ All figures are from the CI configuration's run on the schematic. The raw amplif
 the same samples, before trim, spans -3.20 to +3.10 mV. The tc bench gives no figure at fast,
 because the calibration transient there stops with 'timestep too small' in the kit's resistor
 model. The amplifier loop's phase margin is read as the angle between its return ratio at the
-unity crossing and -1 (see `doc/design_notes.rst`). A whole `signoff run` took 25 minutes for its
-benches on 8 cores; CI's wall time is printed at the end of `.ci/run`.
+unity crossing and -1 (see `doc/design_notes.rst`). The benches of a whole `signoff run` took 35 minutes
+on 8 cores in CI, and the whole of `.ci/run` took 2249 s on a fresh clone, over the 30-minute aim.
 
 ## Getting started
 
@@ -57,7 +57,9 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 ```
 
 The planted circuit fault (`tests/faults/cc_half.patch`, a Miller capacitor drawn at half size) is
-run by the faults check of `signoff run` and must fail pm_amp.
+run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp at tt from 50.3 to
+29.5 deg, but the check cannot count it while pm_amp still fails at fast without it, so it is listed
+in `signoff/pending`.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
