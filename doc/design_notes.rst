@@ -40,14 +40,15 @@ Core collapses when the loop closes after calibration
    closed, the amplifier output, railed during the comparator trials, was shared onto vg and
    shut the mirrors. The kick on the amplifier output was 1 uA, far weaker than the amplifier,
    so it could not pull the core out again. The kick stack (M18 to M21) is now 1 um / 4 um per
-   device, about 10 uA, and the failing fast sample now settles at 0.573 V. Closing the hold
-   switch without the charge step is still open.
+   device, about 10 uA. In the next run the failing fast sample settled at 0.573 V, and no sample
+   of the CI run ends in that state. Closing the hold switch without the charge step is still
+   open.
 
 
 Trim reference that never started
    The first trim derived its unit current from V(y) through a follower (an OTA forcing V(y)
-   across a 2 MOhm rppd), biased from its own output current. The block bench found it at the
-   right point, but only because its nodesets placed it there. In a power-up transient the
+   across a 2 MOhm rppd), biased from its own output current. The block bench, which starts it
+   from nodesets at its working point, found it working. In a power-up transient the
    follower's node r stayed at 27 mV through the whole calibration, so the trim added almost
    nothing and the search drove the code to 28 of 31 in the fast samples, leaving 3.8 to 5.6 mV.
    After calibration the follower oscillated between 0.08 and 1.2 V and moved VREF by up to 2.6 mV.
@@ -93,6 +94,11 @@ npn self-heating and saturation stop the solver
    top runs slower. The benches also keep ``gmin=1e-11``, which cured one of the failures before
    the causes were found and adds only 10 pA at 1 V.
 
+Calibration run at fast stops on a resistor's thermal node
+   With every bench at ``reltol=1e-5``, the tc bench's 27 C calibration transient at fast still
+   stops at 10.7 us on 'timestep too small', now at the self-heating node (dt) of an rppd in
+   braze_startup (xr20). This is open, and tc_box has no figure at fast until it is mended.
+
 Middlebrook current ratio with the wrong sign
    The first loop benches injected the test current at the core side of the break and took
    Ti = i(vinject) / (1 - i(vinject)). The current into the driving side over the current into
@@ -114,13 +120,16 @@ Parameters in ``.meas`` inside ``.control``
    rise, and the logic bench measures it from 1 us on.
 
 Held code without the half-LSB step
-   The tc bench first held only code[5:0] and left h low. The VREF it swept at 27 C then sat
-   1.35 mV below the calibrated value. It now reads h at the end of calibration and holds it too.
+   The tc bench first held only code[5:0] and left h low, which is wrong whenever the rounding
+   step sets h. It now reads h at the end of calibration and holds it too. The 1.35 mV between
+   the calibrated VREF and the held one at 27 C that led us there did not go away with this
+   change. It went away with the new trim, which points at the trim follower described above:
+   the tc bench at tt now gives 0.599121 V for both.
 
 Planted faults that stop the solver
    The first planted circuit faults moved VREF (Q1 with its eighth unit left floating, then
-   R1 one unit short). Both made the top run at tt stop on 'timestep too small' on Q2, and a
-   crash does not count as a catch. The planted fault now halves the Miller capacitor, which
+   R1 one unit short). Both made the top run at tt stop on 'timestep too small' (on Q2 in the
+   second case), and a crash does not count as a catch. The planted fault now halves the Miller capacitor, which
    the loop_amp bench reads as 29.5 deg at tt instead of 50.3 deg.
 
 Calibration logic and its co-simulation

@@ -56,7 +56,7 @@ Findings of the first review
      - serious
      - The first resistor values give VREF = 0.572 V and about +500 ppm/C.
      - Resistors restated with the kit's npn constants, then set by a DC sweep of the core.
-     - ``make core-tc`` (core alone, ideal amplifier, tt): VREF 0.599 V at 27 C, 11.4 ppm/C.
+     - ``make core-tc`` (core alone, ideal amplifier, tt): VREF 0.599 V at 27 C, 11.9 ppm/C.
        vref_typ and tc_box rows in CI.
    * - DR6
      - moderate

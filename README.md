@@ -95,7 +95,7 @@ The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calib
 | braze_amp | vreg vss inp inn out iptat lda ldb cal calb rst rstb | Two-stage amplifier, PMOS input pair with its tail from iptat, self-biased cascode load, Rz and Cc. cal opens Cc, rst resets the first-stage output. |
 | braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 | Sign-magnitude current DAC on the amplifier load, unit current from a PMOS on the mirror gate vg, h adds the half-LSB step. |
 | braze_calsw | vreg vss out vg x y inp inn hold holdb short shortb | Hold switch from out to vg, Chold from vg to vreg, input switches. |
-| braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv | Run detector (npn on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
+| braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv | Run detector (NMOS with its gate on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
 | braze_lsup | vddd vhi vss in out outb | Cross-coupled up shifter. |
 | braze_lsdn | vddd vss in en out | Gated down shifter. |
 | braze_cal | clk en por ok cmp hold short cal rst s h m[4:0] ready code[5:0] | Calibration sequencer and SAR register. |
