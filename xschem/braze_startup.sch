@@ -17,171 +17,6 @@ C {opin.sym} -400 -160 0 0 {name=p9 lab=por_h}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=en_h}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vhv}
 T {DIVIDER} -60 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R54 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -430 0 1 {name=l1 lab=vdda}
-C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=d53}
-T {54 units of about 60 kOhm, 1 uA} 90 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R53 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -290 0 1 {name=l3 lab=d53}
-C {lab_pin.sym} 0 -230 0 1 {name=l4 lab=d52}
-C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=R52 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -150 0 1 {name=l5 lab=d52}
-C {lab_pin.sym} 0 -90 0 1 {name=l6 lab=d51}
-C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=R51 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -10 0 1 {name=l7 lab=d51}
-C {lab_pin.sym} 0 50 0 1 {name=l8 lab=d50}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R50 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 130 0 1 {name=l9 lab=d50}
-C {lab_pin.sym} 0 190 0 1 {name=l10 lab=d49}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R49 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 1 {name=l11 lab=d49}
-C {lab_pin.sym} 0 330 0 1 {name=l12 lab=d48}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R48 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 410 0 1 {name=l13 lab=d48}
-C {lab_pin.sym} 0 470 0 1 {name=l14 lab=d47}
-C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=R47 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 550 0 1 {name=l15 lab=d47}
-C {lab_pin.sym} 0 610 0 1 {name=l16 lab=d46}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R46 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 690 0 1 {name=l17 lab=d46}
-C {lab_pin.sym} 0 750 0 1 {name=l18 lab=d45}
-C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=R45 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 830 0 1 {name=l19 lab=d45}
-C {lab_pin.sym} 0 890 0 1 {name=l20 lab=d44}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R44 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 1 {name=l21 lab=d44}
-C {lab_pin.sym} 0 1030 0 1 {name=l22 lab=vhv}
-T {vhv tap} 90 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1140 0 0 {name=R43 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1110 0 1 {name=l23 lab=vhv}
-C {lab_pin.sym} 0 1170 0 1 {name=l24 lab=d42}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=R42 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1250 0 1 {name=l25 lab=d42}
-C {lab_pin.sym} 0 1310 0 1 {name=l26 lab=d41}
-C {sg13g2_pr/rppd.sym} 0 1420 0 0 {name=R41 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1390 0 1 {name=l27 lab=d41}
-C {lab_pin.sym} 0 1450 0 1 {name=l28 lab=d40}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=R40 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1530 0 1 {name=l29 lab=d40}
-C {lab_pin.sym} 0 1590 0 1 {name=l30 lab=d39}
-C {sg13g2_pr/rppd.sym} 0 1700 0 0 {name=R39 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1670 0 1 {name=l31 lab=d39}
-C {lab_pin.sym} 0 1730 0 1 {name=l32 lab=d38}
-C {sg13g2_pr/rppd.sym} 0 1840 0 0 {name=R38 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1810 0 1 {name=l33 lab=d38}
-C {lab_pin.sym} 0 1870 0 1 {name=l34 lab=d37}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=R37 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1950 0 1 {name=l35 lab=d37}
-C {lab_pin.sym} 0 2010 0 1 {name=l36 lab=d36}
-C {sg13g2_pr/rppd.sym} 0 2120 0 0 {name=R36 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2090 0 1 {name=l37 lab=d36}
-C {lab_pin.sym} 0 2150 0 1 {name=l38 lab=d35}
-C {sg13g2_pr/rppd.sym} 0 2260 0 0 {name=R35 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2230 0 1 {name=l39 lab=d35}
-C {lab_pin.sym} 0 2290 0 1 {name=l40 lab=d34}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=R34 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2370 0 1 {name=l41 lab=d34}
-C {lab_pin.sym} 0 2430 0 1 {name=l42 lab=d33}
-C {sg13g2_pr/rppd.sym} 0 2540 0 0 {name=R33 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2510 0 1 {name=l43 lab=d33}
-C {lab_pin.sym} 0 2570 0 1 {name=l44 lab=d32}
-C {sg13g2_pr/rppd.sym} 0 2680 0 0 {name=R32 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2650 0 1 {name=l45 lab=d32}
-C {lab_pin.sym} 0 2710 0 1 {name=l46 lab=d31}
-C {sg13g2_pr/rppd.sym} 0 2820 0 0 {name=R31 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2790 0 1 {name=l47 lab=d31}
-C {lab_pin.sym} 0 2850 0 1 {name=l48 lab=d30}
-C {sg13g2_pr/rppd.sym} 0 2960 0 0 {name=R30 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2930 0 1 {name=l49 lab=d30}
-C {lab_pin.sym} 0 2990 0 1 {name=l50 lab=d29}
-C {sg13g2_pr/rppd.sym} 0 3100 0 0 {name=R29 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3070 0 1 {name=l51 lab=d29}
-C {lab_pin.sym} 0 3130 0 1 {name=l52 lab=d28}
-C {sg13g2_pr/rppd.sym} 0 3240 0 0 {name=R28 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3210 0 1 {name=l53 lab=d28}
-C {lab_pin.sym} 0 3270 0 1 {name=l54 lab=d27}
-C {sg13g2_pr/rppd.sym} 0 3380 0 0 {name=R27 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3350 0 1 {name=l55 lab=d27}
-C {lab_pin.sym} 0 3410 0 1 {name=l56 lab=d26}
-C {sg13g2_pr/rppd.sym} 0 3520 0 0 {name=R26 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3490 0 1 {name=l57 lab=d26}
-C {lab_pin.sym} 0 3550 0 1 {name=l58 lab=d25}
-C {sg13g2_pr/rppd.sym} 0 3660 0 0 {name=R25 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3630 0 1 {name=l59 lab=d25}
-C {lab_pin.sym} 0 3690 0 1 {name=l60 lab=d24}
-C {sg13g2_pr/rppd.sym} 0 3800 0 0 {name=R24 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3770 0 1 {name=l61 lab=d24}
-C {lab_pin.sym} 0 3830 0 1 {name=l62 lab=d23}
-C {sg13g2_pr/rppd.sym} 0 3940 0 0 {name=R23 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 3910 0 1 {name=l63 lab=d23}
-C {lab_pin.sym} 0 3970 0 1 {name=l64 lab=d22}
-C {sg13g2_pr/rppd.sym} 0 4080 0 0 {name=R22 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4050 0 1 {name=l65 lab=d22}
-C {lab_pin.sym} 0 4110 0 1 {name=l66 lab=d21}
-C {sg13g2_pr/rppd.sym} 0 4220 0 0 {name=R21 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4190 0 1 {name=l67 lab=d21}
-C {lab_pin.sym} 0 4250 0 1 {name=l68 lab=d20}
-C {sg13g2_pr/rppd.sym} 0 4360 0 0 {name=R20 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4330 0 1 {name=l69 lab=d20}
-C {lab_pin.sym} 0 4390 0 1 {name=l70 lab=d19}
-C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=R19 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4470 0 1 {name=l71 lab=d19}
-C {lab_pin.sym} 0 4530 0 1 {name=l72 lab=d18}
-C {sg13g2_pr/rppd.sym} 0 4640 0 0 {name=R18 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4610 0 1 {name=l73 lab=d18}
-C {lab_pin.sym} 0 4670 0 1 {name=l74 lab=d17}
-C {sg13g2_pr/rppd.sym} 0 4780 0 0 {name=R17 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4750 0 1 {name=l75 lab=d17}
-C {lab_pin.sym} 0 4810 0 1 {name=l76 lab=d16}
-C {sg13g2_pr/rppd.sym} 0 4920 0 0 {name=R16 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4890 0 1 {name=l77 lab=d16}
-C {lab_pin.sym} 0 4950 0 1 {name=l78 lab=d15}
-C {sg13g2_pr/rppd.sym} 0 5060 0 0 {name=R15 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5030 0 1 {name=l79 lab=d15}
-C {lab_pin.sym} 0 5090 0 1 {name=l80 lab=tap_por}
-C {sg13g2_pr/rppd.sym} 0 5200 0 0 {name=R14 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5170 0 1 {name=l81 lab=tap_por}
-C {lab_pin.sym} 0 5230 0 1 {name=l82 lab=d13}
-C {sg13g2_pr/rppd.sym} 0 5340 0 0 {name=R13 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5310 0 1 {name=l83 lab=d13}
-C {lab_pin.sym} 0 5370 0 1 {name=l84 lab=tap_ok}
-T {shorted by M1 once ok is high} 90 5330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5480 0 0 {name=R12 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5450 0 1 {name=l85 lab=tap_ok}
-C {lab_pin.sym} 0 5510 0 1 {name=l86 lab=d11}
-C {sg13g2_pr/rppd.sym} 0 5620 0 0 {name=R11 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5590 0 1 {name=l87 lab=d11}
-C {lab_pin.sym} 0 5650 0 1 {name=l88 lab=d10}
-C {sg13g2_pr/rppd.sym} 0 5760 0 0 {name=R10 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5730 0 1 {name=l89 lab=d10}
-C {lab_pin.sym} 0 5790 0 1 {name=l90 lab=d9}
-C {sg13g2_pr/rppd.sym} 0 5900 0 0 {name=R9 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 5870 0 1 {name=l91 lab=d9}
-C {lab_pin.sym} 0 5930 0 1 {name=l92 lab=d8}
-C {sg13g2_pr/rppd.sym} 0 6040 0 0 {name=R8 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6010 0 1 {name=l93 lab=d8}
-C {lab_pin.sym} 0 6070 0 1 {name=l94 lab=d7}
-C {sg13g2_pr/rppd.sym} 0 6180 0 0 {name=R7 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6150 0 1 {name=l95 lab=d7}
-C {lab_pin.sym} 0 6210 0 1 {name=l96 lab=d6}
-C {sg13g2_pr/rppd.sym} 0 6320 0 0 {name=R6 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6290 0 1 {name=l97 lab=d6}
-C {lab_pin.sym} 0 6350 0 1 {name=l98 lab=d5}
-C {sg13g2_pr/rppd.sym} 0 6460 0 0 {name=R5 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6430 0 1 {name=l99 lab=d5}
-C {lab_pin.sym} 0 6490 0 1 {name=l100 lab=d4}
-C {sg13g2_pr/rppd.sym} 0 6600 0 0 {name=R4 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6570 0 1 {name=l101 lab=d4}
-C {lab_pin.sym} 0 6630 0 1 {name=l102 lab=d3}
-C {sg13g2_pr/rppd.sym} 0 6740 0 0 {name=R3 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6710 0 1 {name=l103 lab=d3}
-C {lab_pin.sym} 0 6770 0 1 {name=l104 lab=d2}
-C {sg13g2_pr/rppd.sym} 0 6880 0 0 {name=R2 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6850 0 1 {name=l105 lab=d2}
-C {lab_pin.sym} 0 6910 0 1 {name=l106 lab=d1}
-C {sg13g2_pr/rppd.sym} 0 7020 0 0 {name=R1 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6990 0 1 {name=l107 lab=d1}
-C {lab_pin.sym} 0 7050 0 1 {name=l108 lab=vss}
 T {RUN DETECT} 440 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -400 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l109 lab=d13}
@@ -520,3 +355,24 @@ C {sg13g2_pr/cap_cmim.sym} 3500 -120 0 0 {name=C3 w=5e-6 l=5e-6 model=cap_cmim m
 C {lab_pin.sym} 3500 -150 0 1 {name=l353 lab=vhv}
 C {lab_pin.sym} 3500 -90 0 1 {name=l354 lab=nrun}
 T {lifts nrun with the supply ramp} 3590 -130 0 0 0.2 0.2 {}
+T {One instance between taps, 0.2757 um longer for every join of 115 um strips (the two 70 Ohm contacts a join drops); layout draws 54 strips of about 60 kOhm} 90 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RTOP w=0.5e-6 l=1267.757e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -430 0 1 {name=l355 lab=vdda}
+C {lab_pin.sym} 0 -370 0 1 {name=l356 lab=vhv}
+T {11 strips: vhv at 0.80 of vdda, under 3.0 V at 3.6 V} 90 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RMID w=0.5e-6 l=3342.7196e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -290 0 1 {name=l357 lab=vhv}
+C {lab_pin.sym} 0 -230 0 1 {name=l358 lab=tap_por}
+T {29 strips: 3.2 MOhm in all keeps the divider near 1 uA} 90 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RPOR w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -150 0 1 {name=l359 lab=tap_por}
+C {lab_pin.sym} 0 -90 0 1 {name=l360 lab=d13}
+T {1 strip: tap_por at 14/54 of vdda} 90 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RHYS w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -10 0 1 {name=l361 lab=d13}
+C {lab_pin.sym} 0 50 0 1 {name=l362 lab=tap_ok}
+T {1 strip of ok hysteresis, shorted by M1 once ok is high} 90 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=ROK w=0.5e-6 l=1383.0327e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 130 0 1 {name=l363 lab=tap_ok}
+C {lab_pin.sym} 0 190 0 1 {name=l364 lab=vss}
+T {12 strips: ok rises near 2.7 V of vdda, where tap_ok meets vref} 90 170 0 0 0.2 0.2 {}
