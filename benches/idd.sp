@@ -18,13 +18,15 @@ rclock clock_source clk 1k
 xbraze vdda vddd 0 en clk vref ready code0 code1 code2 code3 code4 code5 braze
 cload vref 0 1p
 
-* reltol 1e-5 and gmin 1e-11: looser settings let the npn13G2 models stop power-up runs on 'timestep too small'
-.options method=gear reltol=1e-5 gmin=1e-11
+* Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
+* shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
+.options method=gear reltol=3e-5 gmin=1e-11 klu
 .tran 20n 62u
 
 .csparam ready_level={vddd/2}
 
 .control
+save v(ready) v(vref) i(vsupply) i(vlogic)
 run
 meas tran tready when v(ready)=$&ready_level rise=last
 meas tran ianalog avg i(vsupply) from=52u to=62u

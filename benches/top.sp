@@ -5,8 +5,9 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 
 .include power_up.sp
 
-* reltol 1e-5 and gmin 1e-11: looser settings let the npn13G2 models stop power-up runs on 'timestep too small'
-.options method=gear reltol=1e-5 gmin=1e-11
+* Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
+* shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
+.options method=gear reltol=3e-5 gmin=1e-11 klu
 .tran 20n {tstop}
 
 .control
