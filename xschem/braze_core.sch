@@ -15,61 +15,73 @@ C {opin.sym} -600 -190 0 0 {name=p8 lab=iptat}
 T {MIRRORS M1 to M6} 0 -560 0 0 0.2 0.2 {}
 T {8u/8u for matching, vsg near 1.0 V} 0 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {leg to x} 90 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -370 0 1 {name=l9 lab=md1}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=vg}
 C {lab_pin.sym} 20 -430 0 1 {name=l11 lab=vreg}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=MC1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 90 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -250 0 1 {name=l13 lab=x}
 C {lab_pin.sym} -20 -280 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 20 -310 0 1 {name=l15 lab=md1}
 C {lab_pin.sym} 20 -280 0 1 {name=l16 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=M2 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {leg to y} 350 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -370 0 1 {name=l17 lab=md2}
 C {lab_pin.sym} 240 -400 0 0 {name=l18 lab=vg}
 C {lab_pin.sym} 280 -430 0 1 {name=l19 lab=vreg}
 C {lab_pin.sym} 280 -400 0 1 {name=l20 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -280 0 0 {name=MC2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 350 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -250 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 240 -280 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 280 -310 0 1 {name=l23 lab=md2}
 C {lab_pin.sym} 280 -280 0 1 {name=l24 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -400 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {leg to vref} 610 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -370 0 1 {name=l25 lab=md3}
 C {lab_pin.sym} 500 -400 0 0 {name=l26 lab=vg}
 C {lab_pin.sym} 540 -430 0 1 {name=l27 lab=vreg}
 C {lab_pin.sym} 540 -400 0 1 {name=l28 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -280 0 0 {name=MC3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 610 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -250 0 1 {name=l29 lab=vref}
 C {lab_pin.sym} 500 -280 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 540 -310 0 1 {name=l31 lab=md3}
 C {lab_pin.sym} 540 -280 0 1 {name=l32 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -400 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {leg to vref} 870 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -370 0 1 {name=l33 lab=md4}
 C {lab_pin.sym} 760 -400 0 0 {name=l34 lab=vg}
 C {lab_pin.sym} 800 -430 0 1 {name=l35 lab=vreg}
 C {lab_pin.sym} 800 -400 0 1 {name=l36 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -280 0 0 {name=MC4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 870 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -250 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 760 -280 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 800 -310 0 1 {name=l39 lab=md4}
 C {lab_pin.sym} 800 -280 0 1 {name=l40 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -400 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ibn leg} 1130 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -370 0 1 {name=l41 lab=md5}
 C {lab_pin.sym} 1020 -400 0 0 {name=l42 lab=vg}
 C {lab_pin.sym} 1060 -430 0 1 {name=l43 lab=vreg}
 C {lab_pin.sym} 1060 -400 0 1 {name=l44 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -280 0 0 {name=MC5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 1130 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -250 0 1 {name=l45 lab=ibn}
 C {lab_pin.sym} 1020 -280 0 0 {name=l46 lab=vcp}
 C {lab_pin.sym} 1060 -310 0 1 {name=l47 lab=md5}
 C {lab_pin.sym} 1060 -280 0 1 {name=l48 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=M6 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {iptat leg} 1390 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -370 0 1 {name=l49 lab=md6}
 C {lab_pin.sym} 1280 -400 0 0 {name=l50 lab=vg}
 C {lab_pin.sym} 1320 -430 0 1 {name=l51 lab=vreg}
 C {lab_pin.sym} 1320 -400 0 1 {name=l52 lab=vreg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -280 0 0 {name=MC6 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 1390 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -250 0 1 {name=l53 lab=iptat}
 C {lab_pin.sym} 1280 -280 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 1320 -310 0 1 {name=l55 lab=md6}
@@ -83,11 +95,13 @@ C {lab_pin.sym} -580 10 0 1 {name=l59 lab=vreg}
 C {lab_pin.sym} -580 40 0 1 {name=l60 lab=vreg}
 T {quarter leg} -510 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 160 0 0 {name=MB2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long nmos diode, mirrors the quarter leg} -510 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -580 130 0 1 {name=l61 lab=nb}
 C {lab_pin.sym} -620 160 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} -580 190 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} -580 160 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 160 0 0 {name=MB3 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of MB2 into the cascode diode} -290 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -360 130 0 1 {name=l65 lab=vcp}
 C {lab_pin.sym} -400 160 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} -360 190 0 1 {name=l67 lab=vss}
@@ -142,6 +156,7 @@ C {lab_pin.sym} 500 270 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 500 240 0 1 {name=l104 lab=vss}
 T {Q2 ONE UNIT} 0 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+T {one unit against eight: VT ln 8} 90 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 430 0 1 {name=l105 lab=y}
 C {lab_pin.sym} -20 460 0 0 {name=l106 lab=y}
 C {lab_pin.sym} 20 490 0 1 {name=l107 lab=vss}

@@ -17,11 +17,13 @@ C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=out_n}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vddd}
 T {off once in passes vddd, so a high input draws nothing} -60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum size, in series with M4} 90 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=stack}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pulls out_n high while en is low} 390 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=vddd}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=out_n}
@@ -34,11 +36,13 @@ C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
 T {en at the foot cuts the path whatever level in has} 240 150 0 0 0.2 0.2 {}
 T {output inverter} 560 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {minimum size, drives one flop input} 690 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vddd}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=out_n}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vddd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half the width of M5} 690 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=out_n}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=vss}

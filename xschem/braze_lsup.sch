@@ -36,11 +36,13 @@ C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
 T {wide, gate drive is only vddd} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M5 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak and long, as M3} 690 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vhi}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=out_n}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=outb_n}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vhi}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M6 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide, as M4} 690 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 1 {name=l21 lab=outb_n}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=inb}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=vss}
@@ -53,16 +55,19 @@ C {lab_pin.sym} 920 -70 0 1 {name=l27 lab=out}
 C {lab_pin.sym} 920 -100 0 1 {name=l28 lab=vhi}
 T {drives about 20 fF} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half the width of M7} 990 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 70 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 880 100 0 0 {name=l30 lab=out_n}
 C {lab_pin.sym} 920 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -100 0 0 {name=M9 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {outb driver, as M7} 1290 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -130 0 1 {name=l33 lab=vhi}
 C {lab_pin.sym} 1180 -100 0 0 {name=l34 lab=outb_n}
 C {lab_pin.sym} 1220 -70 0 1 {name=l35 lab=outb}
 C {lab_pin.sym} 1220 -100 0 1 {name=l36 lab=vhi}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {outb driver, as M8} 1290 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=outb}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=outb_n}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}

@@ -31,26 +31,31 @@ C {lab_pin.sym} 520 -290 0 1 {name=l115 lab=vhv}
 C {lab_pin.sym} 520 -260 0 1 {name=l116 lab=vhv}
 T {weak pull-up, tens of nA} 590 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -120 0 0 {name=M3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M2} 590 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -90 0 1 {name=l117 lab=nrun_2}
 C {lab_pin.sym} 480 -120 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 520 -150 0 1 {name=l119 lab=nrun_1}
 C {lab_pin.sym} 520 -120 0 1 {name=l120 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 20 0 0 {name=M4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M2} 590 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 50 0 1 {name=l121 lab=nrun_3}
 C {lab_pin.sym} 480 20 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 520 -10 0 1 {name=l123 lab=nrun_2}
 C {lab_pin.sym} 520 20 0 1 {name=l124 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 160 0 0 {name=M5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M2} 590 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 190 0 1 {name=l125 lab=nrun_4}
 C {lab_pin.sym} 480 160 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 520 130 0 1 {name=l127 lab=nrun_3}
 C {lab_pin.sym} 520 160 0 1 {name=l128 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M2} 590 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 330 0 1 {name=l129 lab=nrun_5}
 C {lab_pin.sym} 480 300 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} 520 270 0 1 {name=l131 lab=nrun_4}
 C {lab_pin.sym} 520 300 0 1 {name=l132 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 440 0 0 {name=M7 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M2} 590 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 470 0 1 {name=l133 lab=nrun}
 C {lab_pin.sym} 480 440 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 520 410 0 1 {name=l135 lab=nrun_5}
@@ -81,31 +86,37 @@ C {lab_pin.sym} 1020 -290 0 1 {name=l151 lab=vhv}
 C {lab_pin.sym} 1020 -260 0 1 {name=l152 lab=vhv}
 T {long gates on slow nodes limit crowbar} 1090 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -120 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand, minimum length on the fast en_h} 1090 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -150 0 1 {name=l153 lab=kickb}
 C {lab_pin.sym} 980 -120 0 0 {name=l154 lab=en_h}
 C {lab_pin.sym} 1020 -90 0 1 {name=l155 lab=x1}
 C {lab_pin.sym} 1020 -120 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=M13 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand, 2 um on nrun} 1090 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -10 0 1 {name=l157 lab=x1}
 C {lab_pin.sym} 980 20 0 0 {name=l158 lab=nrun}
 C {lab_pin.sym} 1020 50 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1020 20 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 160 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {kick_on inverter, minimum size} 1090 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 190 0 1 {name=l161 lab=kick_on}
 C {lab_pin.sym} 980 160 0 0 {name=l162 lab=kickb}
 C {lab_pin.sym} 1020 130 0 1 {name=l163 lab=vhv}
 C {lab_pin.sym} 1020 160 0 1 {name=l164 lab=vhv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {kick_on inverter, minimum size} 1090 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 270 0 1 {name=l165 lab=kick_on}
 C {lab_pin.sym} 980 300 0 0 {name=l166 lab=kickb}
 C {lab_pin.sym} 1020 330 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1020 300 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 440 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {run inverter, 2 um like its input} 1090 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 470 0 1 {name=l169 lab=run}
 C {lab_pin.sym} 980 440 0 0 {name=l170 lab=nrun}
 C {lab_pin.sym} 1020 410 0 1 {name=l171 lab=vhv}
 C {lab_pin.sym} 1020 440 0 1 {name=l172 lab=vhv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 580 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {run inverter, 2 um like its input} 1090 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 550 0 1 {name=l173 lab=run}
 C {lab_pin.sym} 980 580 0 0 {name=l174 lab=nrun}
 C {lab_pin.sym} 1020 610 0 1 {name=l175 lab=vss}
@@ -118,16 +129,19 @@ C {lab_pin.sym} 1520 -370 0 1 {name=l179 lab=kg1}
 C {lab_pin.sym} 1520 -400 0 1 {name=l180 lab=vss}
 T {pull of about 10 uA on the amplifier output, so it overcomes the amplifier in the state with both npn off; eased by nrun as the detector MD takes current} 1590 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -260 0 0 {name=M19 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {en_h stack, 4 um like M18} 1590 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -290 0 1 {name=l181 lab=kg1}
 C {lab_pin.sym} 1480 -260 0 0 {name=l182 lab=en_h}
 C {lab_pin.sym} 1520 -230 0 1 {name=l183 lab=kg2}
 C {lab_pin.sym} 1520 -260 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {en_h stack, 4 um like M18} 1590 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -150 0 1 {name=l185 lab=kg2}
 C {lab_pin.sym} 1480 -120 0 0 {name=l186 lab=en_h}
 C {lab_pin.sym} 1520 -90 0 1 {name=l187 lab=kg3}
 C {lab_pin.sym} 1520 -120 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 20 0 0 {name=M21 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {en_h stack, 4 um like M18} 1590 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -10 0 1 {name=l189 lab=kg3}
 C {lab_pin.sym} 1480 20 0 0 {name=l190 lab=en_h}
 C {lab_pin.sym} 1520 50 0 1 {name=l191 lab=vss}
@@ -145,6 +159,7 @@ C {lab_pin.sym} 1520 330 0 1 {name=l199 lab=kp1}
 C {lab_pin.sym} 1520 300 0 1 {name=l200 lab=vss}
 T {pre-regulator kick, 0.7 to 1.9 uA} 1590 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 440 0 0 {name=M24 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {in series with M23, 20 um in all} 1590 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 410 0 1 {name=l201 lab=kp1}
 C {lab_pin.sym} 1480 440 0 0 {name=l202 lab=pkick}
 C {lab_pin.sym} 1520 470 0 1 {name=l203 lab=kick}
@@ -156,11 +171,13 @@ C {lab_pin.sym} 1520 550 0 1 {name=l207 lab=vhv}
 C {lab_pin.sym} 1520 580 0 1 {name=l208 lab=vhv}
 T {weak, so ibn can override it} 1590 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 720 0 0 {name=M26 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {in parallel with M25} 1590 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 750 0 1 {name=l209 lab=pkick}
 C {lab_pin.sym} 1480 720 0 0 {name=l210 lab=kickb}
 C {lab_pin.sym} 1520 690 0 1 {name=l211 lab=vhv}
 C {lab_pin.sym} 1520 720 0 1 {name=l212 lab=vhv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 860 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pkick low while not kicking, minimum size} 1590 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 830 0 1 {name=l213 lab=pkick}
 C {lab_pin.sym} 1480 860 0 0 {name=l214 lab=kickb}
 C {lab_pin.sym} 1520 890 0 1 {name=l215 lab=vss}
@@ -179,56 +196,67 @@ C {lab_pin.sym} 2020 -430 0 1 {name=l223 lab=vhv}
 C {lab_pin.sym} 2020 -400 0 1 {name=l224 lab=vhv}
 T {weak pull-up, tens of nA} 2090 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -260 0 0 {name=M30 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -230 0 1 {name=l225 lab=porb_2}
 C {lab_pin.sym} 1980 -260 0 0 {name=l226 lab=vss}
 C {lab_pin.sym} 2020 -290 0 1 {name=l227 lab=porb_1}
 C {lab_pin.sym} 2020 -260 0 1 {name=l228 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -120 0 0 {name=M31 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -90 0 1 {name=l229 lab=porb_3}
 C {lab_pin.sym} 1980 -120 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 2020 -150 0 1 {name=l231 lab=porb_2}
 C {lab_pin.sym} 2020 -120 0 1 {name=l232 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 20 0 0 {name=M32 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 50 0 1 {name=l233 lab=porb_4}
 C {lab_pin.sym} 1980 20 0 0 {name=l234 lab=vss}
 C {lab_pin.sym} 2020 -10 0 1 {name=l235 lab=porb_3}
 C {lab_pin.sym} 2020 20 0 1 {name=l236 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 160 0 0 {name=M33 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 190 0 1 {name=l237 lab=porb_5}
 C {lab_pin.sym} 1980 160 0 0 {name=l238 lab=vss}
 C {lab_pin.sym} 2020 130 0 1 {name=l239 lab=porb_4}
 C {lab_pin.sym} 2020 160 0 1 {name=l240 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=M34 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 330 0 1 {name=l241 lab=porb_6}
 C {lab_pin.sym} 1980 300 0 0 {name=l242 lab=vss}
 C {lab_pin.sym} 2020 270 0 1 {name=l243 lab=porb_5}
 C {lab_pin.sym} 2020 300 0 1 {name=l244 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 440 0 0 {name=M35 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 470 0 1 {name=l245 lab=porb_7}
 C {lab_pin.sym} 1980 440 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 2020 410 0 1 {name=l247 lab=porb_6}
 C {lab_pin.sym} 2020 440 0 1 {name=l248 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 580 0 0 {name=M36 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 610 0 1 {name=l249 lab=porb_8}
 C {lab_pin.sym} 1980 580 0 0 {name=l250 lab=vss}
 C {lab_pin.sym} 2020 550 0 1 {name=l251 lab=porb_7}
 C {lab_pin.sym} 2020 580 0 1 {name=l252 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 720 0 0 {name=M37 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 750 0 1 {name=l253 lab=porb_9}
 C {lab_pin.sym} 1980 720 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 2020 690 0 1 {name=l255 lab=porb_8}
 C {lab_pin.sym} 2020 720 0 1 {name=l256 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 860 0 0 {name=M38 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 890 0 1 {name=l257 lab=porb_10}
 C {lab_pin.sym} 1980 860 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 2020 830 0 1 {name=l259 lab=porb_9}
 C {lab_pin.sym} 2020 860 0 1 {name=l260 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=M39 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1030 0 1 {name=l261 lab=porb_11}
 C {lab_pin.sym} 1980 1000 0 0 {name=l262 lab=vss}
 C {lab_pin.sym} 2020 970 0 1 {name=l263 lab=porb_10}
 C {lab_pin.sym} 2020 1000 0 1 {name=l264 lab=vhv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1140 0 0 {name=M40 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 1130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1170 0 1 {name=l265 lab=porb}
 C {lab_pin.sym} 1980 1140 0 0 {name=l266 lab=vss}
 C {lab_pin.sym} 2020 1110 0 1 {name=l267 lab=porb_11}
@@ -246,6 +274,7 @@ C {lab_pin.sym} 2020 1390 0 1 {name=l275 lab=vhv}
 C {lab_pin.sym} 2020 1420 0 1 {name=l276 lab=vhv}
 T {long gates limit crowbar} 2090 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=M43 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long gate, as M42} 2090 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1530 0 1 {name=l277 lab=por_h}
 C {lab_pin.sym} 1980 1560 0 0 {name=l278 lab=porb}
 C {lab_pin.sym} 2020 1590 0 1 {name=l279 lab=vss}
@@ -258,6 +287,7 @@ C {lab_pin.sym} 2520 -370 0 1 {name=l283 lab=vss}
 C {lab_pin.sym} 2520 -400 0 1 {name=l284 lab=vss}
 T {mirror of the ibn diode, 1:16} 2590 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -260 0 0 {name=M45 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pb diode, 2u/4u like the tail it sets} 2590 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 -230 0 1 {name=l285 lab=pb}
 C {lab_pin.sym} 2480 -260 0 0 {name=l286 lab=pb}
 C {lab_pin.sym} 2520 -290 0 1 {name=l287 lab=vreg}
@@ -275,16 +305,19 @@ C {lab_pin.sym} 2520 -10 0 1 {name=l295 lab=ct}
 C {lab_pin.sym} 2520 20 0 1 {name=l296 lab=vreg}
 T {pair, W.L 16 um2} 2590 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 160 0 0 {name=M48 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {vref side, as M47} 2590 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 190 0 1 {name=l297 lab=co}
 C {lab_pin.sym} 2480 160 0 0 {name=l298 lab=vref}
 C {lab_pin.sym} 2520 130 0 1 {name=l299 lab=ct}
 C {lab_pin.sym} 2520 160 0 1 {name=l300 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=M49 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load diode, 2u/4u} 2590 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 270 0 1 {name=l301 lab=n1}
 C {lab_pin.sym} 2480 300 0 0 {name=l302 lab=n1}
 C {lab_pin.sym} 2520 330 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 2520 300 0 1 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 440 0 0 {name=M50 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load, as M49} 2590 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 410 0 1 {name=l305 lab=co}
 C {lab_pin.sym} 2480 440 0 0 {name=l306 lab=n1}
 C {lab_pin.sym} 2520 470 0 1 {name=l307 lab=vss}
@@ -297,16 +330,19 @@ C {lab_pin.sym} 3020 -430 0 1 {name=l311 lab=vreg}
 C {lab_pin.sym} 3020 -400 0 1 {name=l312 lab=vreg}
 T {second stage, full swing} 3090 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -260 0 0 {name=M52 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {second stage, 1 um against the weak M51} 3090 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 -290 0 1 {name=l313 lab=co1}
 C {lab_pin.sym} 2980 -260 0 0 {name=l314 lab=co}
 C {lab_pin.sym} 3020 -230 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} 3020 -260 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -120 0 0 {name=M53 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {buffer, minimum size} 3090 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 -90 0 1 {name=l317 lab=co2}
 C {lab_pin.sym} 2980 -120 0 0 {name=l318 lab=co1}
 C {lab_pin.sym} 3020 -150 0 1 {name=l319 lab=vreg}
 C {lab_pin.sym} 3020 -120 0 1 {name=l320 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 20 0 0 {name=M54 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {buffer, minimum size} 3090 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 -10 0 1 {name=l321 lab=co2}
 C {lab_pin.sym} 2980 20 0 0 {name=l322 lab=co1}
 C {lab_pin.sym} 3020 50 0 1 {name=l323 lab=vss}
@@ -318,26 +354,31 @@ C {lab_pin.sym} 3020 130 0 1 {name=l327 lab=vreg}
 C {lab_pin.sym} 3020 160 0 1 {name=l328 lab=vreg}
 T {ok only while running} 3090 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 300 0 0 {name=M56 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nand, minimum size} 3090 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 330 0 1 {name=l329 lab=okb}
 C {lab_pin.sym} 2980 300 0 0 {name=l330 lab=run}
 C {lab_pin.sym} 3020 270 0 1 {name=l331 lab=vreg}
 C {lab_pin.sym} 3020 300 0 1 {name=l332 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 440 0 0 {name=M57 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand, minimum size} 3090 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 410 0 1 {name=l333 lab=okb}
 C {lab_pin.sym} 2980 440 0 0 {name=l334 lab=co2}
 C {lab_pin.sym} 3020 470 0 1 {name=l335 lab=x2}
 C {lab_pin.sym} 3020 440 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 580 0 0 {name=M58 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nand, minimum size} 3090 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 550 0 1 {name=l337 lab=x2}
 C {lab_pin.sym} 2980 580 0 0 {name=l338 lab=run}
 C {lab_pin.sym} 3020 610 0 1 {name=l339 lab=vss}
 C {lab_pin.sym} 3020 580 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 720 0 0 {name=M59 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output inverter, drives the down shifter} 3090 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 750 0 1 {name=l341 lab=ok_h}
 C {lab_pin.sym} 2980 720 0 0 {name=l342 lab=okb}
 C {lab_pin.sym} 3020 690 0 1 {name=l343 lab=vreg}
 C {lab_pin.sym} 3020 720 0 1 {name=l344 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 860 0 0 {name=M60 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output inverter, drives the down shifter} 3090 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 830 0 1 {name=l345 lab=ok_h}
 C {lab_pin.sym} 2980 860 0 0 {name=l346 lab=okb}
 C {lab_pin.sym} 3020 890 0 1 {name=l347 lab=vss}

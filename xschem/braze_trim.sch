@@ -26,6 +26,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l57 lab=vreg}
 C {lab_pin.sym} 820 -400 0 1 {name=l58 lab=vreg}
 T {a tenth of a core mirror leg, so the step follows the mirror current} 890 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MND1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one of the twenty reference units} 890 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l59 lab=nd}
 C {lab_pin.sym} 780 -200 0 0 {name=l60 lab=nd}
 C {lab_pin.sym} 820 -170 0 1 {name=l61 lab=vss}
@@ -133,6 +134,7 @@ C {lab_pin.sym} -20 800 0 0 {name=l140 lab=nd}
 C {lab_pin.sym} 20 830 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l142 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1250 0 0 {name=MU1_1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 1, two units} 90 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1220 0 1 {name=l143 lab=b1}
 C {lab_pin.sym} -20 1250 0 0 {name=l144 lab=nd}
 C {lab_pin.sym} 20 1280 0 1 {name=l145 lab=vss}
@@ -143,6 +145,7 @@ C {lab_pin.sym} 140 1250 0 0 {name=l148 lab=nd}
 C {lab_pin.sym} 180 1280 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 180 1250 0 1 {name=l150 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1700 0 0 {name=MU2_1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 2, four units} 90 1690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1670 0 1 {name=l151 lab=b2}
 C {lab_pin.sym} -20 1700 0 0 {name=l152 lab=nd}
 C {lab_pin.sym} 20 1730 0 1 {name=l153 lab=vss}
@@ -163,6 +166,7 @@ C {lab_pin.sym} 460 1700 0 0 {name=l164 lab=nd}
 C {lab_pin.sym} 500 1730 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 500 1700 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2150 0 0 {name=MU3_1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 3, eight units} 90 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2120 0 1 {name=l167 lab=b3}
 C {lab_pin.sym} -20 2150 0 0 {name=l168 lab=nd}
 C {lab_pin.sym} 20 2180 0 1 {name=l169 lab=vss}
@@ -203,6 +207,7 @@ C {lab_pin.sym} 1100 2150 0 0 {name=l196 lab=nd}
 C {lab_pin.sym} 1140 2180 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 1140 2150 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MU4_1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bit 4, sixteen units} 90 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2570 0 1 {name=l199 lab=b4}
 C {lab_pin.sym} -20 2600 0 0 {name=l200 lab=nd}
 C {lab_pin.sym} 20 2630 0 1 {name=l201 lab=vss}
@@ -290,6 +295,7 @@ C {lab_pin.sym} 1620 480 0 1 {name=l265 lab=hm}
 C {lab_pin.sym} 1620 450 0 1 {name=l266 lab=vss}
 T {two units in series make the half LSB} 1690 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MHB l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {lower of the half-LSB pair} 1690 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 570 0 1 {name=l267 lab=hm}
 C {lab_pin.sym} 1580 600 0 0 {name=l268 lab=nd}
 C {lab_pin.sym} 1620 630 0 1 {name=l269 lab=vss}
@@ -297,61 +303,73 @@ C {lab_pin.sym} 1620 600 0 1 {name=l270 lab=vss}
 T {BIT SWITCHES} 2000 300 0 0 0.2 0.2 {}
 T {an idle bit dumps its current into vreg so its node stays biased} 2000 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 450 0 0 {name=MSM0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch, Ron far below the unit's output resistance} 2090 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 420 0 1 {name=l271 lab=dac}
 C {lab_pin.sym} 1980 450 0 0 {name=l272 lab=m0}
 C {lab_pin.sym} 2020 480 0 1 {name=l273 lab=b0}
 C {lab_pin.sym} 2020 450 0 1 {name=l274 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 450 0 0 {name=MQM0 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {parks the idle unit on vreg, minimum size} 2390 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 480 0 1 {name=l275 lab=b0}
 C {lab_pin.sym} 2280 450 0 0 {name=l276 lab=m0}
 C {lab_pin.sym} 2320 420 0 1 {name=l277 lab=vreg}
 C {lab_pin.sym} 2320 450 0 1 {name=l278 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MSM1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch} 2090 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 570 0 1 {name=l279 lab=dac}
 C {lab_pin.sym} 1980 600 0 0 {name=l280 lab=m1}
 C {lab_pin.sym} 2020 630 0 1 {name=l281 lab=b1}
 C {lab_pin.sym} 2020 600 0 1 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 600 0 0 {name=MQM1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {park, minimum size} 2390 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 630 0 1 {name=l283 lab=b1}
 C {lab_pin.sym} 2280 600 0 0 {name=l284 lab=m1}
 C {lab_pin.sym} 2320 570 0 1 {name=l285 lab=vreg}
 C {lab_pin.sym} 2320 600 0 1 {name=l286 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 750 0 0 {name=MSM2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch} 2090 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 720 0 1 {name=l287 lab=dac}
 C {lab_pin.sym} 1980 750 0 0 {name=l288 lab=m2}
 C {lab_pin.sym} 2020 780 0 1 {name=l289 lab=b2}
 C {lab_pin.sym} 2020 750 0 1 {name=l290 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 750 0 0 {name=MQM2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {park, minimum size} 2390 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 780 0 1 {name=l291 lab=b2}
 C {lab_pin.sym} 2280 750 0 0 {name=l292 lab=m2}
 C {lab_pin.sym} 2320 720 0 1 {name=l293 lab=vreg}
 C {lab_pin.sym} 2320 750 0 1 {name=l294 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MSM3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch} 2090 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 870 0 1 {name=l295 lab=dac}
 C {lab_pin.sym} 1980 900 0 0 {name=l296 lab=m3}
 C {lab_pin.sym} 2020 930 0 1 {name=l297 lab=b3}
 C {lab_pin.sym} 2020 900 0 1 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 900 0 0 {name=MQM3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {park, minimum size} 2390 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 930 0 1 {name=l299 lab=b3}
 C {lab_pin.sym} 2280 900 0 0 {name=l300 lab=m3}
 C {lab_pin.sym} 2320 870 0 1 {name=l301 lab=vreg}
 C {lab_pin.sym} 2320 900 0 1 {name=l302 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1050 0 0 {name=MSM4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch} 2090 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1020 0 1 {name=l303 lab=dac}
 C {lab_pin.sym} 1980 1050 0 0 {name=l304 lab=m4}
 C {lab_pin.sym} 2020 1080 0 1 {name=l305 lab=b4}
 C {lab_pin.sym} 2020 1050 0 1 {name=l306 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1050 0 0 {name=MQM4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {park, minimum size} 2390 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 1080 0 1 {name=l307 lab=b4}
 C {lab_pin.sym} 2280 1050 0 0 {name=l308 lab=m4}
 C {lab_pin.sym} 2320 1020 0 1 {name=l309 lab=vreg}
 C {lab_pin.sym} 2320 1050 0 1 {name=l310 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MSH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum switch} 2090 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1170 0 1 {name=l311 lab=dac}
 C {lab_pin.sym} 1980 1200 0 0 {name=l312 lab=h}
 C {lab_pin.sym} 2020 1230 0 1 {name=l313 lab=bh}
 C {lab_pin.sym} 2020 1200 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1200 0 0 {name=MQH l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {park, minimum size} 2390 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 1230 0 1 {name=l315 lab=bh}
 C {lab_pin.sym} 2280 1200 0 0 {name=l316 lab=h}
 C {lab_pin.sym} 2320 1170 0 1 {name=l317 lab=vreg}
