@@ -10,9 +10,23 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 .options method=gear reltol=3e-5 gmin=1e-11 klu
 .tran 20n {tstop}
 
+.csparam ready_level={vddd/2}
+
 .control
 save v(vref) v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xbraze.xanalog.xref.x) v(xbraze.xanalog.xref.y) v(xbraze.hold)
+
+* STOP 21 US AFTER READY
+* ready can pulse before the reset takes hold, so its rise is watched from 2 us on.
+stop when time gt 2u
 run
+delete all
+stop when v(ready) gt $&ready_level
+resume
+let ready_end = time[length(time) - 1] + 21u
+delete all
+stop when time gt $&ready_end
+resume
+
 set wr_singlescale
 set wr_vecnames
 let vx = v(xbraze.xanalog.xref.x)
