@@ -1,5 +1,5 @@
 prereg_dc: vreg over load and supply, ideal ibn
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5
 
 * SUPPLY AND ENABLE
 Vdda vdda 0 {vdd}
@@ -11,28 +11,31 @@ Iibn vreg ibn 1.65u
 Iload vreg 0 22u
 Roff vreg 0 1e12
 
-Xdut vdda vreg 0 ibn kick en_h braze_prereg
+Xdut vdda vreg 0 ibn kick en_h vreg braze_prereg
+
+* The working point is the only one with both npn conducting; without node sets the solver can stop short of it.
+.nodeset v(vreg)=2.43 v(xdut.b)=1.11 v(xdut.e)=0.45 v(xdut.eb)=0.5 v(xdut.ca)=1.6 v(xdut.cb)=1.6 v(xdut.g)={vdd-0.8}
 
 .control
 op
 let vreg_op = v(vreg)
 let iown_ua = (-i(vdda) - 22u - 1.65u) * 1e6
 let vg_op = v(xdut.g)
-let va_op = v(xdut.va)
-let vr_op = v(ibn)
-print vreg_op iown_ua vg_op va_op vr_op
+let b_op = v(xdut.b)
+let ibn_op = v(ibn)
+print vreg_op iown_ua vg_op b_op ibn_op
 
 * LOAD SWEEP AT EACH SUPPLY
 alter vdda dc = 3.0
-dc iload 5u 30u 1u
+dc iload 30u 5u -1u
 let lo = vecmin(v(vreg))
 let hi = vecmax(v(vreg))
 alter vdda dc = 3.3
-dc iload 5u 30u 1u
+dc iload 30u 5u -1u
 let lo = vecmin(v(vreg))
 let hi = vecmax(v(vreg))
 alter vdda dc = 3.6
-dc iload 5u 30u 1u
+dc iload 30u 5u -1u
 let lo = vecmin(v(vreg))
 let hi = vecmax(v(vreg))
 
