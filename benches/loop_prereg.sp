@@ -32,7 +32,7 @@ if vref_op_v > 0.55
     alter vinject acmag = 0
     alter iinject acmag = 1
     ac dec 20 10 100meg
-    let ti = -i(vinject) / (1 - i(vinject))
+    let ti = i(vinject) / (1 - i(vinject))
     let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
@@ -40,7 +40,7 @@ if vref_op_v > 0.55
     echo "dc_gain_db = $&dc_gain_db"
     meas ac ugf_hz when loop_db=0 fall=1
     meas ac phase_deg find loop_deg at=ugf_hz
-    * margin = angle between T at the crossing and -1; T(0) < 0 when the vreg-ibn loop stays closed (see the design notes)
+    * margin = angle between T at the crossing and -1, which also reads right if T(0) < 0
     let phase_wrapped = phase_deg - 360 * floor((phase_deg + 180) / 360)
     let pm_deg = 180 - abs(phase_wrapped)
     let dc_phase_deg = loop_deg[0] - 360 * floor((loop_deg[0] + 180) / 360)
