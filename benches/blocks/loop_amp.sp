@@ -67,7 +67,7 @@ let tv = -v(drive) / v(back)
 alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 20 1 100meg
-let ti = -i(vprobe) / i(vinject)
+let ti = i(vprobe) / i(vinject)
 let loop = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
