@@ -8,10 +8,11 @@ ren vddd en 1k
 xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
 
 * braze_analog taken apart at vg (servo side: hold switch and Chold) and at ibn (core leg into the pre-regulator)
-xprereg vdda vreg 0 ibnpre kick en_h vreg braze_prereg
-xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibncore kick en_h vgservo vgcore braze_ref
+xprereg vdda vreg 0 ibnpre kick en_h vreg ibias braze_prereg
+xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibncore kick en_h vgservo vgcore ibias braze_ref
 cw_vreg vreg 0 30f
 cw_ibn ibnpre 0 10f
+cw_ibias ibias 0 10f
 cw_kick kick 0 10f
 cw_en_h en_h 0 10f
 cload vref 0 1p

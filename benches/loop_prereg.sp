@@ -8,8 +8,8 @@ ren vddd en 1k
 xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
 
 * braze_analog taken apart at the pre-regulator sense input, which vreg drives
-xprereg vdda vreg 0 ibn kick en_h sense braze_prereg
-xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vg vg braze_ref
+xprereg vdda vreg 0 ibn kick en_h sense ibias braze_prereg
+xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vg vg ibias braze_ref
 vinject sense vreg dc 0 ac 0
 iinject 0 sense dc 0 ac 0
 cload vref 0 1p
@@ -40,12 +40,20 @@ if vref_op_v > 0.55
     echo "dc_gain_db = $&dc_gain_db"
     meas ac ugf_hz when loop_db=0 fall=1
     meas ac phase_deg find loop_deg at=ugf_hz
-    * margin = angle between T at the crossing and -1, which also reads right if T(0) < 0
+    * margin = angle between T at the crossing and -1
     let phase_wrapped = phase_deg - 360 * floor((phase_deg + 180) / 360)
     let pm_deg = 180 - abs(phase_wrapped)
     let dc_phase_deg = loop_deg[0] - 360 * floor((loop_deg[0] + 180) / 360)
     echo "dc_phase_deg = $&dc_phase_deg"
-    echo "pm_deg = $&pm_deg"
+
+    * A working regulator's return ratio is positive and above 1 at DC. Any other reading means a
+    * wrong operating point or a wrong AC analysis after it, so no margin is printed.
+    let dc_phase_abs = abs(dc_phase_deg)
+    if dc_gain_db > 0
+      if dc_phase_abs < 90
+        echo "pm_deg = $&pm_deg"
+      end
+    end
   end
 end
 .endc

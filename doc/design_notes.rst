@@ -10,20 +10,11 @@ Reference loop
 Pre-regulator runs away at power-up
    With the real pre-regulator in place of an ideal vreg, the first top run collapsed a few
    microseconds after the kick: vreg overshot, ibn followed and the core never settled. The
-   pre-regulator sets vreg from ibn over about 1 MOhm, and ibn comes from a mirror on vreg, so
-   with vg held the vreg-ibn path is a positive loop with a gain of about 20. It is only held by
-   the amplifier loop, which is still slewing during start-up. The reference node on ibn now has
-   2.4 pF (C3, 40 um x 40 um), so the inner loop is slower than the amplifier loop, and the
-   start-up completes at every corner run so far.
-
-The amplifier loop's gain is negative at DC
-   Because the vreg-ibn loop above stays closed when the amplifier loop is broken at vg, the
-   Middlebrook return ratio of the amplifier loop is about 79 dB at DC with a phase of 180
-   degrees, and contains one right-half-plane pole. The closed loop is stable, but the usual
-   180 + phase reading gives nonsense (400 degrees). The loop benches now report the margin as
-   the angle between T at the unity crossing and -1, and print the phase at DC beside it so
-   that the sign of T is visible. Removing the inner loop, for example by deriving the
-   pre-regulator's reference from a current that does not depend on vreg, is open.
+   pre-regulator then set vreg from ibn over about 1 MOhm, and ibn comes from a mirror on vreg, so
+   with vg held the vreg-ibn path was a positive loop with a gain of about 20, held only by the
+   amplifier loop. A 2.4 pF capacitor on the ibn reference node made the inner loop slower than
+   the amplifier loop and start-up completed, but the inner loop still set pm_amp at fast
+   (44.6 deg) and made the amplifier loop's return ratio negative at DC.
 
 Run detector in the zero-current state
    The first start-up block released its kicks when an NMOS on vref conducted. With both npn
@@ -57,6 +48,42 @@ Trim reference that never started
    PMOS on the mirror gate vg, a tenth of a mirror leg, so it is there as soon as the core runs.
    The step then follows T over the input pair's gm and drifts 26% from 0 to 110 C
    (``trim_step`` at tt), against the 10% budget.
+
+Pre-regulator setpoint taken from ibn
+   A stack of diodes carrying ibn was tried first. With vg held, ibn moves by about 5.4 per volt of
+   vreg at tt (4.3 at fast) in log terms, so a stack flat enough to keep that loop under 1 drifts
+   with temperature, from 2.25 to 2.88 V with four npn. That misses the vreg window and leaves the
+   pass device out of saturation at slow. vreg is now regulated against a Brokaw pair of the
+   pre-regulator's own (Q1 and eight Q2 units) on a 2.19:1 divider of vreg, and ibn only ends in a
+   diode that the start-up block reads. The inner return ratio that loop_amp prints is now about
+   1e-13 at every corner.
+
+Pair tail mirrored from ibn
+   The first Brokaw version took the error pair's tail from ibn, and the pair's offset brought the
+   inner loop back to about 0.6. The tail is now a resistor from the pair's common source.
+
+Poles of the Brokaw divider
+   The divider node and the Brokaw collectors cost about 130 deg by 2.4 MHz, and the pre-regulator
+   loop had a negative margin. The divider is now compensated (C1 and C4 scaled as R8 and R7), and
+   C3 feeds vreg forward to a collector node, which gives 61 to 67 deg in the block bench.
+
+ok comparator without bias
+   The start-up block's ok comparator takes its tail from a 1:16 mirror of the diode that ends
+   ibn. When the setpoint moved to the Brokaw pair, that diode moved to a node of its own inside
+   braze_prereg, and the mirror was left on the kick diode, which carries nothing once the kick is
+   released. At fast with the 100 us ramp, ok then rose at vdda = 1.7 V, fell at 2.8 V and rose
+   again at 125 us. While ok was low, vreg stayed near 2.33 V instead of 2.45 V, and VREF settled
+   only 41.3 us after the 3.0 V crossing (startup row missed). We did not find what loaded vreg
+   in that state. The ibn diode is now a port of braze_prereg (ibias) and the comparator's tail
+   mirrors it again, and the same run settles before the crossing.
+
+Amplifier loop still negative at DC
+   With the vreg-ibn loop gone, the amplifier loop's return ratio still has a phase of about
+   -178 deg at 10 Hz at every corner. With vg held, the output stage's PMOS loads vreg by about
+   19 nA/V, and through vreg's impedance and the core this closes a regenerative loop around the
+   amplifier's whole DC gain. Cascoding that stage cut the coupling 155 times and made T(0)
+   positive at tt, but not at slow or fast, so it was not kept. This is open. The margin is read
+   as the angle between T at the crossing and -1, which holds for either sign of T(0).
 
 Benches and measurement
 -----------------------
@@ -92,18 +119,24 @@ npn self-heating and saturation stop the solver
    100 us start-up at slow still stopped on Q1a. With ``reltol=1e-5`` instead of ``1e-4`` both
    completed (the psrr point took 50 s), so every bench now uses ``reltol=1e-5``, which makes the
    top runs slower. The benches also keep ``gmin=1e-11``, which cured one of the failures before
-   the causes were found and adds only 10 pA at 1 V.
+   the causes were found and adds only 10 pA at 1 V. The power-up benches have since moved to KLU
+   at ``reltol=3e-5`` (see Long steps as the core starts).
 
 Calibration run at fast stops on a resistor's thermal node
-   With every bench at ``reltol=1e-5``, the tc bench's 27 C calibration transient at fast still
-   stops at 10.7 us on 'timestep too small', now at the self-heating node (dt) of an rppd in
-   braze_startup (xr20). This is open, and tc_box has no figure at fast until it is mended.
+   With every bench at ``reltol=1e-5``, the tc bench's 27 C calibration transient at fast stopped
+   at 10.7 us on 'timestep too small' at the self-heating node (dt) of an rppd in braze_startup,
+   after a singular-matrix warning at the next strip of the same divider. The run completes since
+   the divider's 54 strips became five instances and the calibration transient moved to KLU at
+   ``reltol=3e-5``. Both changes went in together, so we cannot say which one mended it.
 
 Middlebrook current ratio with the wrong sign
-   The first loop benches injected the test current at the core side of the break and took
-   Ti = i(vinject) / (1 - i(vinject)). The current into the driving side over the current into
-   the loaded side must carry a minus sign, Ti = -i(vinject) / (1 - i(vinject)). Without it
-   the combined gain was wrong near the crossing.
+   The first loop benches took Ti = i(vinject) / (1 - i(vinject)), and a later change put a minus
+   sign in front of it, which was wrong. i(vinject) is the current from the injection node into
+   the driving side, and the ratio of that current to the one into the loaded side is positive,
+   Ti = +i_y / i_x. On an ideal test loop with a return ratio of 33.3 the positive form gives 33.3
+   and the minus form -96. The minus form had read the old amplifier loop's margin as 50.3 deg at
+   tt, where the right form gives 43.2 deg. Both loop benches and the block loop bench use the
+   positive form.
 
 Top run too short at slow
    At slow the logic raises ready at 45.2 us, and a 62 us run left 16.8 us after it where the
@@ -131,6 +164,41 @@ Planted faults that stop the solver
    R1 one unit short). Both made the top run at tt stop on 'timestep too small' (on Q2 in the
    second case), and a crash does not count as a catch. The planted fault now halves the Miller capacitor, which
    the loop_amp bench reads as 29.5 deg at tt instead of 50.3 deg.
+
+Code models set trtol to 1
+   Any XSPICE code model (here the d_cosim logic and its bridges) makes ngspice drop trtol from 7
+   to 1 for the whole circuit. ``set xtrtol=7`` restores it and cut a tt top run by 30%, but the
+   slow top run then stopped at 9.98 us on 'timestep too small' at Q1a, so trtol stays at 1.
+
+Long steps as the core starts
+   At ``reltol=1e-4`` the top runs finished at every corner, but the 100 us ramp at tt stopped at
+   74.5 us at Q2, and with tmax 100 ns the tt top run stopped at 8.3 us at Q1a. Both happen as the
+   core starts with vreg near 1.3 V, and once the first long step fails, Newton fails at every
+   shorter step down to 1e-19 s. rshunt=1e12, the default gmin, itl4=40, bypass=0, a smaller
+   abstol or vntol, method=trap and ideal resistors in place of the core's rppd did not help. The
+   power-up benches run with KLU at ``reltol=3e-5``, at which every run so far finished (top at
+   every corner with two samples and with a second seed of ten samples at slow and fast). It is a
+   margin, not a cure, and the floating node of DR22 was not found.
+
+Merged resistor strings
+   Each series string of rppd strips is now one instance in the schematic, of length
+   N x l + (N - 1) x 0.2757 um, which keeps the resistance within 0.5 ppm because each strip end
+   adds 70 Ohm over a width of 0.506 um. A merged instance drops the join contacts
+   (-950 ppm/K) and puts each string's capacitance at its two ends, so tc at tt moved from 11.48
+   to 12.17 ppm/C and psrr_1m from 66.2 to 64.9 dB in the same bench. VREF at tt did not move
+   (0.599121 V). The drawn layout keeps the joins.
+
+AC analysis after the transient operating point
+   The loop_prereg bench at slow reads a return ratio of 12 to 19 dB with a phase of 180 deg at
+   DC, while tt and fast read 28 to 31 dB at 0 deg. From the same operating point (every node
+   voltage equal within 10 uV), the AC analysis gives 28.3 dB at 0 deg and 121 deg of margin when
+   ``option method=trap`` is set before it, and -19.2 dB at 180 deg with gear, which the benches
+   use. An AC analysis should not depend on the integration method, so at least one of the two is
+   wrong, and small changes elsewhere in the circuit also moved psrr_prereg_db at tt between 25
+   and 45 dB. We have not found the cause. loop_prereg now prints no margin unless the return
+   ratio is positive and above 1 at DC, so pm_prereg has no figure at slow and is listed as
+   pending.
+
 
 Calibration logic and its co-simulation
 ---------------------------------------

@@ -62,13 +62,15 @@ Findings of the first review
      - moderate
      - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
      - Switch sized for R_on at most 1/(3 gm2).
-     - pm_amp at every corner in CI, with the switch in the loop: 50.3 deg at tt, 53.5 at
-       slow and 44.6 at fast. Fast is open.
+     - pm_amp at every corner in CI, with the switch in the loop: 56.3 deg at tt, 54.4 at
+       slow and 58.4 at fast, since the pre-regulator no longer sets vreg from ibn. The planted
+       fault cc_half lowers it to 21.7 to 23.4 deg and is caught.
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
      - psrr, loop_amp and loop_prereg print their figures only for an operating-point vref
-       between 0.55 and 0.65 V.
+       between 0.55 and 0.65 V. loop_prereg also prints no margin unless its return ratio is
+       positive and above 1 at DC.
      - The three decks in CI. The planted fault that breaks the start-up and must fail psrr_10k
        is not built yet. Open.
    * - DR8
@@ -76,8 +78,10 @@ Findings of the first review
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
      - Budgets of 30 dB (pre-regulator) and 35 dB (core with amplifier); the psrr bench prints
        both.
-     - psrr at every corner in CI: the pre-regulator gives 45.3 to 47.5 dB and the core with
-       amplifier 37.2 to 37.7 dB, 82.8 to 84.8 dB together.
+     - psrr at every corner in CI: the pre-regulator gives 24.8 dB (tt) to 44.0 dB (slow) and
+       the core with amplifier 38.6 to 43.5 dB, 68.5 to 82.6 dB together. The pre-regulator's
+       figure at tt misses its 30 dB budget, and the AC readings after the transient operating
+       point are not yet trusted (see the design notes).
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.

@@ -2,22 +2,23 @@
 * Wire loads are plain capacitors to vss at about 1 fF for every 10 um of expected route.
 
 .subckt braze_analog vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por
-xprereg vdda vreg vss ibn kick en_h vreg braze_prereg
-xref vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vg vg braze_ref
+xprereg vdda vreg vss ibn kick en_h vreg ibias braze_prereg
+xref vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vg vg ibias braze_ref
 
 * WIRE LOADS
 cw_vreg vreg vss 30f
 cw_ibn ibn vss 10f
+cw_ibias ibias vss 10f
 cw_kick kick vss 10f
 cw_en_h en_h vss 10f
 .ends
 
 * The reference with its calibration path; vgservo (hold switch and Chold) and vgcore (mirror gates)
 * are one net in braze_analog, and two ports here so that the loop bench can inject between them.
-.subckt braze_ref vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vgservo vgcore
+.subckt braze_ref vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vgservo vgcore ibias
 
 * START-UP, CORE, AMPLIFIER, TRIM, SWITCHES
-xstartup vdda vreg vss out ibn vref y kick ok_h por_h en_h vhv braze_startup
+xstartup vdda vreg vss out ibn vref y kick ok_h por_h en_h vhv ibias braze_startup
 xcore vreg vss vgcore x y vref ibn iptat braze_core
 xamp vreg vss inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
 xtrim vreg vss vgcore lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim

@@ -63,61 +63,13 @@ C {lab_pin.sym} 260 -280 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 260 -250 0 1 {name=l44 lab=vreg}
 T {inp drives the output side, so out rises with inp} 0 -180 0 0 0.2 0.2 {}
 T {SELF-BIASED CASCODE LOAD} 0 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RSB1 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=RSB w=0.5e-6 l=159.7056e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -30 0 1 {name=l45 lab=da}
-C {lab_pin.sym} -200 30 0 1 {name=l46 lab=rsb_1}
-C {sg13g2_pr/rppd.sym} -200 70 0 0 {name=RSB2 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 40 0 1 {name=l47 lab=rsb_1}
-C {lab_pin.sym} -200 100 0 1 {name=l48 lab=rsb_2}
-C {sg13g2_pr/rppd.sym} -200 140 0 0 {name=RSB3 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 110 0 1 {name=l49 lab=rsb_2}
-C {lab_pin.sym} -200 170 0 1 {name=l50 lab=rsb_3}
-C {sg13g2_pr/rppd.sym} -200 210 0 0 {name=RSB4 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 180 0 1 {name=l51 lab=rsb_3}
-C {lab_pin.sym} -200 240 0 1 {name=l52 lab=rsb_4}
-C {sg13g2_pr/rppd.sym} -200 280 0 0 {name=RSB5 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 250 0 1 {name=l53 lab=rsb_4}
-C {lab_pin.sym} -200 310 0 1 {name=l54 lab=rsb_5}
-C {sg13g2_pr/rppd.sym} -200 350 0 0 {name=RSB6 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 320 0 1 {name=l55 lab=rsb_5}
-C {lab_pin.sym} -200 380 0 1 {name=l56 lab=rsb_6}
-C {sg13g2_pr/rppd.sym} -200 420 0 0 {name=RSB7 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 390 0 1 {name=l57 lab=rsb_6}
-C {lab_pin.sym} -200 450 0 1 {name=l58 lab=rsb_7}
-C {sg13g2_pr/rppd.sym} -200 490 0 0 {name=RSB8 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 460 0 1 {name=l59 lab=rsb_7}
-C {lab_pin.sym} -200 520 0 1 {name=l60 lab=rsb_8}
-C {sg13g2_pr/rppd.sym} -200 560 0 0 {name=RSB9 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 530 0 1 {name=l61 lab=rsb_8}
-C {lab_pin.sym} -200 590 0 1 {name=l62 lab=lda}
-T {9 units set about 0.2 V on the mirror drains} -200 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RSC1 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 30 0 1 {name=l46 lab=lda}
+T {9 units drawn as one instance, about 0.2 V on the mirror drains} -200 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RSC w=0.5e-6 l=159.7056e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l63 lab=db}
-C {lab_pin.sym} 400 30 0 1 {name=l64 lab=rsc_1}
-C {sg13g2_pr/rppd.sym} 400 70 0 0 {name=RSC2 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 40 0 1 {name=l65 lab=rsc_1}
-C {lab_pin.sym} 400 100 0 1 {name=l66 lab=rsc_2}
-C {sg13g2_pr/rppd.sym} 400 140 0 0 {name=RSC3 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 110 0 1 {name=l67 lab=rsc_2}
-C {lab_pin.sym} 400 170 0 1 {name=l68 lab=rsc_3}
-C {sg13g2_pr/rppd.sym} 400 210 0 0 {name=RSC4 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 180 0 1 {name=l69 lab=rsc_3}
-C {lab_pin.sym} 400 240 0 1 {name=l70 lab=rsc_4}
-C {sg13g2_pr/rppd.sym} 400 280 0 0 {name=RSC5 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 250 0 1 {name=l71 lab=rsc_4}
-C {lab_pin.sym} 400 310 0 1 {name=l72 lab=rsc_5}
-C {sg13g2_pr/rppd.sym} 400 350 0 0 {name=RSC6 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 320 0 1 {name=l73 lab=rsc_5}
-C {lab_pin.sym} 400 380 0 1 {name=l74 lab=rsc_6}
-C {sg13g2_pr/rppd.sym} 400 420 0 0 {name=RSC7 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 390 0 1 {name=l75 lab=rsc_6}
-C {lab_pin.sym} 400 450 0 1 {name=l76 lab=rsc_7}
-C {sg13g2_pr/rppd.sym} 400 490 0 0 {name=RSC8 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 460 0 1 {name=l77 lab=rsc_7}
-C {lab_pin.sym} 400 520 0 1 {name=l78 lab=rsc_8}
-C {sg13g2_pr/rppd.sym} 400 560 0 0 {name=RSC9 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 530 0 1 {name=l79 lab=rsc_8}
-C {lab_pin.sym} 400 590 0 1 {name=l80 lab=ldb}
+C {lab_pin.sym} 400 30 0 1 {name=l64 lab=ldb}
 T {matching string keeps both pair drains at one level} 400 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MCA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l81 lab=lda}

@@ -11,6 +11,7 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=ibn}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=kick}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=en_h}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=sense}
+C {iopin.sym} -400 -190 0 0 {name=p8 lab=ibias}
 T {KICK AND TAIL} -60 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=kick}
@@ -43,14 +44,14 @@ T {enable, low drop} 90 150 0 0 0.2 0.2 {}
 T {IBN TERMINATION} 440 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 500 -400 0 0 {name=R2 w=0.5e-6 l=701.635e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -430 0 1 {name=l19 lab=ibn}
-C {lab_pin.sym} 500 -370 0 1 {name=l20 lab=nb}
+C {lab_pin.sym} 500 -370 0 1 {name=l20 lab=ibias}
 T {7 units hold ibn near 1.3 V, where the start-up reads it} 590 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -260 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -290 0 1 {name=l21 lab=nb}
-C {lab_pin.sym} 480 -260 0 0 {name=l22 lab=nb}
+C {lab_pin.sym} 520 -290 0 1 {name=l21 lab=ibias}
+C {lab_pin.sym} 480 -260 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 520 -230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 520 -260 0 1 {name=l24 lab=vss}
-T {nothing mirrors this diode: vreg does not depend on the core current} 590 -270 0 0 0.2 0.2 {}
+T {only the start-up's ok comparator mirrors this diode, so vreg does not depend on the core current} 590 -270 0 0 0.2 0.2 {}
 T {REFERENCE} 940 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1020 -430 0 1 {name=l25 lab=ca}

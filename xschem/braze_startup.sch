@@ -16,6 +16,7 @@ C {opin.sym} -400 -190 0 0 {name=p8 lab=ok_h}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=por_h}
 C {ipin.sym} -400 -130 0 0 {name=p10 lab=en_h}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vhv}
+C {ipin.sym} -400 -70 0 0 {name=p15 lab=ibias}
 T {DIVIDER} -60 -520 0 0 0.4 0.4 {}
 T {RUN DETECT} 440 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -400 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -282,7 +283,7 @@ C {lab_pin.sym} 2020 1560 0 1 {name=l280 lab=vss}
 T {OK COMPARATOR} 2440 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -400 0 0 {name=M44 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -430 0 1 {name=l281 lab=pb}
-C {lab_pin.sym} 2480 -400 0 0 {name=l282 lab=kick}
+C {lab_pin.sym} 2480 -400 0 0 {name=l282 lab=ibias}
 C {lab_pin.sym} 2520 -370 0 1 {name=l283 lab=vss}
 C {lab_pin.sym} 2520 -400 0 1 {name=l284 lab=vss}
 T {mirror of the ibn diode, 1:16} 2590 -410 0 0 0.2 0.2 {}

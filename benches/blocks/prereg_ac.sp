@@ -8,7 +8,7 @@ Ben en_h 0 V=v(vdda)-0.7
 * CLOSED LOOP
 Iibn vreg ibn 1.65u
 Iload vreg 0 22u
-Xdut vdda vreg 0 ibn kick en_h vreg braze_prereg
+Xdut vdda vreg 0 ibn kick en_h vreg ibias braze_prereg
 
 * OPEN LOOP
 * A large L closes the loop at DC and a large C injects the test signal at sense.
@@ -16,7 +16,7 @@ Vdda2 vdda2 0 dc {vdd}
 Ben2 en_h2 0 V=v(vdda2)-0.7
 Iibn2 vo ibn2 1.65u
 Iload2 vo 0 22u
-Xopen vdda2 vo 0 ibn2 kick2 en_h2 vi braze_prereg
+Xopen vdda2 vo 0 ibn2 kick2 en_h2 vi ibias2 braze_prereg
 Lbreak vo vi 1e6
 Cinject vi inj 1
 Vinject inj 0 dc 0 ac 1

@@ -11,7 +11,7 @@ Iibn vreg ibn 1.65u
 Iload vreg 0 22u
 Roff vreg 0 1e12
 
-Xdut vdda vreg 0 ibn kick en_h vreg braze_prereg
+Xdut vdda vreg 0 ibn kick en_h vreg ibias braze_prereg
 
 * The working point is the only one with both npn conducting; without node sets the solver can stop short of it.
 .nodeset v(vreg)=2.43 v(xdut.b)=1.11 v(xdut.e)=0.45 v(xdut.eb)=0.5 v(xdut.ca)=1.6 v(xdut.cb)=1.6 v(xdut.g)={vdd-0.8}

@@ -25,23 +25,30 @@ of the specification that is not built, are listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5991 V | | | top, schematic |
 | vref_corners | 0.582 to 0.618 V | 0.5991 V | 0.6016 V | 0.5968 V | top, schematic |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.04 to 1.91 mV (3 of 10 missed) | 0.04 to 1.34 mV (1 of 10 missed) | top, schematic, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | 11.5 ppm/C | 28.3 ppm/C | not measured | tc, schematic |
-| psrr_10k, DC to 10 kHz | at least 60 dB | 84.8 dB | 82.8 dB | 84.7 dB | psrr, schematic |
-| pm_amp | at least 50 deg | 50.3 deg | 53.5 deg | 44.6 deg (missed) | loop_amp, schematic |
-| pm_prereg | at least 50 deg | 100.7 deg | 90.6 deg | 82.4 deg | loop_prereg, schematic |
-| startup, 1 us ramp | at most 40 us | 32.8 us | 35.7 us | 31.4 us | startup, schematic |
-| startup, 100 us ramp | at most 40 us | 10.3 us | 15.7 us | 2.4 us | startup, schematic |
-| idd, clock stopped | at most 60 uA | 30.0 uA | | | idd, schematic |
-| psrr_1m (stretch) | at least 40 dB | 66.2 dB | 62.8 dB | 63.0 dB | psrr, schematic |
-| tc_typ (stretch) | at most 30 ppm/C | 11.5 ppm/C | | | tc, schematic |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.04 to 1.00 mV | 0.03 to 0.95 mV | top, schematic, mismatch |
+| tc_box, code held from 27 C | at most 80 ppm/C | 12.1 ppm/C | 29.5 ppm/C | 5.4 ppm/C | tc, schematic |
+| psrr_10k, DC to 10 kHz | at least 60 dB | 68.5 dB | 82.6 dB | 82.1 dB | psrr, schematic |
+| pm_amp | at least 50 deg | 56.3 deg | 54.4 deg | 58.4 deg | loop_amp, schematic |
+| pm_prereg | at least 50 deg | 116.6 deg | no figure (pending) | 103.3 deg | loop_prereg, schematic |
+| startup, 1 us ramp | at most 40 us | 30.8 us | 32.2 us | 30.4 us | startup, schematic |
+| startup, 100 us ramp | at most 40 us | 26.3 us | 27.2 us | -1.8 us | startup, schematic |
+| idd, clock stopped | at most 60 uA | 31.5 uA | | | idd, schematic |
+| psrr_1m (stretch) | at least 40 dB | 46.3 dB | 46.8 dB | 45.2 dB | psrr, schematic |
+| tc_typ (stretch) | at most 30 ppm/C | 12.1 ppm/C | | | tc, schematic |
 
-All figures are from the CI configuration's run on the schematic. The raw amplifier offset of
-the same samples, before trim, spans -3.20 to +3.10 mV. The tc bench gives no figure at fast,
-because the calibration transient there stops with 'timestep too small' in the kit's resistor
-model. The amplifier loop's phase margin is read as the angle between its return ratio at the
-unity crossing and -1 (see `doc/design_notes.rst`). The benches of a whole `signoff run` took 35 minutes
-on 8 cores in CI, and the whole of `.ci/run` took 2249 s on a fresh clone, over the 30-minute aim.
+Every figure is from `signoff run signoff/braze.toml` on the schematic, the run that CI makes.
+The raw amplifier offset of the same samples, before trim, spans -3.61 to +2.79 mV, and VREF
+spans 0.581 to 0.620 V, mostly from the npn13G2 area spread that the trim does not reach. Seven
+of the twenty samples end between 0.87 and 1.00 mV, because the comparator still decides the
+large trials wrongly (a raw -3.5 mV ends at code -16), so offset_trimmed is met by this draw with
+almost no margin. A negative start-up time means that VREF had settled, with ready high, before
+vdda crossed 3.0 V (at fast, ok rises near 2.7 V on the slow ramp). The pre-regulator loop has no
+figure at slow because its AC reading there is not trustworthy (see `doc/design_notes.rst`). The
+amplifier loop's return ratio is negative at DC at every corner, so its margin is read as the
+angle between the return ratio at the unity crossing and -1.
+
+A whole `signoff run` took 12.5 minutes on 8 cores, and a top run at tt about 80 s on its own.
+CI_TIME_LINE
 
 ## Getting started
 
@@ -57,9 +64,8 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 ```
 
 The planted circuit fault (`tests/faults/cc_half.patch`, a Miller capacitor drawn at half size) is
-run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp at tt from 50.3 to
-29.5 deg, but the check cannot count it while pm_amp still fails at fast without it, so it is listed
-in `signoff/pending`.
+run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp to 21.7, 23.2 and
+23.4 deg at tt, slow and fast, and the check counts it as caught.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
@@ -90,18 +96,19 @@ The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calib
 
 | Cell | Ports | Contents |
 |---|---|---|
-| braze_prereg | vdda vreg vss ibn kick en_h sense | Pass PMOS from vdda to vreg, driven by a gm stage that compares sense (tied to vreg) with a reference set by ibn. 5 pF on vreg, 2.4 pF on the ibn reference node. |
+| braze_prereg | vdda vreg vss ibn kick en_h sense ibias | Pass PMOS mirror from vdda to vreg, driven by an error pair on the collectors of a Brokaw pair of its own (1:8 npn13G2) that sits on a 2.19:1 divider of sense (tied to vreg), so vreg is about 2.45 V and does not depend on the core current. ibn ends in a diode (ibias) that the start-up block mirrors. 5 pF on vreg. |
 | braze_core | vreg vss vg x y vref ibn iptat | Four cascoded PMOS mirrors, Q1 as eight npn13G2 units and Q2 as one, R1, R2 and R3 as rppd strips. Matched legs give ibn and iptat. |
 | braze_amp | vreg vss inp inn out iptat lda ldb cal calb rst rstb | Two-stage amplifier, PMOS input pair with its tail from iptat, self-biased cascode load, Rz and Cc. cal opens Cc, rst resets the first-stage output. |
 | braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 | Sign-magnitude current DAC on the amplifier load, unit current from a PMOS on the mirror gate vg, h adds the half-LSB step. |
 | braze_calsw | vreg vss out vg x y inp inn hold holdb short shortb | Hold switch from out to vg, Chold from vg to vreg, input switches. |
-| braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv | Run detector (NMOS with its gate on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
+| braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv ibias | Run detector (NMOS with its gate on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
 | braze_lsup | vddd vhi vss in out outb | Cross-coupled up shifter. |
 | braze_lsdn | vddd vss in en out | Gated down shifter. |
 | braze_cal | clk en por ok cmp hold short cal rst s h m[4:0] ready code[5:0] | Calibration sequencer and SAR register. |
 
-The ports of the plan changed in four places. braze_prereg has a separate `sense` input so that
-its loop can be broken there. braze_startup drives the amplifier output (`vg` port) rather than
+The ports of the plan changed in five places. braze_prereg has a separate `sense` input so that
+its loop can be broken there, and it passes the diode that ends ibn to the start-up block as
+`ibias`, for the tail of the ok comparator. braze_startup drives the amplifier output (`vg` port) rather than
 the mirror gate, reads `y` for its run detector and puts out `vhv`. braze_trim takes the mirror
 gate `vg` for its unit current instead of vref. The switched cells take both polarities of each control (`calb`, `rstb`, `sb`,
 `hb`, `holdb`, `shortb`) from the up shifters.
