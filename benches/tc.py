@@ -39,7 +39,7 @@ def calibrate(folder, header, netlist, vddd):
         ".param t0=1u tramp=1u",
         project_lines("benches/power_up.sp"),
         ".temp 27",
-        ".options method=gear reltol=3e-5 gmin=1e-11 klu",
+        ".options method=gear reltol=2e-5 gmin=1e-11 klu",
         ".control",
         f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
         f"tran 20n {CALIBRATE_UNTIL}",
