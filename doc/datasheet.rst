@@ -100,47 +100,47 @@ Characteristics
      - top, slow and fast, schematic
    * - Temperature coefficient, code held from 27 C
      - box method, 0 to 110 C
-     - 11.5 ppm/C (tt), 28.3 ppm/C (slow); fast not measured (its calibration run stops)
+     - 12.1 ppm/C (tt), 29.5 ppm/C (slow), 5.4 ppm/C (fast)
      - 80 ppm/C
      - tc, schematic
    * - Supply rejection, DC to 10 kHz
      - lowest over the band
-     - 84.8 dB (tt), 82.8 dB (slow), 84.7 dB (fast)
+     - 81.8 dB (tt), 81.9 dB (slow), 84.0 dB (fast)
      - 60 dB
      - psrr, schematic
    * - Supply rejection at 1 MHz
      -
-     - 66.2 dB (tt), 62.8 dB (slow), 63.0 dB (fast)
+     - 46.2 dB (tt), 46.6 dB (slow), 45.6 dB (fast)
      - 40 dB (stretch)
      - psrr, schematic
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - 0.04 to 1.91 mV; 4 of 20 samples above 1 mV
+     - 0.03 to 2.54 mV; 4 of 20 samples above 1 mV
      - 1 mV
      - top with mismatch, schematic
    * - Raw amplifier offset before trim
      - same samples
-     - -3.20 to +3.10 mV
+     - -4.91 to +4.62 mV
      - reported
      - top with mismatch, schematic
    * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
      - 1 us and 100 us ramps
-     - 32.8 / 10.3 us (tt), 35.7 / 15.7 us (slow), 31.4 / 2.4 us (fast), 1 us / 100 us ramp
+     - 30.8 / 26.3 us (tt), 32.2 / 27.2 us (slow), 30.4 / -1.8 us (fast), 1 us / 100 us ramp
      - 40 us
      - startup, schematic
    * - Supply current, clock stopped
      - tt, 3.3 V, 27 C
-     - 30.0 uA
+     - 31.5 uA
      - 60 uA
      - idd, tt, schematic
    * - Phase margin, amplifier loop
      -
-     - 50.3 deg (tt), 53.5 deg (slow), 44.6 deg (fast)
+     - 53.6 deg (tt), 55.1 deg (slow), 58.4 deg (fast)
      - 50 deg
      - loop_amp, schematic
    * - Phase margin, pre-regulator loop
      -
-     - 100.7 deg (tt), 90.6 deg (slow), 82.4 deg (fast)
+     - 116.3 deg (tt), 126.0 deg (slow), 103.3 deg (fast)
      - 50 deg
      - loop_prereg, schematic
    * - Trim LSB and range at the amplifier input
@@ -167,11 +167,16 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
-  reach it. Over the top bench's mismatch samples VREF spans 0.589 to 0.631 V at slow and
-  0.580 to 0.629 V at fast. The model's yield run is not built yet.
+  reach it. Over the top bench's mismatch samples VREF spans 0.590 to 0.625 V at slow and
+  0.580 to 0.621 V at fast. The model's yield run is not built yet.
 - The amplifier loop's margin is read as the angle between its return ratio at the unity
-  crossing and -1. Its return ratio is negative at DC, because the loop from vreg through ibn
-  back to the pre-regulator stays closed when the amplifier loop is broken.
+  crossing and -1. Its return ratio is negative at DC, because with vg held the output stage's
+  load on vreg closes a regenerative loop through the amplifier's gain.
+- The supply rejection and both margins come from AC analyses after a transient operating
+  point, whose readings moved with circuit changes that should not matter. They are not yet
+  backed by a transient check.
+- A negative start-up time means that VREF had settled, with ready high, before vdda crossed
+  3.0 V. At fast on the 100 us ramp, ok rises near 2.7 V and calibration ends before 3.0 V.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold
   (visible at the left of the power-up plot).
 - Output noise has not been estimated yet.

@@ -163,7 +163,7 @@ Planted faults that stop the solver
    The first planted circuit faults moved VREF (Q1 with its eighth unit left floating, then
    R1 one unit short). Both made the top run at tt stop on 'timestep too small' (on Q2 in the
    second case), and a crash does not count as a catch. The planted fault now halves the Miller capacitor, which
-   the loop_amp bench reads as 29.5 deg at tt instead of 50.3 deg.
+   the loop_amp bench reads as 21.5 deg at tt instead of 53.6 deg.
 
 Code models set trtol to 1
    Any XSPICE code model (here the d_cosim logic and its bridges) makes ngspice drop trtol from 7
@@ -186,7 +186,15 @@ Merged resistor strings
    adds 70 Ohm over a width of 0.506 um. A merged instance drops the join contacts
    (-950 ppm/K) and puts each string's capacitance at its two ends, so tc at tt moved from 11.48
    to 12.17 ppm/C and psrr_1m from 66.2 to 64.9 dB in the same bench. VREF at tt did not move
-   (0.599121 V). The drawn layout keeps the joins.
+   (0.599121 V). The drawn layout keeps the joins. The amplifier's two load strings were merged
+   later in the same way, which cut a top run at tt from 93 s to 73 s.
+
+Sample stopped at the close
+   With the Brokaw pre-regulator and the merged strings, slow mismatch sample 8 of the CI run
+   stopped at 27.7 us, as the loop closes after calibration, on 'timestep too small' at Q1 of the
+   pre-regulator's Brokaw pair. rshunt=1e12, maxord=2 and trap did not help, and reltol=2e-5
+   and 1e-5 both finished. The power-up benches now run at ``reltol=2e-5``, and a top run at tt
+   takes 78 s.
 
 AC analysis after the transient operating point
    The loop_prereg bench at slow reads a return ratio of 12 to 19 dB with a phase of 180 deg at
@@ -194,10 +202,11 @@ AC analysis after the transient operating point
    voltage equal within 10 uV), the AC analysis gives 28.3 dB at 0 deg and 121 deg of margin when
    ``option method=trap`` is set before it, and -19.2 dB at 180 deg with gear, which the benches
    use. An AC analysis should not depend on the integration method, so at least one of the two is
-   wrong, and small changes elsewhere in the circuit also moved psrr_prereg_db at tt between 25
-   and 45 dB. We have not found the cause. loop_prereg now prints no margin unless the return
-   ratio is positive and above 1 at DC, so pm_prereg has no figure at slow and is listed as
-   pending.
+   wrong. Changes elsewhere that should not matter moved the readings too: drawing the
+   amplifier's resistor strings as one instance each moved psrr_prereg_db at tt from 24.8 to
+   41.8 dB, and turned the slow reading into 23.4 dB at 0 deg with 126 deg of margin. We have not
+   found the cause. loop_prereg now prints no margin unless the return ratio is positive and above
+   1 at DC, and the AC figures stay listed as not trusted until a transient check backs them.
 
 
 Calibration logic and its co-simulation

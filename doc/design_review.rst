@@ -62,9 +62,10 @@ Findings of the first review
      - moderate
      - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
      - Switch sized for R_on at most 1/(3 gm2).
-     - pm_amp at every corner in CI, with the switch in the loop: 56.3 deg at tt, 54.4 at
+     - pm_amp at every corner in CI, with the switch in the loop: 53.6 deg at tt, 55.1 at
        slow and 58.4 at fast, since the pre-regulator no longer sets vreg from ibn. The planted
-       fault cc_half lowers it to 21.7 to 23.4 deg and is caught.
+       fault cc_half lowers it to 21.5 to 23.4 deg and is caught. The AC readings behind these
+       figures are not yet backed by a transient check (ac_after_optran in the pending list).
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
@@ -78,10 +79,10 @@ Findings of the first review
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
      - Budgets of 30 dB (pre-regulator) and 35 dB (core with amplifier); the psrr bench prints
        both.
-     - psrr at every corner in CI: the pre-regulator gives 24.8 dB (tt) to 44.0 dB (slow) and
-       the core with amplifier 38.6 to 43.5 dB, 68.5 to 82.6 dB together. The pre-regulator's
-       figure at tt misses its 30 dB budget, and the AC readings after the transient operating
-       point are not yet trusted (see the design notes).
+     - psrr at every corner in CI: the pre-regulator gives 41.8 to 45.1 dB and the core with
+       amplifier 38.9 to 40.0 dB, 81.8 to 84.0 dB together. An earlier version of the circuit,
+       which differed only in how the amplifier's resistor strings were drawn, read 24.8 dB for
+       the pre-regulator at tt, so these AC readings are not yet trusted (see the design notes).
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.
@@ -105,8 +106,10 @@ Findings of the first review
      - moderate
      - CI time with about 30 long top runs.
      - A top run must stay under 1.5 minutes; faults only on short benches.
-     - A top run at tt takes 2.6 minutes (``make top``), so the target is missed. CI wall time
-       is printed by ``.ci/run``: 2249 s on a fresh clone, over the 30-minute aim. Open.
+     - A top run at tt takes 78 s on its own (``signoff sim ... top --corner tt``), after each
+       resistor string became one instance and the power-up benches moved to KLU at
+       ``reltol=2e-5``. ``.ci/run`` prints its wall and CPU time: 799 s and 82 CPU-minutes on a
+       fresh clone with 8 cores.
 
 Cases of the second review
 --------------------------

@@ -25,30 +25,31 @@ of the specification that is not built, are listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5991 V | | | top, schematic |
 | vref_corners | 0.582 to 0.618 V | 0.5991 V | 0.6016 V | 0.5968 V | top, schematic |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.04 to 1.00 mV | 0.03 to 0.95 mV | top, schematic, mismatch |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.03 to 2.54 mV (3 of 10 missed) | 0.12 to 1.04 mV (1 of 10 missed) | top, schematic, mismatch |
 | tc_box, code held from 27 C | at most 80 ppm/C | 12.1 ppm/C | 29.5 ppm/C | 5.4 ppm/C | tc, schematic |
-| psrr_10k, DC to 10 kHz | at least 60 dB | 68.5 dB | 82.6 dB | 82.1 dB | psrr, schematic |
-| pm_amp | at least 50 deg | 56.3 deg | 54.4 deg | 58.4 deg | loop_amp, schematic |
-| pm_prereg | at least 50 deg | 116.6 deg | no figure (pending) | 103.3 deg | loop_prereg, schematic |
+| psrr_10k, DC to 10 kHz | at least 60 dB | 81.8 dB | 81.9 dB | 84.0 dB | psrr, schematic |
+| pm_amp | at least 50 deg | 53.6 deg | 55.1 deg | 58.4 deg | loop_amp, schematic |
+| pm_prereg | at least 50 deg | 116.3 deg | 126.0 deg | 103.3 deg | loop_prereg, schematic |
 | startup, 1 us ramp | at most 40 us | 30.8 us | 32.2 us | 30.4 us | startup, schematic |
 | startup, 100 us ramp | at most 40 us | 26.3 us | 27.2 us | -1.8 us | startup, schematic |
 | idd, clock stopped | at most 60 uA | 31.5 uA | | | idd, schematic |
-| psrr_1m (stretch) | at least 40 dB | 46.3 dB | 46.8 dB | 45.2 dB | psrr, schematic |
+| psrr_1m (stretch) | at least 40 dB | 46.2 dB | 46.6 dB | 45.6 dB | psrr, schematic |
 | tc_typ (stretch) | at most 30 ppm/C | 12.1 ppm/C | | | tc, schematic |
 
-Every figure is from `signoff run signoff/braze.toml` on the schematic, the run that CI makes.
-The raw amplifier offset of the same samples, before trim, spans -3.61 to +2.79 mV, and VREF
-spans 0.581 to 0.620 V, mostly from the npn13G2 area spread that the trim does not reach. Seven
-of the twenty samples end between 0.87 and 1.00 mV, because the comparator still decides the
-large trials wrongly (a raw -3.5 mV ends at code -16), so offset_trimmed is met by this draw with
-almost no margin. A negative start-up time means that VREF had settled, with ready high, before
-vdda crossed 3.0 V (at fast, ok rises near 2.7 V on the slow ramp). The pre-regulator loop has no
-figure at slow because its AC reading there is not trustworthy (see `doc/design_notes.rst`). The
-amplifier loop's return ratio is negative at DC at every corner, so its margin is read as the
-angle between the return ratio at the unity crossing and -1.
+Every figure is from `signoff run signoff/braze.toml` on the schematic, in the CI run of a fresh
+clone. The raw amplifier offset of the same samples, before trim, spans -4.91 to +4.62 mV, and
+VREF spans 0.580 to 0.625 V, mostly from the npn13G2 area spread that the trim does not reach.
+The samples that miss offset_trimmed all have negative raw offsets and end with a code too far
+negative (a raw -2.07 mV ends at code -16), because the comparator still keeps large trials of
+the wrong sign. A negative start-up time means that VREF had settled, with ready high, before
+vdda crossed 3.0 V (at fast, ok rises near 2.7 V on the slow ramp). The amplifier loop's return
+ratio is negative at DC at every corner, so its margin is read as the angle between the return
+ratio at the unity crossing and -1. The AC figures (psrr and both margins) come from an AC
+analysis after a transient operating point whose readings moved with changes that should not
+matter, so they are listed in `signoff/pending` as not yet trusted (see `doc/design_notes.rst`).
 
-A whole `signoff run` took 12.5 minutes on 8 cores, and a top run at tt about 80 s on its own.
-CI_TIME_LINE
+A top run at tt takes 78 s on its own. The CI run of a fresh clone took 799 s on 8 cores, with
+82 minutes of CPU time in all (`.ci/run` prints both), and its `signoff run` 13 minutes.
 
 ## Getting started
 
@@ -64,7 +65,7 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 ```
 
 The planted circuit fault (`tests/faults/cc_half.patch`, a Miller capacitor drawn at half size) is
-run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp to 21.7, 23.2 and
+run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp to 21.5, 23.3 and
 23.4 deg at tt, slow and fast, and the check counts it as caught.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
