@@ -209,6 +209,12 @@ AC analysis after the transient operating point
    1 at DC, and the AC figures stay listed as not trusted until a transient check backs them.
 
 
+Inner loop measured from a new operating point
+   loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second
+   operating point. Where the held circuit is regenerative it lands elsewhere (the old design went
+   to vref near 0 V and vreg of 1.73 V), so the bench prints the inner figures only when the held
+   vref stays within 1 mV of the first operating point.
+
 Calibration logic and its co-simulation
 ---------------------------------------
 

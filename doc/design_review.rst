@@ -42,11 +42,12 @@ Findings of the first review
        data.
      - Reset of the first-stage output before every trial, four clocks a bit (five for the last
        three, one more than planned because of the cmp synchroniser), final half-LSB step.
-     - ``make comparator`` (fast, 110 C, alternating 0.15 mV): the positive trial decides in
+     - ``make comparator`` (fast, 110 C, alternating 0.15 mV, rerun with the amplifier's
+       strings as one instance, same result): the positive trial decides in
        875 ns, but the negative one does not fall through the threshold within its slot and
-       ends at 0.61 V. In the top runs with mismatch, samples with a raw offset near -2.5 mV
-       end with code -16 and 1.5 to 1.9 mV left, a wrong MSB decision. Open; offset_trimmed at
-       slow and fast with 10 samples in CI.
+       ends at 0.61 V. In the CI top runs with mismatch, 4 of 20 samples, all with raw offsets
+       of -2.1 to -4.9 mV, end with codes too far negative and 1.04 to 2.54 mV left. Open;
+       offset_trimmed at slow and fast with 10 samples in CI.
    * - DR4
      - serious
      - At slow, 3.0 V, a measure of v(vdda) = 3.0 V never fires.
@@ -56,7 +57,9 @@ Findings of the first review
      - serious
      - The first resistor values give VREF = 0.572 V and about +500 ppm/C.
      - Resistors restated with the kit's npn constants, then set by a DC sweep of the core.
-     - ``make core-tc`` (core alone, ideal amplifier, tt): VREF 0.599 V at 27 C, 11.9 ppm/C.
+     - ``make core-tc`` (core alone, ideal amplifier, tt): VREF 0.5991 V at 27 C and
+       12.6 ppm/C with each resistor string drawn as one instance (0.599 V and 11.9 ppm/C
+       before).
        vref_typ and tc_box rows in CI.
    * - DR6
      - moderate
