@@ -6,7 +6,11 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top test pytest signoff core-tc comparator clean
+DESIGN := design/braze_design.toml
+CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
+CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran logic_cosim
+
+.PHONY: all build netlists top test pytest signoff core-tc comparator crossings top-second-seed sequences device-voltages clean
 
 all: build top
 
@@ -26,9 +30,23 @@ include rtl/vlng.mk
 top: build
 	signoff sim signoff/braze.toml top --corner tt --samples 0
 
-# design runs kept out of CI; results are recorded in doc/design_review.rst
+# DESIGN RUNS
+# Kept out of CI, with their results recorded in doc/design_review.rst.
 core-tc: netlists
-	sim/run tt benches/blocks/core_tc.sp
+	signoff sim $(DESIGN) core_tc --corner tt --out build/design/core_tc
+
+crossings: build
+	signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/design/crossings
+
+sequences: build
+	signoff sim $(DESIGN) sequence_absent sequence_late sequence_dropout sequence_en --corner tt,slow,fast --out build/design/sequences
+
+device-voltages: build
+	signoff sim $(DESIGN) device_voltages --corner fast --at tramp=1u,100u --out build/design/device_voltages
+
+# A run that stops counts as a miss of its sample.
+top-second-seed: build
+	signoff sim $(DESIGN) top --corner slow,fast --seed 2 --out build/design/second_seed
 
 comparator: netlists
 	sim/run fast benches/blocks/comparator.sp

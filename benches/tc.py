@@ -6,17 +6,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "sim"))
-import assemble  # noqa: E402
-
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CALIBRATE_UNTIL = 45e-6
 TEMPS = (0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 110)
 NODES = {"vref": "vref", "h": "h"}
 
 
-def project_lines(relative):
-    return "\n".join(assemble.lines(ROOT / relative))
+def copy_macro(folder):
+    """The macro's SPICE files, with the logic model's path made absolute, as ngspice reads no $ROOT in it."""
+    for name in ("braze.sp", "braze_analog.sp", "braze_logic.sp"):
+        (folder / name).write_text((ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT)))
 
 
 def simulate(folder, name, text):
@@ -24,7 +23,7 @@ def simulate(folder, name, text):
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1500)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*[Ss]imulation interrupted|.*failed)", done.stdout):
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*[Ss]imulation interrupted|.*failed)", done.stdout + done.stderr):
         raise RuntimeError(f"{name}: ngspice failed, see {folder / name}.log")
     return done.stdout
 
@@ -34,10 +33,10 @@ def calibrate(folder, header, netlist, vddd):
     probes = {node: f"v({'xbraze.' if path != 'vref' else ''}{path})" for node, path in NODES.items()}
     text = "\n".join([
         "* calibration at 27 C",
-        f".include {header}", f".include {netlist}", f".include {STDCELLS}",
-        project_lines("spice/braze.sp"),
+        f".include {header}", f".include {netlist}",
+        ".include braze.sp",
         ".param t0=1u tramp=1u",
-        project_lines("benches/power_up.sp"),
+        f".include {ROOT}/benches/power_up.sp",
         ".temp 27",
         ".options method=gear reltol=2e-5 gmin=1e-11 klu",
         ".control",
@@ -65,7 +64,7 @@ def sweep(folder, header, netlist, values, vddd):
         text = "\n".join([
             f"* held code at {temp} C",
             f".include {header}", f".include {netlist}", f".include {STDCELLS}",
-            project_lines("spice/braze_analog.sp"),
+            ".include braze_analog.sp",
             "vsupply vdda 0 {vdd}", "vlogic vddd 0 {vddd}", "ren vddd en 1k",
             *drivers,
             "xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog",
@@ -95,6 +94,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
     try:
+        copy_macro(folder)
         values = calibrate(folder, header, netlist, vddd)
         sweep(folder, header, netlist, values, vddd)
     except (RuntimeError, subprocess.TimeoutExpired, KeyError) as error:

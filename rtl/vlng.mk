@@ -26,13 +26,6 @@ $(VLNG_DIR)/braze_cal_vlng.so: rtl/braze_cal.sv rtl/braze_cal_vlng.sv rtl/vlng.m
 	  $(abspath rtl/braze_cal_vlng.sv) $(abspath rtl/braze_cal.sv) > vlnggen.log 2>&1
 	mv $(VLNG_DIR)/.so $@
 
-# KIT STDCELL NETLIST
-# sim/run inlines every .include it meets and cannot expand $PDK_ROOT, so decks include this
-# link under $ROOT. The sign-off deck reader drops it by its name, as it drops the kit's models.
-build/kit/sg13g2_stdcell.spice:
-	mkdir -p build/kit
-	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
-
 # LOGIC TESTBENCH
 .PHONY: logic-bench
 

@@ -25,23 +25,27 @@ xtrim vreg vss vgcore lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_t
 xcalsw vreg vss out vgservo x y inp inn hold_h hold_hb short_h short_hb braze_calsw
 
 * UP SHIFTERS
-xls_en vddd vhv vss en en_h en_hb braze_lsup
-xls_hold vddd vreg vss hold hold_h hold_hb braze_lsup
-xls_short vddd vreg vss short short_h short_hb braze_lsup
-xls_cal vddd vreg vss cal cal_h cal_hb braze_lsup
-xls_rst vddd vreg vss rst rst_h rst_hb braze_lsup
-xls_s vddd vreg vss s s_h s_hb braze_lsup
-xls_h vddd vreg vss h h_h h_hb braze_lsup
-xls_m0 vddd vreg vss m0 m0_h m0_hb braze_lsup
-xls_m1 vddd vreg vss m1 m1_h m1_hb braze_lsup
-xls_m2 vddd vreg vss m2 m2_h m2_hb braze_lsup
-xls_m3 vddd vreg vss m3 m3_h m3_hb braze_lsup
-xls_m4 vddd vreg vss m4 m4_h m4_hb braze_lsup
+* Without vddd each is forced to normal mode, en_h high and the others low.
+xls_en vddd vhv vss en vss absent_h en_h en_hb braze_lsup
+xls_hold vddd vreg vss hold absent_h vss hold_h hold_hb braze_lsup
+xls_short vddd vreg vss short absent_h vss short_h short_hb braze_lsup
+xls_cal vddd vreg vss cal absent_h vss cal_h cal_hb braze_lsup
+xls_rst vddd vreg vss rst absent_h vss rst_h rst_hb braze_lsup
+xls_s vddd vreg vss s absent_h vss s_h s_hb braze_lsup
+xls_h vddd vreg vss h absent_h vss h_h h_hb braze_lsup
+xls_m0 vddd vreg vss m0 absent_h vss m0_h m0_hb braze_lsup
+xls_m1 vddd vreg vss m1 absent_h vss m1_h m1_hb braze_lsup
+xls_m2 vddd vreg vss m2 absent_h vss m2_h m2_hb braze_lsup
+xls_m3 vddd vreg vss m3 absent_h vss m3_h m3_hb braze_lsup
+xls_m4 vddd vreg vss m4 absent_h vss m4_h m4_hb braze_lsup
 
 * DOWN SHIFTERS
 xld_cmp vddd vss out cal cmp braze_lsdn
 xld_ok vddd vss ok_h vddd ok braze_lsdn
-xld_por vddd vss por_h vddd por braze_lsdn
+xld_por vddd vss por_h vddd por_vdda braze_lsdn
+
+* VDDD POWER-ON
+xporv vddd vreg vss por_vdda por absent_h braze_porv
 
 * WIRE LOADS
 cw_vgservo vgservo vss 5f
@@ -58,6 +62,7 @@ cw_out out vss 8f
 cw_vhv vhv vss 5f
 cw_ok_h ok_h vss 5f
 cw_por_h por_h vss 5f
+cw_absent_h absent_h vss 15f
 cw_hold hold_h vss 5f
 cw_holdb hold_hb vss 5f
 cw_short short_h vss 5f

@@ -1,4 +1,4 @@
-.include "$ROOT/build/kit/sg13g2_stdcell.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 .subckt braze_logic vddd vss clk en por ok cmp hold short cal rst s h m0 m1 m2 m3 m4 ready code0 code1 code2 code3 code4 code5
 

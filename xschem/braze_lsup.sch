@@ -8,6 +8,8 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=vddd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vhi}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=vss}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=in}
+C {ipin.sym} -300 -120 0 0 {name=p7 lab=lo}
+C {ipin.sym} -300 -90 0 0 {name=p8 lab=hi}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=out}
 C {opin.sym} -300 -150 0 0 {name=p6 lab=outb}
 T {input inverter} -40 -200 0 0 0.3 0.3 {}
@@ -72,3 +74,16 @@ C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=outb}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=outb_n}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
+T {forced state without vddd} 1500 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {lo forces out low, beats M5} 1590 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 70 0 1 {name=l41 lab=outb_n}
+C {lab_pin.sym} 1480 100 0 0 {name=l42 lab=lo}
+C {lab_pin.sym} 1520 130 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1520 100 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hi forces out high, beats M3} 1890 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 70 0 1 {name=l45 lab=out_n}
+C {lab_pin.sym} 1780 100 0 0 {name=l46 lab=hi}
+C {lab_pin.sym} 1820 130 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1820 100 0 1 {name=l48 lab=vss}

@@ -1,5 +1,5 @@
 braze_lsdn transient, delay and idle current
-.include "$ROOT/build/kit/sg13g2_stdcell.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .options method=gear reltol=1e-4
 .param vhi={vddd < 1.1 ? 2.0 : (vddd > 1.3 ? 2.95 : 2.4)}
 .csparam low_mid={vddd/2}

@@ -1,5 +1,5 @@
 braze_lsup transient, delay and idle current
-.include "$ROOT/build/kit/sg13g2_stdcell.spice"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .options method=gear reltol=1e-4
 .param vhi={vddd < 1.1 ? 2.0 : (vddd > 1.3 ? 2.95 : 2.4)}
 .csparam low_mid={vddd/2}
@@ -15,7 +15,7 @@ vstim stim 0 pwl(0 0 1u 0 1.01u {vddd} 3u {vddd} 3.01u 0)
 xdrv in stim vbuf 0 sg13g2_buf_1
 
 * DEVICE AND LOAD
-xdut vddd vhi 0 in out outb braze_lsup
+xdut vddd vhi 0 in 0 0 out outb braze_lsup
 cout out 0 20f
 coutb outb 0 20f
 

@@ -29,8 +29,8 @@ Rload vreg 0 190k
 Cvref vref 0 1p
 
 Xcore core_vreg 0 vg x y vref core_ibn iptat braze_core
-Xpre pre_vdda vreg 0 ibn kick en_h braze_prereg
-Xsu su_vdda vreg 0 su_vg ibn vref su_kick ok_h por_h en_h vhv braze_startup
+Xpre pre_vdda vreg 0 ibn kick en_h vreg ibias braze_prereg
+Xsu su_vdda vreg 0 su_vg ibn vref y su_kick ok_h por_h en_h vhv ibias braze_startup
 
 .control
 save src vdda vreg vref vg ok_h por_h vhv en_h ibn kick x y i(vsense_su) i(vsense_pre) i(vsense_core) i(vsense_ibn) i(vsense_kick) i(vsense_vg) xsu.kick_on xsu.nrun

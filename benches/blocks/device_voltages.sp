@@ -1,0 +1,16 @@
+Braze device voltages: power-up and calibration with every node saved
+.include ../../spice/braze.sp
+
+.param t0=1u tramp=1u
+
+.include ../power_up.sp
+
+.options method=gear reltol=2e-5 gmin=1e-11 klu
+.tran 20n {t0+tramp+45u}
+
+.control
+save all
+run
+write nodes.raw
+.endc
+.end
