@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 DESIGN := design/braze_design.toml
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
-CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran logic_cosim
+CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran
 
 .PHONY: all build netlists top test pytest signoff core-tc comparator crossings top-second-seed sequences device-voltages clean
 

@@ -12,7 +12,8 @@ xniptat niptat niptat 0 0 sg13_hv_nmos w=2u l=10u ng=1 m=1
 * IDEAL LOOP AMPLIFIER
 * A positive x - y raises vg and so lowers the core current.
 vquiet quiet 0 1.4
-eloop vg quiet x y 1e4
+* A gain of 1e4 found no operating point at ss MOS with bcs passives.
+eloop vg quiet x y 3e3
 
 .nodeset v(vg)=1.4 v(x)=0.67 v(y)=0.67 v(vref)=0.6
 

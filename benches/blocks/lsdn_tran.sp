@@ -1,7 +1,8 @@
 braze_lsdn transient, delay and idle current
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .options method=gear reltol=1e-4
-.param vhi={vddd < 1.1 ? 2.0 : (vddd > 1.3 ? 2.95 : 2.4)}
+* input high level of vhv, which brackets vreg
+.param vhi={0.8*vdd}
 .csparam low_mid={vddd/2}
 .csparam high_mid={vhi/2}
 
