@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top test pytest signoff core-tc comparator clean
+.PHONY: all build netlists layout top test pytest signoff core-tc comparator clean
 
 all: build top
 
@@ -21,6 +21,16 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/vlng.mk
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/braze_core.gds
+
+build/layout/braze_core.gds: layout/braze_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null
+	@test -s $@ || (tail -20 build/layout/braze_core.log; false)
 
 # BENCHES
 top: build
@@ -39,7 +49,7 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:

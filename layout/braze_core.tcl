@@ -1,0 +1,429 @@
+# Run with magic -dnull -noconsole -rcfile <kit magicrc> layout/braze_core.tcl from build/layout.
+# Writes braze_core.mag and braze_core.gds there.
+
+random seed 1
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load braze_core -silent
+select top cell
+snap internal
+
+# HELPERS
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via stack from layer "from" up to layer "to" (1 is metal1) centred on x y
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        square via$level $x $y 0.2
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc port_label {name layer x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    port make
+}
+
+# Generate one device cell and return its name
+proc device {type args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type probe_$type {*}$args
+    set cell [instance list celldef probe_$type]
+    select cell probe_$type
+    delete
+    return $cell
+}
+
+# Place a generated device with its centre at x y
+proc place {cell name x y} {
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# DEVICES
+
+set mirror [device sg13_hv_pmos w 8 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set cascode [device sg13_hv_pmos w 8 l 2 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set quarter [device sg13_hv_pmos w 2 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set weak [device sg13_hv_pmos w 1 l 20 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set sink [device sg13_hv_nmos w 2 l 10 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+# lvs sums the lengths of series strips, while the schematic's strings add
+# 0.2757 um for each inner pair of heads, so the unit is drawn 17.62 um long
+# rather than 17.5 um to bring every string within 1 %.
+set strip_length 17.62
+set strip [device rppd w 0.5 l $strip_length bar 0 guard 0]
+
+# FLOORPLAN
+# Resistor row centred on row_y, with link tracks above and below and the
+# metal4 buses above it. The mirror and cascode rows sit over the buses, the
+# npn array to their right, the two nmos below the resistor row. The 5 pF
+# capacitor lies over the left half on metal5 and TopMetal1.
+
+set pitch 0.98
+set row_y 20.5
+set head [expr {$strip_length / 2.0 + 0.385}]
+proc strip_x {n} {return [expr {2.0 + 0.98 * $n}]}
+proc track_y {side k} {
+    global row_y head
+    return [expr {$row_y + $side * ($head + 0.55 + 0.9 * ($k - 1))}]
+}
+
+array set bus {q1 32.8 x 34.2 y 35.6 vref 37.0 vss 38.4}
+set bus_left 0.5
+set bus_right 133.5
+
+set cascode_y 44.7
+set mirror_y 54.5
+set vcp_y [expr {$cascode_y - 4.5}]
+set vg_y [expr {$mirror_y + 4.5}]
+set rail_y 61.05
+
+# BUSES
+foreach net {q1 x y vref vss} {
+    hwire metal4 $bus($net) $bus_left $bus_right 0.6
+}
+
+# RESISTOR ARRAY
+# Units of R2A (a) and R2B (b) alternate over each outer half, R3 (c) and R1
+# (r) sit in the middle, and the right half mirrors the left, so every
+# resistor has its centroid at the array centre.
+
+set units(a) {}
+set units(b) {}
+for {set n 1} {$n <= 54} {incr n} {
+    if {$n % 2} {lappend units(a) $n} else {lappend units(b) $n}
+}
+set right_a {}
+set right_b {}
+for {set n 77} {$n <= 130} {incr n} {
+    if {$n % 2} {lappend right_b $n} else {lappend right_a $n}
+}
+set units(c) {55 56 57 58 59 60 61 62 63}
+set units(r) {64 65}
+set right(a) $right_a
+set right(b) $right_b
+set right(c) {68 69 70 71 72 73 74 75 76}
+set right(r) {66 67}
+
+# The generator's metal2 head pads are under the minimum area, so each is widened
+for {set n 0} {$n <= 131} {incr n} {
+    set x [strip_x $n]
+    place $strip XR$n $x $row_y
+    foreach side {-1 1} {
+        set y1 [expr {$row_y + $side * ($head - 0.33)}]
+        set y2 [expr {$row_y + $side * ($head + 0.04)}]
+        rect metal2 [expr {$x - 0.23}] [expr {min($y1, $y2)}] [expr {$x + 0.23}] [expr {max($y1, $y2)}]
+    }
+}
+
+# Metal1 riser from a strip head to a link track and its via
+proc riser {n side k} {
+    global row_y head
+    set x [strip_x $n]
+    set y [track_y $side $k]
+    vwire metal1 $x [expr {$row_y + $side * $head}] $y 0.3
+    square via1 $x $y 0.2
+}
+
+proc link {a b side k} {
+    riser $a $side $k
+    riser $b $side $k
+    hwire metal2 [track_y $side $k] [strip_x $a] [strip_x $b]
+}
+
+array set track {a 1 b 2 c 1 r 1}
+array set cross {a 5 b 4 c 3 r 1}
+foreach name {a b c r} {
+    set order [concat $units($name) $right($name)]
+    set last_left [lindex $units($name) end]
+    set side 1
+    for {set i 0} {$i < [llength $order] - 1} {incr i} {
+        set side [expr {-$side}]
+        set from [lindex $order $i]
+        set k $track($name)
+        if {$from == $last_left} {set k $cross($name)}
+        link $from [lindex $order [expr {$i + 1}]] $side $k
+    }
+}
+
+# Strip terminals rise on metal1 to their bus
+proc terminal {n net} {
+    global row_y head bus
+    set x [strip_x $n]
+    vwire metal1 $x [expr {$row_y + $head}] $bus($net) 0.3
+    stack $x $bus($net) 1 4
+}
+
+terminal 1 x
+terminal 64 x
+terminal 2 y
+terminal 55 vref
+terminal 129 vref
+terminal 130 vref
+terminal 76 vss
+terminal 67 q1
+
+# End dummies are shorted round their outer side and tied to vss
+foreach {n outer} {0 -1.1 131 1.1} {
+    set x [strip_x $n]
+    set xo [expr {$x + $outer}]
+    vwire metal1 $xo [expr {$row_y - $head}] [expr {$row_y + $head}] 0.3
+    hwire metal1 [expr {$row_y - $head + 0.145}] $x $xo 0.29
+    hwire metal1 [expr {$row_y + $head - 0.145}] $x $xo 0.29
+    terminal $n vss
+}
+
+# MIRROR AND CASCODE ROWS
+# Columns from the left: dummy, M5, M3, M1, M2, M4, M6, dummy. Each mirror
+# sits over its cascode, source on the left.
+
+set columns {dummy 5 3 1 2 4 6 dummy}
+array set output {5 ibn 3 vref 1 x 2 y 4 vref 6 iptat}
+proc column_x {i} {return [expr {6.5 + 10.6 * $i}]}
+
+# Metal1 corners tying both gate bars of a device to both of its sides
+proc tie_device {x y w l} {
+    foreach sx {-1 1} {
+        foreach sy {-1 1} {
+            set x1 [expr {$x + $sx * ($l / 2.0 - 0.06)}]
+            set x2 [expr {$x + $sx * ($l / 2.0 + 0.34)}]
+            set y1 [expr {$y + $sy * ($w / 2.0 - 0.07)}]
+            set y2 [expr {$y + $sy * ($w / 2.0 + 0.325)}]
+            rect metal1 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+        }
+    }
+}
+
+set i 0
+foreach leg $columns {
+    set xc [column_x $i]
+    set xs [expr {$xc - 4.19}]
+    if {$leg eq "dummy"} {
+        place $mirror XMD$i $xc $mirror_y
+        place $cascode XMCD$i $xc $cascode_y
+        tie_device $xc $mirror_y 8 8
+        tie_device $xc $cascode_y 8 2
+        square via1 [expr {$xc - 1.19}] $cascode_y 0.2
+        vwire metal2 [expr {$xc - 1.19}] $cascode_y [expr {$mirror_y - 2}]
+        hwire metal2 [expr {$mirror_y - 2}] [expr {$xc - 1.19}] $xs
+        square via1 $xs [expr {$mirror_y - 2}] 0.2
+    } else {
+        place $mirror XM$leg $xc $mirror_y
+        place $cascode XMC$leg $xc $cascode_y
+
+        # gate pads to the vg and vcp lines
+        rect metal1 [expr {$xc - 1}] [expr {$mirror_y + 4.115}] [expr {$xc + 1}] [expr {$vg_y + 0.35}]
+        square via1 $xc $vg_y 0.2
+        rect metal1 [expr {$xc - 0.94}] [expr {$vcp_y - 0.35}] [expr {$xc + 0.94}] [expr {$cascode_y - 4.115}]
+        square via1 $xc $vcp_y 0.2
+
+        # mirror drain to cascode source
+        set xd [expr {$xc + 4.19}]
+        set xcs [expr {$xc - 1.19}]
+        square via1 $xd [expr {$mirror_y - 2}] 0.2
+        vwire metal2 $xd [expr {$mirror_y - 2}] [expr {$cascode_y + 2}]
+        hwire metal2 [expr {$cascode_y + 2}] $xcs $xd
+        square via1 $xcs [expr {$cascode_y + 2}] 0.2
+
+        # cascode drain down to its bus, or a labelled stub
+        set xo [expr {$xc + 1.19}]
+        set net $output($leg)
+        stack $xo [expr {$cascode_y - 2}] 1 3
+        if {[info exists bus($net)]} {
+            vwire metal3 $xo [expr {$cascode_y - 2}] $bus($net)
+            square via3 $xo $bus($net) 0.2
+        } else {
+            vwire metal3 $xo [expr {$cascode_y - 2}] [expr {$cascode_y - 3}]
+            port_label $net metal3 $xo [expr {$cascode_y - 3}]
+        }
+    }
+
+    # source to the vreg rail
+    stack $xs [expr {$mirror_y + 2}] 1 3
+    vwire metal3 $xs [expr {$mirror_y + 2}] $rail_y
+    incr i
+}
+
+# BIAS LEGS
+# MB1 sits right of the mirror row and MB4 right of the cascode row; MB2 and
+# MB3 sit below the resistor row, fed by metal3 risers.
+
+set mb1_x 101.0
+set mb4_x 97.5
+set mb2_x 100.0
+set mb3_x 86.0
+set nmos_y 3.5
+place $quarter XMB1 $mb1_x $mirror_y
+place $weak XMB4 $mb4_x $cascode_y
+place $sink XMB2 $mb2_x $nmos_y
+place $sink XMB3 $mb3_x $nmos_y
+
+rect metal1 [expr {$mb1_x - 1}] [expr {$mirror_y + 1.115}] [expr {$mb1_x + 1}] [expr {$vg_y + 0.35}]
+square via1 $mb1_x $vg_y 0.2
+stack [expr {$mb1_x - 4.19}] $mirror_y 1 3
+vwire metal3 [expr {$mb1_x - 4.19}] $mirror_y $rail_y
+set nb_x [expr {$mb1_x + 4.19}]
+stack $nb_x $mirror_y 1 3
+
+rect metal1 [expr {$mb4_x - 1}] [expr {$vcp_y - 0.35}] [expr {$mb4_x + 1}] [expr {$cascode_y - 0.615}]
+square via1 $mb4_x $vcp_y 0.2
+rect metal1 [expr {$mb4_x + 9.94}] [expr {$cascode_y - 0.825}] [expr {$mb4_x + 10.34}] [expr {$cascode_y - 0.43}]
+stack [expr {$mb4_x - 10.19}] $cascode_y 1 3
+vwire metal3 [expr {$mb4_x - 10.19}] $cascode_y $rail_y
+
+# MB2 is a diode, MB3 copies it into vcp
+rect metal1 [expr {$mb2_x + 4.94}] [expr {$nmos_y + 0.93}] [expr {$mb2_x + 5.34}] [expr {$nmos_y + 1.325}]
+hwire metal1 [expr {$nmos_y + 1.22}] [expr {$mb3_x + 4.9}] [expr {$mb2_x - 4.9}] 0.21
+stack $nb_x $nmos_y 1 3
+vwire metal3 $nb_x $nmos_y $mirror_y
+set vcp_x [expr {$mb3_x + 5.19}]
+stack $vcp_x $nmos_y 1 3
+vwire metal3 $vcp_x $nmos_y $vcp_y
+square via2 $vcp_x $vcp_y 0.2
+
+hwire metal2 $vg_y [column_x 1] $mb1_x
+hwire metal2 $vcp_y [column_x 1] $mb4_x
+
+# SUBSTRATE AND WELL TIES
+set tie_y 0.9
+rect hvptap 0.8 [expr {$tie_y - 0.4}] 132.7 [expr {$tie_y + 0.4}]
+rect hvptapc 1.0 [expr {$tie_y - 0.2}] 132.5 [expr {$tie_y + 0.2}]
+foreach x [list [expr {$mb2_x - 5.19}] [expr {$mb3_x - 5.19}]] {
+    square via1 $x $nmos_y 0.2
+    vwire metal2 $x $nmos_y $tie_y
+    square via1 $x $tie_y 0.2
+}
+set tie_drop 70.0
+stack $tie_drop $tie_y 1 3
+vwire metal3 $tie_drop $tie_y $bus(vss)
+square via3 $tie_drop $bus(vss) 0.2
+
+# well ties along the top and the bottom of the well; the bottom one reaches
+# vreg through the dummy columns
+rect nwell 0.6 38.3 109.2 62.5
+rect hvntap 1.3 61.0 108.5 61.8
+rect hvntapc 1.5 61.2 108.3 61.6
+rect hvntap 1.3 39.0 108.5 39.8
+rect hvntapc 1.5 39.2 108.3 39.6
+foreach i {0 7} {
+    set x [expr {[column_x $i] - 1.34}]
+    rect metal1 $x 39.2 [expr {$x + 0.3}] [expr {$cascode_y - 4.2}]
+}
+rect metal3 1.5 60.5 108.3 61.6
+for {set x 3.0} {$x < 108} {set x [expr {$x + 10.6}]} {
+    stack $x 61.4 1 3
+}
+
+# NPN ARRAY
+# Q2 in the centre of eight Q1 units. Base and collector are strapped on
+# metal1 to a via stack above each unit, emitters join on metal2 rows.
+
+set npn_x {114.0 121.4 128.8}
+set npn_y {46.3 54.0 61.7}
+for {set row 0} {$row < 3} {incr row} {
+    set cy [lindex $npn_y $row]
+    for {set col 0} {$col < 3} {incr col} {
+        set cx [lindex $npn_x $col]
+        if {$row == 1 && $col == 1} {set name XQ2} else {set name XQ1_$row$col}
+        place npn13G2 $name $cx $cy
+        rect metal1 [expr {$cx + 1.2}] [expr {$cy - 1.26}] [expr {$cx + 1.5}] [expr {$cy + 2.5}]
+        rect metal1 [expr {$cx + 0.9}] [expr {$cy - 1.26}] [expr {$cx + 1.5}] [expr {$cy - 1.02}]
+        rect metal1 [expr {$cx + 0.9}] [expr {$cy + 1.01}] [expr {$cx + 1.5}] [expr {$cy + 1.25}]
+        stack [expr {$cx + 1.35}] [expr {$cy + 2.3}] 1 3
+    }
+    hwire metal2 $cy [expr {[lindex $npn_x 0] - 0.7}] [expr {[lindex $npn_x 2] + 0.7}] 1.4
+}
+
+# q1 on metal3 round Q2; Q2 leaves on metal4 to the right edge
+set strap_y [lmap cy $npn_y {expr {$cy + 2.3}}]
+set strap_x [lmap cx $npn_x {expr {$cx + 1.35}}]
+foreach row {0 2} {
+    hwire metal3 [lindex $strap_y $row] [lindex $strap_x 0] [lindex $strap_x 2]
+}
+foreach col {0 2} {
+    vwire metal3 [lindex $strap_x $col] [lindex $strap_y 0] [lindex $strap_y 2]
+}
+vwire metal3 [lindex $strap_x 0] [lindex $strap_y 0] $bus(q1)
+square via3 [lindex $strap_x 0] $bus(q1) 0.2
+
+set q2_x [lindex $strap_x 1]
+set q2_y [lindex $strap_y 1]
+set edge_x 133.0
+square via3 $q2_x $q2_y 0.2
+hwire metal4 $q2_y $q2_x $edge_x
+square via3 $edge_x $q2_y 0.2
+vwire metal3 $edge_x $q2_y $bus(y)
+square via3 $edge_x $bus(y) 0.2
+
+# emitter rows down to vss and a substrate tie under the array
+set emitter_x 110.6
+vwire metal2 $emitter_x [lindex $npn_y 0] [lindex $npn_y 2]
+foreach cy $npn_y {hwire metal2 $cy $emitter_x [lindex $npn_x 0] 1.4}
+vwire metal2 $emitter_x [lindex $npn_y 0] $bus(vss)
+stack $emitter_x $bus(vss) 2 4
+rect ptap 110.2 41.0 132.7 41.8
+rect ptapc 110.4 41.2 132.5 41.6
+square via1 $emitter_x 41.4 0.2
+
+# CAPACITOR
+# Bottom plate on metal5 to vss, top plate on TopMetal1 to vref through an
+# island right of the plate.
+
+set cap_x 1.5
+set cap_y 1.5
+set cap_side 58.0
+rect metal5 $cap_x $cap_y [expr {$cap_x + $cap_side + 1.2}] [expr {$cap_y + $cap_side + 1.2}]
+rect mimcap [expr {$cap_x + 0.6}] [expr {$cap_y + 0.6}] [expr {$cap_x + $cap_side + 0.6}] [expr {$cap_y + $cap_side + 0.6}]
+rect mimcc [expr {$cap_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$cap_x + $cap_side + 0.4}] [expr {$cap_y + $cap_side + 0.4}]
+square via4 30.0 $bus(vss) 0.2
+set island_x 64.0
+square metal5 $island_x $bus(vref) 1.1
+square via4 $island_x $bus(vref) 0.2
+square via5 $island_x $bus(vref) 0.8
+rect metal6 [expr {$cap_x + $cap_side}] [expr {$bus(vref) - 1.4}] [expr {$island_x + 1.1}] [expr {$bus(vref) + 1.4}]
+
+# PORTS
+port_label vreg metal3 50.0 61.05
+port_label vss metal4 120.0 $bus(vss)
+port_label vg metal2 [expr {[column_x 3] + 2.5}] $vg_y
+port_label x metal4 120.0 $bus(x)
+port_label y metal4 120.0 $bus(y)
+port_label vref metal4 120.0 $bus(vref)
+
+# MARKERS
+# One thick-oxide marker over the block except the npn array, which Magic
+# reads as npn13G2V under it, and EXTBlock over the rppd strips, which Magic
+# does not write itself. Mask hints are given in microns here;
+# this Magic writes them to GDS but drops their values from the .mag.
+select top cell
+property MASKHINTS_THKOX "0 0 134.5 42.1 0 42.1 109.8 65.7"
+property MASKHINTS_EXTBLOCK "1.3 [expr {$row_y - $head - 0.4}] 131.1 [expr {$row_y + $head + 0.4}]"
+
+# OUTPUT
+select top cell
+writeall force braze_core $mirror $cascode $quarter $weak $sink $strip
+gds write braze_core.gds
+quit -noprompt
