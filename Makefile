@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists layout top test pytest signoff core-tc comparator clean
+.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator clean
 
 all: build top
 
@@ -32,6 +32,10 @@ build/layout/braze_core.gds: layout/braze_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null
 	@test -s $@ || (tail -20 build/layout/braze_core.log; false)
 
+# own measure of LU.b and the wide-metal spaces, beside the kit's deck in signoff
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/braze_core.gds
+
 # BENCHES
 top: build
 	signoff sim signoff/braze.toml top --corner tt --samples 0
@@ -44,7 +48,7 @@ comparator: netlists
 	sim/run fast benches/blocks/comparator.sp
 
 # TESTS
-test: build pytest signoff
+test: build pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
