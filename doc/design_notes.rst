@@ -245,3 +245,85 @@ Level shifters
 Negative down-shifter delay
    The NAND of ``braze_lsdn`` switches near 0.6 V, well before the middle of a 10 ns input edge,
    so the measured delay came out negative. The bench now drives 1 ns edges.
+
+Core layout
+-----------
+
+``layout/braze_core.tcl`` draws braze_core in Magic with the kit's device generators, and reads
+the npn13G2 cell from the kit's GDS library. ``make layout`` writes
+``build/layout/braze_core.gds``, which ``signoff/braze_core.toml`` judges. The block is
+134.5 um by 65.7 um, 8,837 um2 of drawn area against the 0.012 mm2 budget.
+
+From the bottom, the floorplan holds:
+
+- a substrate tie along the bottom edge, with MB2 and MB3 above it;
+- the resistor row, 130 rppd strips of 0.5 um by 17.62 um and a shorted dummy at each end, with
+  the series links on metal2 tracks above and below the strips;
+- five metal4 buses (q1, x, y, vref, vss) that collect the string ends and the mirror outputs;
+- the mirror row (dummy, M5, M3, M1, M2, M4, M6, dummy) with each cascode under its mirror, and
+  MB1 and MB4 at its right end, in one well tied along its top and bottom;
+- the 3x3 npn13G2 array right of the mirrors, with Q2 in the centre.
+
+The 5 pF capacitor is one 58 um square over the left half of the block, on metal5 and TopMetal1
+above all the routing. Its bottom plate is vss and screens the strips and buses under it.
+
+We matched the core as follows:
+
+- R2A and R2B strips alternate across each outer part of the row, R3 and then R1 sit in the
+  middle, and the right half mirrors the left, so every resistor has its centroid at the
+  row's centre.
+- M1 and M2 are the centre columns of the mirror row, M3 and M4 are next to them, M5 and M6 are
+  outside those, and a dummy closes each end. Each device is one finger, so the row is
+  symmetric but not interdigitated.
+- Q1's eight units surround Q2.
+
+The figures below are from ``signoff run signoff/braze_core.toml`` except where named. The
+core_vref bench holds the extracted core on an ideal 2.4 V vreg with an ideal loop amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc, the kit's KLayout deck
+     - 0 errors
+   * - lvs
+     - match
+   * - Drawn area
+     - 8,836.6 um2
+   * - Extracted wiring capacitance
+     - 621 fF
+   * - core_vref at tt, slow, fast
+     - 0.5989, 0.6014, 0.5966 V (schematic, ``signoff sim --schematic``: 0.5991, 0.6015, 0.5969 V)
+   * - LU.b, ``make rules``
+     - 3.2 um at most from N+ to a substrate tie (limit 20 um)
+   * - Wide-metal spaces, ``make rules``
+     - smallest 0.25 um on Metal1 (rule 0.22 um), 0.50 um on Metal2 and 0.80 um on Metal4
+       (rule 0.24 um)
+
+Resistor strings short in lvs
+   The schematic draws each string as one rppd of N x 17.5 um plus 0.2757 um for each inner
+   pair of heads, which simulates like N separate 17.5 um strips with the model's 70 Ohm heads.
+   lvs adds the lengths of series strips and knows nothing of the heads, so with 17.5 um strips
+   R1 read 70 um against 70.83 um, and R2A and R2B 945 um against 959.6 um, outside its 1%
+   tolerance. The strips are drawn 17.62 um long, which brings every string within 1% (R2A and
+   R2B at -0.85%), makes each resistor about 0.7% higher than in the schematic and keeps their
+   ratios within 0.1%. VREF of the extracted core moves by -0.17 to -0.25 mV against the
+   schematic. The schematic can take 17.5 um strips back once it draws each string as N unit
+   instances in series, which lvs merges to the same length on both sides.
+
+npn13G2 lost under the thick-oxide marker
+   With one marker over the whole block, Magic read every emitter as the thick-oxide npn13G2V
+   and lvs found no npn13G2. The marker now covers the block except the npn array, and its
+   edge is 0.27 um clear of the tie under the array (TGO.a).
+
+Generator limits
+   The cap_cmim generator stops at 30 um, so the 58 um square is painted as metal5, MIM and its
+   contact. The rppd generator's metal2 head pads are 0.133 um2 (M2.d asks 0.144 um2), so every
+   pad is widened, and with ``vias 0`` it draws no head contacts at all. Magic writes the
+   thick-oxide and EXTBlock mask hints to GDS but drops their values from the .mag, so only the
+   GDS is used.
+
+Cascode row beyond the well tie
+   With the well tied only along its top, the cascode row lay more than 20 um from it (LU.a).
+   A second tie runs along the bottom of the well and reaches vreg through the dummy columns.
