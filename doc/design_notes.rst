@@ -308,8 +308,9 @@ Resistor strings short in lvs
    R1 read 70 um against 70.83 um, and R2A and R2B 945 um against 959.6 um, outside its 1%
    tolerance. The strips are drawn 17.62 um long, which brings every string within 1% (R2A and
    R2B at -0.85%), makes each resistor about 0.7% higher than in the schematic and keeps their
-   ratios within 0.1%. VREF of the extracted core moves by -0.17 to -0.25 mV against the
-   schematic. The schematic can take 17.5 um strips back once it draws each string as N unit
+   ratios within 0.1%. VREF of the extracted core is 0.17 to 0.25 mV below the schematic's,
+   and we have not split that between the strip length and the extracted junctions. The
+   schematic can take 17.5 um strips back once it draws each string as N unit
    instances in series, which lvs merges to the same length on both sides.
 
 npn13G2 lost under the thick-oxide marker
