@@ -65,7 +65,6 @@ proc place {cell name x y} {
 
 # DEVICES
 
-set mirror [device sg13_hv_pmos w 8 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set cascode [device sg13_hv_pmos w 8 l 2 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set quarter [device sg13_hv_pmos w 2 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set weak [device sg13_hv_pmos w 1 l 20 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
@@ -77,13 +76,14 @@ set strip_length 17.62
 set strip [device rppd w 0.5 l $strip_length bar 0 guard 0]
 
 # FLOORPLAN
-# Resistor row centred on row_y, with link tracks above and below and the
-# metal4 buses above it. The mirror and cascode rows sit over the buses, the
-# npn array to their right, the two nmos below the resistor row. The 5 pF
-# capacitor lies over the left half on metal5 and TopMetal1.
+# From the bottom: the resistor row centred on row_y with its link tracks,
+# the metal4 buses, then the cascode row with the bias legs under it and the
+# npn array to its right, and the mirror row on top with its drain tracks
+# above it. The 5 pF capacitor lies over the left half on metal5 and
+# TopMetal1.
 
 set pitch 0.98
-set row_y 20.5
+set row_y 14.1
 set head [expr {$strip_length / 2.0 + 0.385}]
 proc strip_x {n} {return [expr {2.0 + 0.98 * $n}]}
 proc track_y {side k} {
@@ -91,15 +91,18 @@ proc track_y {side k} {
     return [expr {$row_y + $side * ($head + 0.55 + 0.9 * ($k - 1))}]
 }
 
-array set bus {q1 32.8 x 34.2 y 35.6 vref 37.0 vss 38.4}
+array set bus {q1 26.4 x 27.8 y 29.2 vref 30.6 vss 32.0}
 set bus_left 0.5
 set bus_right 133.5
 
-set cascode_y 44.7
-set mirror_y 54.5
-set vcp_y [expr {$cascode_y - 4.5}]
-set vg_y [expr {$mirror_y + 4.5}]
-set rail_y 61.05
+set tie_y 33.2
+set bias_y 36.9
+set vcp_y 40.5
+set cascode_y 45.4
+set well_tie_y 50.5
+set mirror_y 59.9
+set vg_y 68.5
+set rail_y 70.6
 
 # BUSES
 foreach net {q1 x y vref vss} {
@@ -196,13 +199,24 @@ foreach {n outer} {0 -1.1 131 1.1} {
     terminal $n vss
 }
 
-# MIRROR AND CASCODE ROWS
-# Columns from the left: dummy, M5, M3, M1, M2, M4, M6, dummy. Each mirror
-# sits over its cascode, source on the left.
+# MIRROR ROW
+# Every mirror is two 4 um fingers placed symmetrically about the centre of
+# one row, with a dummy at each end. Sources are on the left of each finger,
+# drains rise to one metal2 track for each leg above the row, and the track
+# drops to the cascode's source.
 
-set columns {dummy 5 3 1 2 4 6 dummy}
+set finger [device sg13_hv_pmos w 4 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
+set fingers {dummy 5 3 1 2 4 6 6 4 2 1 3 5 dummy}
+set cascodes {dummy 5 3 1 2 4 6 dummy}
+set first_cascode 2
+array set drain_track {6 0 4 1 2 2 1 3 3 4 5 5}
 array set output {5 ibn 3 vref 1 x 2 y 4 vref 6 iptat}
-proc column_x {i} {return [expr {6.5 + 10.6 * $i}]}
+proc finger_x {k} {return [expr {5.5 + 9.4 * $k}]}
+proc cascode_x {k} {return [expr {5.5 + 9.4 * $k + 10.08}]}
+proc md_track_y {leg} {
+    global mirror_y drain_track
+    return [expr {$mirror_y + 3.0 + 0.9 * $drain_track($leg)}]
+}
 
 # Metal1 corners tying both gate bars of a device to both of its sides
 proc tie_device {x y w l} {
@@ -217,36 +231,51 @@ proc tie_device {x y w l} {
     }
 }
 
-set i 0
-foreach leg $columns {
-    set xc [column_x $i]
-    set xs [expr {$xc - 4.19}]
+set k 0
+foreach leg $fingers {
+    set xf [finger_x $k]
+    set xs [expr {$xf - 4.19}]
+    set xd [expr {$xf + 4.19}]
+    set tap [expr {$mirror_y + 0.8}]
     if {$leg eq "dummy"} {
-        place $mirror XMD$i $xc $mirror_y
-        place $cascode XMCD$i $xc $cascode_y
-        tie_device $xc $mirror_y 8 8
-        tie_device $xc $cascode_y 8 2
-        square via1 [expr {$xc - 1.19}] $cascode_y 0.2
-        vwire metal2 [expr {$xc - 1.19}] $cascode_y [expr {$mirror_y - 2}]
-        hwire metal2 [expr {$mirror_y - 2}] [expr {$xc - 1.19}] $xs
-        square via1 $xs [expr {$mirror_y - 2}] 0.2
+        place $finger XMD$k $xf $mirror_y
+        tie_device $xf $mirror_y 4 8
     } else {
-        place $mirror XM$leg $xc $mirror_y
-        place $cascode XMC$leg $xc $cascode_y
+        place $finger XM${leg}_$k $xf $mirror_y
+        rect metal1 [expr {$xf - 1}] [expr {$mirror_y + 2.115}] [expr {$xf + 1}] [expr {$vg_y + 0.35}]
+        square via1 $xf $vg_y 0.2
+        stack $xd $tap 1 3
+        vwire metal3 $xd $tap [md_track_y $leg]
+        square via2 $xd [md_track_y $leg] 0.2
+        lappend track_ends($leg) $xd
+    }
+    stack $xs $tap 1 3
+    vwire metal3 $xs $tap $rail_y
+    incr k
+}
+hwire metal2 $vg_y [finger_x 1] [finger_x 12]
 
-        # gate pads to the vg and vcp lines
-        rect metal1 [expr {$xc - 1}] [expr {$mirror_y + 4.115}] [expr {$xc + 1}] [expr {$vg_y + 0.35}]
-        square via1 $xc $vg_y 0.2
+# CASCODE ROW
+set k $first_cascode
+foreach leg $cascodes {
+    set xc [cascode_x $k]
+    if {$leg eq "dummy"} {
+        place $cascode XMCD$k $xc $cascode_y
+        tie_device $xc $cascode_y 8 2
+        rect metal1 [expr {$xc - 1.34}] [expr {$cascode_y + 4.0}] [expr {$xc + 1.34}] $well_tie_y
+    } else {
+        place $cascode XMC$leg $xc $cascode_y
         rect metal1 [expr {$xc - 0.94}] [expr {$vcp_y - 0.35}] [expr {$xc + 0.94}] [expr {$cascode_y - 4.115}]
         square via1 $xc $vcp_y 0.2
 
-        # mirror drain to cascode source
-        set xd [expr {$xc + 4.19}]
-        set xcs [expr {$xc - 1.19}]
-        square via1 $xd [expr {$mirror_y - 2}] 0.2
-        vwire metal2 $xd [expr {$mirror_y - 2}] [expr {$cascode_y + 2}]
-        hwire metal2 [expr {$cascode_y + 2}] $xcs $xd
-        square via1 $xcs [expr {$cascode_y + 2}] 0.2
+        # drain track down to the cascode source
+        set xs [expr {$xc - 1.19}]
+        set md_y [md_track_y $leg]
+        lappend track_ends($leg) $xs
+        stack $xs [expr {$cascode_y + 2}] 1 3
+        vwire metal3 $xs [expr {$cascode_y + 2}] $md_y
+        square via2 $xs $md_y 0.2
+        hwire metal2 $md_y [tcl::mathfunc::min {*}$track_ends($leg)] [tcl::mathfunc::max {*}$track_ends($leg)]
 
         # cascode drain down to its bus, or a labelled stub
         set xo [expr {$xc + 1.19}]
@@ -260,89 +289,90 @@ foreach leg $columns {
             port_label $net metal3 $xo [expr {$cascode_y - 3}]
         }
     }
-
-    # source to the vreg rail
-    stack $xs [expr {$mirror_y + 2}] 1 3
-    vwire metal3 $xs [expr {$mirror_y + 2}] $rail_y
-    incr i
+    incr k
 }
 
 # BIAS LEGS
-# MB1 sits right of the mirror row and MB4 right of the cascode row; MB2 and
-# MB3 sit below the resistor row, fed by metal3 risers.
+# MB1 and MB4 sit in the well under the left end of the cascode row, MB3 and
+# MB2 outside it to their right.
 
-set mb1_x 101.0
-set mb4_x 97.5
-set mb2_x 100.0
-set mb3_x 86.0
-set nmos_y 3.5
-place $quarter XMB1 $mb1_x $mirror_y
-place $weak XMB4 $mb4_x $cascode_y
-place $sink XMB2 $mb2_x $nmos_y
-place $sink XMB3 $mb3_x $nmos_y
+set mb1_x [finger_x 1]
+set mb4_x 33.0
+set mb3_x 55.0
+set mb2_x 69.0
+place $quarter XMB1 $mb1_x $bias_y
+place $weak XMB4 $mb4_x $bias_y
+place $sink XMB3 $mb3_x $bias_y
+place $sink XMB2 $mb2_x $bias_y
 
-rect metal1 [expr {$mb1_x - 1}] [expr {$mirror_y + 1.115}] [expr {$mb1_x + 1}] [expr {$vg_y + 0.35}]
-square via1 $mb1_x $vg_y 0.2
-stack [expr {$mb1_x - 4.19}] $mirror_y 1 3
-vwire metal3 [expr {$mb1_x - 4.19}] $mirror_y $rail_y
-set nb_x [expr {$mb1_x + 4.19}]
-stack $nb_x $mirror_y 1 3
+# MB1 gate rises to the vg line at the gate via of the finger above it
+rect metal1 [expr {$mb1_x - 1}] [expr {$bias_y + 1.115}] [expr {$mb1_x + 1}] [expr {$bias_y + 1.9}]
+stack $mb1_x [expr {$bias_y + 1.65}] 1 3
+vwire metal3 $mb1_x [expr {$bias_y + 1.65}] $vg_y
+square via2 $mb1_x $vg_y 0.2
+stack [expr {$mb1_x - 4.19}] $bias_y 1 3
+vwire metal3 [expr {$mb1_x - 4.19}] $bias_y $rail_y
 
-rect metal1 [expr {$mb4_x - 1}] [expr {$vcp_y - 0.35}] [expr {$mb4_x + 1}] [expr {$cascode_y - 0.615}]
+# MB4 is a diode into vcp, its source on the well tie
+rect metal1 [expr {$mb4_x - 1}] [expr {$bias_y + 0.615}] [expr {$mb4_x + 1}] [expr {$vcp_y + 0.35}]
 square via1 $mb4_x $vcp_y 0.2
-rect metal1 [expr {$mb4_x + 9.94}] [expr {$cascode_y - 0.825}] [expr {$mb4_x + 10.34}] [expr {$cascode_y - 0.43}]
-stack [expr {$mb4_x - 10.19}] $cascode_y 1 3
-vwire metal3 [expr {$mb4_x - 10.19}] $cascode_y $rail_y
+rect metal1 [expr {$mb4_x + 9.94}] [expr {$bias_y + 0.43}] [expr {$mb4_x + 10.34}] [expr {$bias_y + 0.825}]
+set mb4_source [expr {$mb4_x - 10.19}]
+stack $mb4_source $bias_y 1 3
+vwire metal3 $mb4_source $bias_y $well_tie_y
+stack $mb4_source $well_tie_y 1 3
 
 # MB2 is a diode, MB3 copies it into vcp
-rect metal1 [expr {$mb2_x + 4.94}] [expr {$nmos_y + 0.93}] [expr {$mb2_x + 5.34}] [expr {$nmos_y + 1.325}]
-hwire metal1 [expr {$nmos_y + 1.22}] [expr {$mb3_x + 4.9}] [expr {$mb2_x - 4.9}] 0.21
-stack $nb_x $nmos_y 1 3
-vwire metal3 $nb_x $nmos_y $mirror_y
+rect metal1 [expr {$mb2_x + 4.94}] [expr {$bias_y + 0.93}] [expr {$mb2_x + 5.34}] [expr {$bias_y + 1.325}]
+hwire metal1 [expr {$bias_y + 1.22}] [expr {$mb3_x + 4.9}] [expr {$mb2_x - 4.9}] 0.21
 set vcp_x [expr {$mb3_x + 5.19}]
-stack $vcp_x $nmos_y 1 3
-vwire metal3 $vcp_x $nmos_y $vcp_y
-square via2 $vcp_x $vcp_y 0.2
+square via1 $vcp_x $bias_y 0.2
+vwire metal2 $vcp_x $bias_y $vcp_y
+hwire metal2 $vcp_y $mb4_x [cascode_x [expr {$first_cascode + 6}]]
 
-hwire metal2 $vg_y [column_x 1] $mb1_x
-hwire metal2 $vcp_y [column_x 1] $mb4_x
+# nb on metal2 under the bias legs
+set nb_y [expr {$bias_y - 1.7}]
+foreach x [list [expr {$mb1_x + 4.19}] [expr {$mb2_x + 5.19}]] {
+    square via1 $x $bias_y 0.2
+    vwire metal2 $x $bias_y $nb_y
+}
+hwire metal2 $nb_y [expr {$mb1_x + 4.19}] [expr {$mb2_x + 5.19}]
 
 # SUBSTRATE AND WELL TIES
-set tie_y 0.9
-rect hvptap 0.8 [expr {$tie_y - 0.4}] 132.7 [expr {$tie_y + 0.4}]
-rect hvptapc 1.0 [expr {$tie_y - 0.2}] 132.5 [expr {$tie_y + 0.2}]
-foreach x [list [expr {$mb2_x - 5.19}] [expr {$mb3_x - 5.19}]] {
-    square via1 $x $nmos_y 0.2
-    vwire metal2 $x $nmos_y $tie_y
-    square via1 $x $tie_y 0.2
+rect hvptap 47.3 [expr {$tie_y - 0.4}] 79.2 [expr {$tie_y + 0.4}]
+rect hvptapc 47.5 [expr {$tie_y - 0.2}] 79.0 [expr {$tie_y + 0.2}]
+foreach x [list $mb3_x $mb2_x] {
+    rect metal1 [expr {$x - 5.6}] $tie_y [expr {$x - 5.2}] [expr {$bias_y - 0.3}]
 }
-set tie_drop 70.0
+set tie_drop 78.0
 stack $tie_drop $tie_y 1 3
 vwire metal3 $tie_drop $tie_y $bus(vss)
 square via3 $tie_drop $bus(vss) 0.2
 
-# well ties along the top and the bottom of the well; the bottom one reaches
-# vreg through the dummy columns
-rect nwell 0.6 38.3 109.2 62.5
-rect hvntap 1.3 61.0 108.5 61.8
-rect hvntapc 1.5 61.2 108.3 61.6
-rect hvntap 1.3 39.0 108.5 39.8
-rect hvntapc 1.5 39.2 108.3 39.6
-foreach i {0 7} {
-    set x [expr {[column_x $i] - 1.34}]
-    rect metal1 $x 39.2 [expr {$x + 0.3}] [expr {$cascode_y - 4.2}]
+# One well over the mirror row, the cascode row and MB1 and MB4, tied along
+# the top and through the middle; the middle tie reaches vreg through the
+# first dummy's source.
+rect nwell 0.3 57.2 133.0 71.7
+rect nwell 0.3 40.2 108.0 57.2
+rect nwell 0.3 35.0 45.0 40.2
+rect hvntap 1.0 [expr {$rail_y - 0.4}] 132.3 [expr {$rail_y + 0.4}]
+rect hvntapc 1.2 [expr {$rail_y - 0.2}] 132.1 [expr {$rail_y + 0.2}]
+rect metal3 1.2 [expr {$rail_y - 0.6}] 132.1 [expr {$rail_y + 0.5}]
+for {set x 3.0} {$x < 132} {set x [expr {$x + 9.4}]} {
+    stack $x $rail_y 1 3
 }
-rect metal3 1.5 60.5 108.3 61.6
-for {set x 3.0} {$x < 108} {set x [expr {$x + 10.6}]} {
-    stack $x 61.4 1 3
-}
+rect hvntap 1.0 [expr {$well_tie_y - 0.4}] 107.3 [expr {$well_tie_y + 0.4}]
+rect hvntapc 1.2 [expr {$well_tie_y - 0.2}] 107.1 [expr {$well_tie_y + 0.2}]
+set first_source [expr {[finger_x 0] - 4.19}]
+stack $first_source $well_tie_y 1 3
+vwire metal3 $first_source $well_tie_y [expr {$mirror_y + 0.8}]
 
 # NPN ARRAY
 # Q2 in the centre of eight Q1 units. Base and collector are strapped on
 # metal1 to a via stack above each unit, emitters join on metal2 rows.
 
 set npn_x {114.0 121.4 128.8}
-set npn_y {46.3 54.0 61.7}
+set npn_y {37.3 45.0 52.7}
 for {set row 0} {$row < 3} {incr row} {
     set cy [lindex $npn_y $row]
     for {set col 0} {$col < 3} {incr col} {
@@ -380,13 +410,12 @@ square via3 $edge_x $bus(y) 0.2
 
 # emitter rows down to vss and a substrate tie under the array
 set emitter_x 110.6
-vwire metal2 $emitter_x [lindex $npn_y 0] [lindex $npn_y 2]
 foreach cy $npn_y {hwire metal2 $cy $emitter_x [lindex $npn_x 0] 1.4}
-vwire metal2 $emitter_x [lindex $npn_y 0] $bus(vss)
+vwire metal2 $emitter_x [lindex $npn_y 2] $bus(vss)
 stack $emitter_x $bus(vss) 2 4
-rect ptap 110.2 41.0 132.7 41.8
-rect ptapc 110.4 41.2 132.5 41.6
-square via1 $emitter_x 41.4 0.2
+rect ptap 110.2 [expr {$tie_y - 0.4}] 132.7 [expr {$tie_y + 0.4}]
+rect ptapc 110.4 [expr {$tie_y - 0.2}] 132.5 [expr {$tie_y + 0.2}]
+square via1 $emitter_x $tie_y 0.2
 
 # CAPACITOR
 # Bottom plate on metal5 to vss, top plate on TopMetal1 to vref through an
@@ -406,9 +435,9 @@ square via5 $island_x $bus(vref) 0.8
 rect metal6 [expr {$cap_x + $cap_side}] [expr {$bus(vref) - 1.4}] [expr {$island_x + 1.1}] [expr {$bus(vref) + 1.4}]
 
 # PORTS
-port_label vreg metal3 50.0 61.05
+port_label vreg metal3 50.0 $rail_y
 port_label vss metal4 120.0 $bus(vss)
-port_label vg metal2 [expr {[column_x 3] + 2.5}] $vg_y
+port_label vg metal2 [expr {[finger_x 3] + 2.5}] $vg_y
 port_label x metal4 120.0 $bus(x)
 port_label y metal4 120.0 $bus(y)
 port_label vref metal4 120.0 $bus(vref)
@@ -419,11 +448,11 @@ port_label vref metal4 120.0 $bus(vref)
 # does not write itself. Mask hints are given in microns here;
 # this Magic writes them to GDS but drops their values from the .mag.
 select top cell
-property MASKHINTS_THKOX "0 0 134.5 42.1 0 42.1 109.8 65.7"
+property MASKHINTS_THKOX "0 0 134.5 33.9 0 33.9 109.3 57.0 0 57.0 134.5 72.2"
 property MASKHINTS_EXTBLOCK "1.3 [expr {$row_y - $head - 0.4}] 131.1 [expr {$row_y + $head + 0.4}]"
 
 # OUTPUT
 select top cell
-writeall force braze_core $mirror $cascode $quarter $weak $sink $strip
+writeall force braze_core $finger $cascode $quarter $weak $sink $strip
 gds write braze_core.gds
 quit -noprompt
