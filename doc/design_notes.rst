@@ -252,29 +252,35 @@ Core layout
 ``layout/braze_core.tcl`` draws braze_core in Magic with the kit's device generators, and reads
 the npn13G2 cell from the kit's GDS library. ``make layout`` writes
 ``build/layout/braze_core.gds``, which ``signoff/braze_core.toml`` judges. The block is
-134.5 um by 65.7 um, 8,837 um2 of drawn area against the 0.012 mm2 budget.
+134.5 um by 72.2 um, 9,711 um2 of drawn area against the 0.012 mm2 budget.
 
 From the bottom, the floorplan holds:
 
-- a substrate tie along the bottom edge, with MB2 and MB3 above it;
 - the resistor row, 130 rppd strips of 0.5 um by 17.62 um and a shorted dummy at each end, with
   the series links on metal2 tracks above and below the strips;
-- five metal4 buses (q1, x, y, vref, vss) that collect the string ends and the mirror outputs;
-- the mirror row (dummy, M5, M3, M1, M2, M4, M6, dummy) with each cascode under its mirror, and
-  MB1 and MB4 at its right end, in one well tied along its top and bottom;
-- the 3x3 npn13G2 array right of the mirrors, with Q2 in the centre.
+- five metal4 buses (q1, x, y, vref, vss) that collect the string ends, the cascode outputs and
+  the npn array;
+- MB1 and MB4 in the well and MB3 and MB2 beside it on their own substrate tie, under the
+  cascode row (dummy, MC5, MC3, MC1, MC2, MC4, MC6, dummy);
+- the 3x3 npn13G2 array right of the cascode row, with Q2 in the centre;
+- the mirror row along the top, with one metal2 track for each leg above it that joins the
+  leg's two drains to its cascode.
 
-The 5 pF capacitor is one 58 um square over the left half of the block, on metal5 and TopMetal1
-above all the routing. Its bottom plate is vss and screens the strips and buses under it.
+The well holds the mirror row, the cascode row, MB1 and MB4, and is tied along the top and
+through its middle. The 5 pF capacitor is one 58 um square over the left half of the block, on
+metal5 and TopMetal1 above all the routing. Its bottom plate is vss and screens the strips and
+buses under it.
 
 We matched the core as follows:
 
-- R2A and R2B strips alternate across each outer part of the row, R3 and then R1 sit in the
-  middle, and the right half mirrors the left, so every resistor has its centroid at the
+- Each mirror M1 to M6 is two fingers of 4 um by 8 um, placed in one row as
+  D 5 3 1 2 4 6 6 4 2 1 3 5 D, so every mirror has its centroid at the row's centre and M1 and M2
+  sit in the middle.
+- The cascodes are one finger each, in the same order about the same centre, with a dummy at
+  each end.
+- R2A and R2B strips alternate across each outer part of the resistor row, R3 and then R1 sit in
+  the middle, and the right half mirrors the left, so every resistor has its centroid at the
   row's centre.
-- M1 and M2 are the centre columns of the mirror row, M3 and M4 are next to them, M5 and M6 are
-  outside those, and a dummy closes each end. Each device is one finger, so the row is
-  symmetric but not interdigitated.
 - Q1's eight units surround Q2.
 
 The figures below are from ``signoff run signoff/braze_core.toml`` except where named. The
@@ -290,16 +296,16 @@ core_vref bench holds the extracted core on an ideal 2.4 V vreg with an ideal lo
    * - lvs
      - match
    * - Drawn area
-     - 8,836.6 um2
+     - 9,710.9 um2
    * - Extracted wiring capacitance
-     - 621 fF
+     - 692 fF
    * - core_vref at tt, slow, fast
      - 0.5989, 0.6014, 0.5966 V (schematic, ``signoff sim --schematic``: 0.5991, 0.6015, 0.5969 V)
    * - LU.b, ``make rules``
-     - 3.2 um at most from N+ to a substrate tie (limit 20 um)
+     - 4.3 um at most from N+ to a substrate tie (limit 20 um)
    * - Wide-metal spaces, ``make rules``
-     - smallest 0.25 um on Metal1 (rule 0.22 um), 0.50 um on Metal2 and 0.80 um on Metal4
-       (rule 0.24 um)
+     - smallest 0.60 um on Metal1 (rule 0.22 um), 0.50 um on Metal2, 0.62 um on Metal3 and
+       0.80 um on Metal4 (rule 0.24 um)
 
 Resistor strings short in lvs
    The schematic draws each string as one rppd of N x 17.5 um plus 0.2757 um for each inner
@@ -327,4 +333,6 @@ Generator limits
 
 Cascode row beyond the well tie
    With the well tied only along its top, the cascode row lay more than 20 um from it (LU.a).
-   A second tie runs along the bottom of the well and reaches vreg through the dummy columns.
+   A second tie runs through the middle of the well and reaches vreg through the first mirror
+   dummy's source. A first riser stopped 0.6 um short of that source, which lvs reported as
+   MB4 reaching its net only through the well.
