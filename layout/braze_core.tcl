@@ -1,6 +1,3 @@
-# Run with magic -dnull -noconsole -rcfile <kit magicrc> layout/braze_core.tcl from build/layout.
-# Writes braze_core.mag and braze_core.gds there.
-
 random seed 1
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -65,13 +62,14 @@ proc place {cell name x y} {
 
 # DEVICES
 
+set finger [device sg13_hv_pmos w 4 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set cascode [device sg13_hv_pmos w 8 l 2 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set quarter [device sg13_hv_pmos w 2 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set weak [device sg13_hv_pmos w 1 l 20 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set sink [device sg13_hv_nmos w 2 l 10 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 # lvs sums the lengths of series strips, while the schematic's strings add
 # 0.2757 um for each inner pair of heads, so the unit is drawn 17.62 um long
-# rather than 17.5 um to bring every string within 1 %.
+# rather than 17.5 um to bring every string within 1%.
 set strip_length 17.62
 set strip [device rppd w 0.5 l $strip_length bar 0 guard 0]
 
@@ -82,7 +80,6 @@ set strip [device rppd w 0.5 l $strip_length bar 0 guard 0]
 # above it. The 5 pF capacitor lies over the left half on metal5 and
 # TopMetal1.
 
-set pitch 0.98
 set row_y 14.1
 set head [expr {$strip_length / 2.0 + 0.385}]
 proc strip_x {n} {return [expr {2.0 + 0.98 * $n}]}
@@ -205,7 +202,6 @@ foreach {n outer} {0 -1.1 131 1.1} {
 # drains rise to one metal2 track for each leg above the row, and the track
 # drops to the cascode's source.
 
-set finger [device sg13_hv_pmos w 4 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
 set fingers {dummy 5 3 1 2 4 6 6 4 2 1 3 5 dummy}
 set cascodes {dummy 5 3 1 2 4 6 dummy}
 set first_cascode 2
@@ -445,13 +441,14 @@ port_label vref metal4 120.0 $bus(vref)
 # MARKERS
 # One thick-oxide marker over the block except the npn array, which Magic
 # reads as npn13G2V under it, and EXTBlock over the rppd strips, which Magic
-# does not write itself. Mask hints are given in microns here;
-# this Magic writes them to GDS but drops their values from the .mag.
+# does not write itself. The mask hints are in microns. This Magic writes
+# them to GDS but drops their values from the .mag, so only the GDS is used.
 select top cell
 property MASKHINTS_THKOX "0 0 134.5 33.9 0 33.9 109.3 57.0 0 57.0 134.5 72.2"
 property MASKHINTS_EXTBLOCK "1.3 [expr {$row_y - $head - 0.4}] 131.1 [expr {$row_y + $head + 0.4}]"
 
 # OUTPUT
+# Both files go to the current folder, build/layout under make.
 select top cell
 writeall force braze_core $finger $cascode $quarter $weak $sink $strip
 gds write braze_core.gds
