@@ -29,8 +29,8 @@ layout: build/layout/braze_core.gds
 
 build/layout/braze_core.gds: layout/braze_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null
-	@test -s $@ || (tail -20 build/layout/braze_core.log; false)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null \
+		&& test -s braze_core.gds || (tail -20 braze_core.log; false)
 
 # own measure of LU.b and the wide-metal spaces, beside the kit's deck in signoff
 rules: layout
