@@ -336,3 +336,23 @@ Cascode row beyond the well tie
    A second tie runs through the middle of the well and reaches vreg through the first mirror
    dummy's source. A first riser stopped 0.6 um short of that source, which lvs reported as
    MB4 reaching its net only through the well.
+
+Mirror fingers move the amplifier loop
+   lvs merges the two 4 um fingers of each mirror into the schematic's 8 um device, but they do
+   not simulate alike. We ran loop_amp from a copy of ``signoff/braze.toml`` that gives
+   braze_core its layout key, with the core's wire loads (x, y, vref, vgcore, iptat) taken out
+   of a copy of ``braze_analog``. At tt the extracted core gave pm_amp 59.8 deg with the return
+   ratio positive at DC (+0.8 deg), against 53.6 deg and -177.8 deg for the schematic in the
+   same run of ``signoff/braze.toml``. The schematic with each mirror as two 4 um instances gave
+   66.8 deg and +0.6 deg, while the schematic with the layout's strip length kept the negative
+   sign (53.9 deg), so the fingers cause the change. At slow and fast the extracted core gave
+   54.6 and 57.4 deg with the negative sign at DC. The schematic should draw the mirrors as two
+   fingers each, as the layout does. The same copy gave psrr_10k 76.6 dB and psrr_prereg_db
+   34.4 dB at tt, against 81.8 and 41.8 dB for the schematic, and these AC readings after the
+   transient operating point are not yet trusted.
+
+Self-heating in the extracted npn13G2
+   The schematic sets ``selft=0`` on every npn13G2, and the extracted netlist has no such
+   parameter, so its npn13G2 simulate with the kit's default self-heating. The power-up of psrr
+   and loop_amp at tt and core_vref at every corner completed with it. With ``selft=0`` added to
+   the extracted netlist loop_amp at tt gave 59.5 deg against 59.8 deg.
