@@ -342,14 +342,15 @@ Mirror fingers move the amplifier loop
    not simulate alike. We ran loop_amp from a copy of ``signoff/braze.toml`` that gives
    braze_core its layout key, with the core's wire loads (x, y, vref, vgcore, iptat) taken out
    of a copy of ``braze_analog``. At tt the extracted core gave pm_amp 59.8 deg with the return
-   ratio positive at DC (+0.8 deg), against 53.6 deg and -177.8 deg for the schematic in the
-   same run of ``signoff/braze.toml``. The schematic with each mirror as two 4 um instances gave
-   66.8 deg and +0.6 deg, while the schematic with the layout's strip length kept the negative
-   sign (53.9 deg), so the fingers cause the change. At slow and fast the extracted core gave
-   54.6 and 57.4 deg with the negative sign at DC. The schematic should draw the mirrors as two
-   fingers each, as the layout does. The same copy gave psrr_10k 76.6 dB and psrr_prereg_db
-   34.4 dB at tt, against 81.8 and 41.8 dB for the schematic, and these AC readings after the
-   transient operating point are not yet trusted.
+   ratio positive at DC (+0.8 deg), against 56.3 deg and -178.3 deg for the schematic core in
+   the same copy (53.6 deg in ``signoff/braze.toml`` itself). The schematic with each mirror as
+   two 4 um instances gave 66.8 deg and +0.6 deg, while the schematic with each string drawn as
+   N x 17.62 um kept the negative sign (53.9 deg), so the fingers cause the change. At slow and
+   fast the extracted core gave 54.6 and 57.4 deg with the negative sign at DC. The schematic
+   should draw the mirrors as two fingers each, as the layout does. The same copy gave psrr_10k
+   76.6 dB and psrr_prereg_db 34.4 dB at tt with the extracted core, against 82.2 and 42.5 dB
+   with the schematic core, and these AC readings after the transient operating point are not
+   yet trusted.
 
 Self-heating in the extracted npn13G2
    The schematic sets ``selft=0`` on every npn13G2, and the extracted netlist has no such
