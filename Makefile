@@ -10,7 +10,7 @@ DESIGN := design/braze_design.toml
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran
 
-.PHONY: all build netlists top test pytest signoff core-tc comparator crossings top-second-seed sequences device-voltages clean
+.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator crossings top-second-seed sequences device-voltages clean
 
 all: build top
 
@@ -25,6 +25,20 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/vlng.mk
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/braze_core.gds
+
+build/layout/braze_core.gds: layout/braze_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null \
+		&& test -s braze_core.gds || (tail -20 braze_core.log; false)
+
+# own measure of LU.b and the wide-metal spaces, beside the kit's deck in signoff
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/braze_core.gds
 
 # BENCHES
 top: build
@@ -52,12 +66,12 @@ comparator: netlists
 	sim/run fast benches/blocks/comparator.sp
 
 # TESTS
-test: build pytest signoff
+test: build pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:

@@ -245,3 +245,115 @@ Level shifters
 Negative down-shifter delay
    The NAND of ``braze_lsdn`` switches near 0.6 V, well before the middle of a 10 ns input edge,
    so the measured delay came out negative. The bench now drives 1 ns edges.
+
+Core layout
+-----------
+
+``layout/braze_core.tcl`` draws braze_core in Magic with the kit's device generators, and reads
+the npn13G2 cell from the kit's GDS library. ``make layout`` writes
+``build/layout/braze_core.gds``, which ``signoff/braze_core.toml`` judges. The block is
+134.5 um by 72.2 um, 9,711 um2 of drawn area against the 0.012 mm2 budget.
+
+From the bottom, the floorplan holds:
+
+- the resistor row, 130 rppd strips of 0.5 um by 17.62 um and a shorted dummy at each end, with
+  the series links on metal2 tracks above and below the strips;
+- five metal4 buses (q1, x, y, vref, vss) that collect the string ends, the cascode outputs and
+  the npn array;
+- MB1 and MB4 in the well and MB3 and MB2 beside it on their own substrate tie, under the
+  cascode row (dummy, MC5, MC3, MC1, MC2, MC4, MC6, dummy);
+- the 3x3 npn13G2 array right of the cascode row, with Q2 in the centre;
+- the mirror row along the top, with one metal2 track for each leg above it that joins the
+  leg's two drains to its cascode.
+
+The well holds the mirror row, the cascode row, MB1 and MB4, and is tied along the top and
+through its middle. The 5 pF capacitor is one 58 um square over the left half of the block, on
+metal5 and TopMetal1 above all the routing. Its bottom plate is vss and screens the strips and
+buses under it.
+
+We matched the core as follows:
+
+- Each mirror M1 to M6 is two fingers of 4 um by 8 um, placed in one row as
+  D 5 3 1 2 4 6 6 4 2 1 3 5 D, so every mirror has its centroid at the row's centre and M1 and M2
+  sit in the middle.
+- The cascodes are one finger each, in the same order about the same centre, with a dummy at
+  each end.
+- R2A and R2B strips alternate across each outer part of the resistor row, R3 and then R1 sit in
+  the middle, and the right half mirrors the left, so every resistor has its centroid at the
+  row's centre.
+- Q1's eight units surround Q2.
+
+The figures below are from ``signoff run signoff/braze_core.toml`` except where named. The
+core_vref bench holds the extracted core on an ideal 2.4 V vreg with an ideal loop amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc, the kit's KLayout deck
+     - 0 errors
+   * - lvs
+     - match
+   * - Drawn area
+     - 9,710.9 um2
+   * - Extracted wiring capacitance
+     - 692 fF
+   * - core_vref at tt, slow, fast
+     - 0.5989, 0.6014, 0.5966 V (schematic, ``signoff sim --schematic``: 0.5991, 0.6015, 0.5969 V)
+   * - LU.b, ``make rules``
+     - 4.3 um at most from N+ to a substrate tie (limit 20 um)
+   * - Wide-metal spaces, ``make rules``
+     - smallest 0.60 um on Metal1 (rule 0.22 um), 0.50 um on Metal2, 0.62 um on Metal3 and
+       0.80 um on Metal4 (rule 0.24 um)
+
+Resistor strings short in lvs
+   The schematic draws each string as one rppd of N x 17.5 um plus 0.2757 um for each inner
+   pair of heads, which simulates like N separate 17.5 um strips with the model's 70 Ohm heads.
+   lvs adds the lengths of series strips and knows nothing of the heads, so with 17.5 um strips
+   R1 read 70 um against 70.83 um, and R2A and R2B 945 um against 959.6 um, outside its 1%
+   tolerance. The strips are drawn 17.62 um long, which brings every string within 1% (R2A and
+   R2B at -0.85%), makes each resistor about 0.7% higher than in the schematic and keeps their
+   ratios within 0.1%. VREF of the extracted core is 0.17 to 0.25 mV below the schematic's,
+   and we have not split that between the strip length and the extracted junctions. The
+   schematic can take 17.5 um strips back once it draws each string as N unit
+   instances in series, which lvs merges to the same length on both sides.
+
+npn13G2 lost under the thick-oxide marker
+   With one marker over the whole block, Magic read every emitter as the thick-oxide npn13G2V
+   and lvs found no npn13G2. The marker now covers the block except the npn array, and its
+   edge is 0.27 um clear of the tie under the array (TGO.a).
+
+Generator limits
+   The cap_cmim generator stops at 30 um, so the 58 um square is painted as metal5, MIM and its
+   contact. The rppd generator's metal2 head pads are 0.133 um2 (M2.d asks 0.144 um2), so every
+   pad is widened, and with ``vias 0`` it draws no head contacts at all. Magic writes the
+   thick-oxide and EXTBlock mask hints to GDS but drops their values from the .mag, so only the
+   GDS is used.
+
+Cascode row beyond the well tie
+   With the well tied only along its top, the cascode row lay more than 20 um from it (LU.a).
+   A second tie runs through the middle of the well and reaches vreg through the first mirror
+   dummy's source. A first riser stopped 0.6 um short of that source, which lvs reported as
+   MB4 reaching its net only through the well.
+
+Mirror fingers move the amplifier loop
+   lvs merges the two 4 um fingers of each mirror into the schematic's 8 um device, but they do
+   not simulate alike. We ran loop_amp from a copy of ``signoff/braze.toml`` that gives
+   braze_core its layout key, with the core's wire loads (x, y, vref, vgcore, iptat) taken out
+   of a copy of ``braze_analog``. At tt the extracted core gave pm_amp 59.8 deg with the return
+   ratio positive at DC (+0.8 deg), against 56.3 deg and -178.3 deg for the schematic core in
+   the same copy (53.6 deg in ``signoff/braze.toml`` itself). The schematic with each mirror as
+   two 4 um instances gave 66.8 deg and +0.6 deg, while the schematic with each string drawn as
+   N x 17.62 um kept the negative sign (53.9 deg), so the fingers cause the change. At slow and
+   fast the extracted core gave 54.6 and 57.4 deg with the negative sign at DC. The schematic
+   should draw the mirrors as two fingers each, as the layout does. The same copy gave psrr_10k
+   76.6 dB and psrr_prereg_db 34.4 dB at tt with the extracted core, against 82.2 and 42.5 dB
+   with the schematic core, and these AC readings after the transient operating point are not
+   yet trusted.
+
+Self-heating in the extracted npn13G2
+   The schematic sets ``selft=0`` on every npn13G2, and the extracted netlist has no such
+   parameter, so its npn13G2 simulate with the kit's default self-heating. The power-up of psrr
+   and loop_amp at tt and core_vref at every corner completed with it. With ``selft=0`` added to
+   the extracted netlist loop_amp at tt gave 59.5 deg against 59.8 deg.
