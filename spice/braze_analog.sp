@@ -48,11 +48,8 @@ xld_por vddd vss por_h vddd por_vdda braze_lsdn
 xporv vddd vreg vss por_vdda por absent_h braze_porv
 
 * WIRE LOADS
+* The core's own nets are extracted from its layout.
 cw_vgservo vgservo vss 5f
-cw_vgcore vgcore vss 10f
-cw_x x vss 5f
-cw_y y vss 8f
-cw_vref vref vss 10f
 cw_iptat iptat vss 5f
 cw_lda lda vss 3f
 cw_ldb ldb vss 3f

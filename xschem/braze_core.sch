@@ -14,7 +14,7 @@ C {opin.sym} -600 -220 0 0 {name=p7 lab=ibn}
 C {opin.sym} -600 -190 0 0 {name=p8 lab=iptat}
 T {MIRRORS M1 to M6} 0 -560 0 0 0.2 0.2 {}
 T {8u/8u for matching, vsg near 1.0 V} 0 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {leg to x} 90 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -370 0 1 {name=l9 lab=md1}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=vg}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -250 0 1 {name=l13 lab=x}
 C {lab_pin.sym} -20 -280 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 20 -310 0 1 {name=l15 lab=md1}
 C {lab_pin.sym} 20 -280 0 1 {name=l16 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=M2 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -400 0 0 {name=M2A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {leg to y} 350 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -370 0 1 {name=l17 lab=md2}
 C {lab_pin.sym} 240 -400 0 0 {name=l18 lab=vg}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 280 -250 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 240 -280 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 280 -310 0 1 {name=l23 lab=md2}
 C {lab_pin.sym} 280 -280 0 1 {name=l24 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -400 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -400 0 0 {name=M3A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {leg to vref} 610 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -370 0 1 {name=l25 lab=md3}
 C {lab_pin.sym} 500 -400 0 0 {name=l26 lab=vg}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 540 -250 0 1 {name=l29 lab=vref}
 C {lab_pin.sym} 500 -280 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 540 -310 0 1 {name=l31 lab=md3}
 C {lab_pin.sym} 540 -280 0 1 {name=l32 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -400 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -400 0 0 {name=M4A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {leg to vref} 870 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -370 0 1 {name=l33 lab=md4}
 C {lab_pin.sym} 760 -400 0 0 {name=l34 lab=vg}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 800 -250 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 760 -280 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 800 -310 0 1 {name=l39 lab=md4}
 C {lab_pin.sym} 800 -280 0 1 {name=l40 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -400 0 0 {name=M5 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -400 0 0 {name=M5A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {ibn leg} 1130 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -370 0 1 {name=l41 lab=md5}
 C {lab_pin.sym} 1020 -400 0 0 {name=l42 lab=vg}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1060 -250 0 1 {name=l45 lab=ibn}
 C {lab_pin.sym} 1020 -280 0 0 {name=l46 lab=vcp}
 C {lab_pin.sym} 1060 -310 0 1 {name=l47 lab=md5}
 C {lab_pin.sym} 1060 -280 0 1 {name=l48 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=M6 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=M6A l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {iptat leg} 1390 -410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -370 0 1 {name=l49 lab=md6}
 C {lab_pin.sym} 1280 -400 0 0 {name=l50 lab=vg}
@@ -183,3 +183,34 @@ C {sg13g2_pr/rppd.sym} 1800 120 0 0 {name=R3 w=0.5e-6 l=319.6869e-6 model=rppd b
 C {lab_pin.sym} 1800 90 0 1 {name=l377 lab=vref}
 C {lab_pin.sym} 1800 150 0 1 {name=l378 lab=vss}
 T {R3 18 strips: K_R of 0.57 scales the 1.05 V sum to 0.6 V} 1800 200 0 0 0.2 0.2 {}
+T {each mirror is two 4 um fingers, as the layout interdigitates them} 0 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=M1B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=l901 lab=vreg}
+C {lab_pin.sym} -20 -700 0 0 {name=l902 lab=vg}
+C {lab_pin.sym} 20 -670 0 1 {name=l903 lab=md1}
+C {lab_pin.sym} 20 -700 0 1 {name=l904 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -700 0 0 {name=M2B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -730 0 1 {name=l905 lab=vreg}
+C {lab_pin.sym} 240 -700 0 0 {name=l906 lab=vg}
+C {lab_pin.sym} 280 -670 0 1 {name=l907 lab=md2}
+C {lab_pin.sym} 280 -700 0 1 {name=l908 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -700 0 0 {name=M3B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -730 0 1 {name=l909 lab=vreg}
+C {lab_pin.sym} 500 -700 0 0 {name=l910 lab=vg}
+C {lab_pin.sym} 540 -670 0 1 {name=l911 lab=md3}
+C {lab_pin.sym} 540 -700 0 1 {name=l912 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -700 0 0 {name=M4B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -730 0 1 {name=l913 lab=vreg}
+C {lab_pin.sym} 760 -700 0 0 {name=l914 lab=vg}
+C {lab_pin.sym} 800 -670 0 1 {name=l915 lab=md4}
+C {lab_pin.sym} 800 -700 0 1 {name=l916 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -700 0 0 {name=M5B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -730 0 1 {name=l917 lab=vreg}
+C {lab_pin.sym} 1020 -700 0 0 {name=l918 lab=vg}
+C {lab_pin.sym} 1060 -670 0 1 {name=l919 lab=md5}
+C {lab_pin.sym} 1060 -700 0 1 {name=l920 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=M6B l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -730 0 1 {name=l921 lab=vreg}
+C {lab_pin.sym} 1280 -700 0 0 {name=l922 lab=vg}
+C {lab_pin.sym} 1320 -670 0 1 {name=l923 lab=md6}
+C {lab_pin.sym} 1320 -700 0 1 {name=l924 lab=vreg}
