@@ -215,6 +215,26 @@ Inner loop measured from a new operating point
    to vref near 0 V and vreg of 1.73 V), so the bench prints the inner figures only when the held
    vref stays within 1 mV of the first operating point.
 
+Logic model path in the tc bench
+   The tc bench writes its own decks, and ngspice expands ``$ROOT`` in an ``.include`` path
+   but not in the d_cosim model's ``simulation`` path, so the calibration ran with no logic
+   and its measure of ready failed. The bench now writes copies of the macro's three SPICE
+   files into its run folder with the path made absolute, and treats a failed load in
+   ngspice's error output as a failed run.
+
+Stale start-up block bench
+   ``startup_dc`` swept vdda slowly with stand-ins for the core and the amplifier. Its
+   stand-ins no longer matched braze_startup (no ``y`` for the run detector, no ``ibias``),
+   its transient started from a DC point at full supply, so ok never rose, and with the
+   stand-ins mended the DC point failed. The deck was retired. The ok and power-on points are
+   read from ``startup_ramp100`` and the top and startup benches.
+
+Core sweep at ss with bcs passives
+   ``core_tc`` sweeps temperature downwards from 110 C with an ideal loop amplifier of gain
+   1e4. At the crossing of ss MOS with bcs passives its first point found no DC solution,
+   while an upward sweep failed at slow. A gain of 3e3 solves at every corner and every
+   crossing and moves the tt figure from 12.6 to 13.0 ppm/C.
+
 Calibration logic and its co-simulation
 ---------------------------------------
 
@@ -238,6 +258,18 @@ Trial slot one clock longer than planned
    The two-flop synchroniser on ``cmp`` delays the comparator's answer by two clocks, so a slot of
    three clocks decided on the previous trial. Each trial is now four clocks (five for the last
    three), 31 clocks in all instead of 24, which adds 3.5 us to the start-up.
+
+Start-up and power-on
+---------------------
+
+Power-on pull-up stack at -8 V
+   The power-on detector held porb up through twelve 0.5 um by 50 um PMOS in series with their
+   gates on vss. In the device-voltage run at fast with a 1 us ramp, the inner nodes of that
+   stack swung to -8 V while vhv rose through the PMOS threshold, which put 9 V across the
+   devices. Each inner node is reached only through the channels of two devices that are off
+   at the start, and the channel charge of these long devices is far larger than the node's
+   own capacitance. The pull-up is now one 0.5 um by 100 um PMOS with its gate on the ok tap,
+   about 0.1 uA, with no inner node. The same run then shows no start-up device above 3.0 V.
 
 Level shifters
 --------------
