@@ -29,16 +29,25 @@ include rtl/vlng.mk
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/braze_core.gds
+layout: build/layout/braze_core.gds build/layout/braze_amp.gds
 
 build/layout/braze_core.gds: layout/braze_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null \
 		&& test -s braze_core.gds || (tail -20 braze_core.log; false)
 
+# The core's rule clears build/layout, so the amplifier comes after it and
+# is drawn in a folder of its own.
+build/layout/braze_amp.gds: layout/braze_amp.tcl build/layout/braze_core.gds
+	@rm -rf build/layout/amp && mkdir -p build/layout/amp
+	cd build/layout/amp && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/braze_amp.tcl > braze_amp.log 2>&1 < /dev/null \
+		&& test -s braze_amp.gds || (tail -20 braze_amp.log; false)
+	cp build/layout/amp/braze_amp.gds $@
+
 # own measure of LU.b and the wide-metal spaces, beside the kit's deck in signoff
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/braze_core.gds
+	$(PYTHON) layout/rules.py build/layout/braze_amp.gds
 
 # BENCHES
 top: build
