@@ -357,3 +357,88 @@ Self-heating in the extracted npn13G2
    parameter, so its npn13G2 simulate with the kit's default self-heating. The power-up of psrr
    and loop_amp at tt and core_vref at every corner completed with it. With ``selft=0`` added to
    the extracted netlist loop_amp at tt gave 59.5 deg against 59.8 deg.
+
+Amplifier layout
+----------------
+
+``layout/braze_amp.tcl`` draws braze_amp in Magic with the kit's device generators. Every device
+size is set once in a table at the top of the script, so a change of Rz, Cc or a switch in the
+schematic is one edit there. ``make layout`` writes ``build/layout/braze_amp.gds``, which
+``signoff/braze_amp.toml`` judges. The block is 66.3 um by 86.8 um, 5,755 um2 of drawn area
+against the 0.004 mm2 budget, so the first cut is 44% over it.
+
+From the bottom, the floorplan holds:
+
+- the load mirror row (dummy, MLA, MLB, MLB, MLA, dummy) on a substrate tie, with the cascode
+  row (dummy, MCA, MCB, MCB, MCA, dummy) above it on the same centres;
+- MD1, MD2, MN0, MN1, MKN, MKD and MRN in one row between a second substrate tie and a channel
+  of ten tracks;
+- one well, tied along the unit row and along the top, that holds the unit row (dummy, MT, MS,
+  MT, MP0, MS, MT, MS, dummy, then MRP) and the input quad;
+- the resistor row right of the quad, outside the well.
+
+Each row reaches the channels of metal2 tracks above and below it on metal3 (sources and drains)
+and metal1 (gates). A net found in more than one channel is joined by a metal4 column at the
+left edge, and Cc (20 um square) lies over those columns in the lower left corner, on metal5 (out)
+and TopMetal1 (nc).
+
+We matched the amplifier as follows:
+
+- MIN and MIP are two 10 um by 2 um fingers each, placed as a cross-coupled quad (MIN, MIP over
+  MIP, MIN) with a dummy at each end of both rows, so both devices have their centroid at the
+  quad's centre.
+- MLA and MLB are two 5 um by 4 um fingers each in the order ABBA with end dummies, and the
+  cascodes MCA and MCB repeat that order directly above them.
+- RSB and RSC are nine 0.5 um by 17.62 um strips each, in four ABBA groups and a closing AB
+  between two dummies. The two centroids lie 0.11 strip pitches apart, which is as close as
+  two strings of nine can come in one row.
+- RZ1 and RZ2 are two 17.5 um strips each, right of the string row, with a dummy at the far end.
+  Every dummy strip is shorted and tied to the substrate above the row.
+
+The figures below are from ``signoff run signoff/braze_amp.toml`` except where named. The
+amp_offset bench holds the extracted amplifier on an ideal 2.4 V vreg and an ideal 1.5 uA iptat,
+with a servo on inn that keeps out at 1.4 V, and reads v(inn) - v(inp). Its row allows 0.5 mV of
+either sign, half the trimmed offset of the specification, because a systematic offset uses up
+trim range that mismatch needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc, the kit's KLayout deck
+     - 0 errors
+   * - lvs
+     - match
+   * - Drawn area
+     - 5,754.8 um2
+   * - Extracted wiring capacitance
+     - 317 fF
+   * - amp_offset at tt, slow, fast
+     - -5.2, -4.5, -9.0 uV (schematic, ``signoff sim --schematic``: -3.8, -3.3, -7.2 uV)
+   * - Supply current in amp_offset
+     - 12.0 uA at every corner
+   * - Planted fault (last MLA finger drawn as a dummy)
+     - caught by lvs
+   * - LU.b, ``make rules``
+     - 10.9 um at most from N+ to a substrate tie (limit 20 um)
+   * - Wide-metal spaces, ``make rules``
+     - smallest 0.60 um on Metal1, 0.50 um on Metal2, 0.38 um on Metal3, 0.60 um on Metal4 and
+       0.90 um on Metal5 (rule 0.22 um on Metal1, 0.24 um above)
+
+Extracted load on lda and ldb
+   lda carries 61 fF of wiring and ldb 40 fF, because lda also feeds the load mirror gates
+   and has one more track and a longer column. The DC offset does not see this, but the reset
+   switch balances ldb against lda and the trim injects into both, so the difference matters
+   for the comparator's settling. No transient of the extracted amplifier has been run yet.
+
+Floating dummy strips
+   With the dummy strips only shorted, the operating point of amp_offset found a singular matrix
+   at the dummy's node and converged only through ngspice's transient fallback. Each dummy now
+   reaches the substrate through a tap above the row, and lvs drops it as before.
+
+Fingers and strings against the schematic
+   lvs merges the fingers, but, as with the core mirrors, split fingers do not simulate exactly
+   like one wide device. The schematic should draw MIN and MIP as two 10 um instances each, and
+   MLA, MLB, MCA and MCB as two 5 um instances each. RSB and RSC pass lvs at -0.7% as drawn, and
+   each of RZ1 and RZ2 is drawn as two strips of half its length.
