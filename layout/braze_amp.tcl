@@ -217,7 +217,7 @@ proc row {y legs xs sd_channels gate_channels dummy dummy_channel rail} {
     }
 }
 
-# Centres of a row of legs, each spaced 1.3 um past its neighbour's diffusion
+# Centres of a row of legs, with 1.3 um between neighbouring gates
 proc centres {x legs dummy} {
     global size leg
     set xs {}
@@ -459,7 +459,7 @@ foreach a $uprights {
         if {$layer_a ne $layer_b || $net_a eq $net_b} continue
         if {abs($xa - $xb) >= $half_a + $half_b + 0.22} continue
         if {max(min($ya1, $ya2), min($yb1, $yb2)) > min(max($ya1, $ya2), max($yb1, $yb2)) + 0.62} continue
-        puts "overlap: $a / $b"
+        error "uprights of two nets overlap: $a / $b"
     }
 }
 
