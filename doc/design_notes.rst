@@ -428,9 +428,9 @@ trim range that mismatch needs.
 
 Extracted load on lda and ldb
    lda carries 61 fF of wiring and ldb 40 fF, because lda also feeds the load mirror gates
-   and has one more track and a longer column. The DC offset does not see this, but the reset
-   switch balances ldb against lda and the trim injects into both, so the difference matters
-   for the comparator's settling. No transient of the extracted amplifier has been run yet.
+   and has one more track and a longer column. The DC offset does not see this. The reset
+   switch shorts lda to ldb and the trim injects into both, so the difference can show in the
+   transient after a reset, and no transient of the extracted amplifier has been run yet.
 
 Floating dummy strips
    With the dummy strips only shorted, the operating point of amp_offset found a singular matrix
