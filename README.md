@@ -82,10 +82,19 @@ Design runs that are kept out of CI are make targets, and their last results are
 |---|---|
 | `make core-tc` | DC temperature sweep of the core alone with an ideal amplifier, tt |
 | `make comparator` | first-stage decision on alternating 0.15 mV inputs, fast 110 C |
+| `make crossings` | the shortest bench of the core, start-up and shifters at slow, fast at 3.0 V, ss with bcs passives and ff with wcs passives |
+| `make sequences` | vddd held off through the vdda ramp, vddd 20 us late, a 10 us vddd dropout and a 10 us en low, at tt, slow and fast with 3 samples |
+| `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
+| `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples |
 | `make logic-bench` | self-checking Icarus bench of the calibration logic |
 
+Each goes through `signoff sim` on `design/braze_design.toml`, which repeats the specification's
+corners and adds the crossings. `make layout` builds both drawn blocks into `build/layout`, and
+`make rules` measures LU.b and the spaces beside wide metal on them (`layout/rules.py`).
+
 `doc/plots.py` (which needs matplotlib) draws the datasheet's curves from the tables of a finished
-`signoff run --out DIR`.
+`signoff run --out DIR`, and `doc/layout_plots.py` (run with `$PYTHON_EXE`, which has KLayout's
+module) draws both layouts from `build/layout`.
 
 ## Blocks and ports
 
@@ -103,8 +112,9 @@ The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calib
 | braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 | Sign-magnitude current DAC on the amplifier load, unit current from a PMOS on the mirror gate vg, h adds the half-LSB step. |
 | braze_calsw | vreg vss out vg x y inp inn hold holdb short shortb | Hold switch from out to vg, Chold from vg to vreg, input switches. |
 | braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv ibias | Run detector (NMOS with its gate on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
-| braze_lsup | vddd vhi vss in out outb | Cross-coupled up shifter. |
+| braze_lsup | vddd vhi vss in lo hi out outb | Cross-coupled up shifter. lo or hi forces the output low or high while vddd is absent. |
 | braze_lsdn | vddd vss in en out | Gated down shifter. |
+| braze_porv | vddd vreg vss por_in por absent_h | vddd power-on: a vddd-absent signal in the vreg domain (an NMOS with its gate on vddd against a weak pull-up) that forces the up shifters to normal mode, and a delayed vddd-good that joins por. |
 | braze_cal | clk en por ok cmp hold short cal rst s h m[4:0] ready code[5:0] | Calibration sequencer and SAR register. |
 
 The ports of the plan changed in five places. braze_prereg has a separate `sense` input so that
