@@ -8,6 +8,7 @@ VREF_WINDOW = (0.5, 0.7)  # a final VREF outside this is a false operating point
 SETTLE_AFTER_READY = 15e-6
 READ_FOR = 5e-6
 RAW_WINDOW = 1e-6
+PART_LEAD = 0.5e-6  # cal parts the second stage one 2 MHz clock before hold opens the loop
 
 
 def code_value(bits, threshold):
@@ -47,7 +48,7 @@ def readback(columns, threshold):
     return {
         "vref_v": vref_final,
         "offset_mv": abs(wave.mean(times, difference, start, stop)) * 1e3,
-        "offset_raw_mv": wave.mean(times, difference, t_hold - RAW_WINDOW, t_hold) * 1e3,
+        "offset_raw_mv": wave.mean(times, difference, t_hold - PART_LEAD - RAW_WINDOW, t_hold - PART_LEAD) * 1e3,
         "code": code_value(bits, threshold),
         "t_ready_us": t_ready * 1e6,
     }

@@ -20,9 +20,9 @@ module braze_cal (
   typedef enum logic [2:0] {
     WAIT_OK,
     SETTLE,
-    HOLD,
+    PART,
     TRIAL,
-    RELEASE,
+    CLOSE,
     FINISH,
     DONE
   } state_t;
@@ -117,21 +117,22 @@ module braze_cal (
         WAIT_OK:
           if (ok_sync) begin
             state   <= SETTLE;
-            count   <= 4'd7;
+            count   <= 4'd6;
           end
 
+        // cal parts the second stage a clock before hold opens, so out stays at vg
         SETTLE:
           if (count == 4'd0) begin
-            state   <= HOLD;
-            hold_q  <= 1'b1;
+            state   <= PART;
+            cal_q   <= 1'b1;
           end else begin
             count   <= count - 4'd1;
           end
 
-        HOLD: begin
+        PART: begin
           state   <= TRIAL;
+          hold_q  <= 1'b1;
           short_q <= 1'b1;
-          cal_q   <= 1'b1;
           rst_q   <= 1'b1;
           trial   <= SIGN_TRIAL;
           phase   <= 3'd0;
@@ -148,18 +149,21 @@ module braze_cal (
             if (trial == LAST_BIT)
               h_q     <= 1'b1;
             if (trial == ROUND_TRIAL) begin
-              state   <= RELEASE;
+              state   <= CLOSE;
               h_q     <= 1'b0;
               short_q <= 1'b0;
-              cal_q   <= 1'b0;
+              rst_q   <= 1'b1;
             end else begin
               trial   <= trial + 3'd1;
               rst_q   <= 1'b1;
             end
           end
 
-        RELEASE: begin
+        // The first stage sits at its balance point on the real inputs while rst is high, so
+        // reconnecting the second stage as rst falls moves out by little more than its own offset.
+        CLOSE: begin
           state   <= FINISH;
+          cal_q   <= 1'b0;
           hold_q  <= 1'b0;
           count   <= 4'd11;
         end

@@ -17,12 +17,13 @@ cw_en_h en_h vss 10f
 * are one net in braze_analog, and two ports here so that the loop bench can inject between them.
 .subckt braze_ref vdda vddd vss en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vgservo vgcore ibias
 
-* START-UP, CORE, AMPLIFIER, TRIM, SWITCHES
+* START-UP, CORE, AMPLIFIER, TRIM, SWITCHES, COMPARATOR
 xstartup vdda vreg vss out ibn vref y kick ok_h por_h en_h vhv ibias braze_startup
 xcore vreg vss vgcore x y vref ibn iptat braze_core
 xamp vreg vss inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
 xtrim vreg vss vgcore lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim
 xcalsw vreg vss out vgservo x y inp inn hold_h hold_hb short_h short_hb braze_calsw
+xcmp vreg vss iptat ldb cmp_h cal_h cal_hb rst_h rst_hb braze_cmp
 
 * UP SHIFTERS
 xls_en vddd vhv vss en en_h en_hb braze_lsup
@@ -39,7 +40,7 @@ xls_m3 vddd vreg vss m3 m3_h m3_hb braze_lsup
 xls_m4 vddd vreg vss m4 m4_h m4_hb braze_lsup
 
 * DOWN SHIFTERS
-xld_cmp vddd vss out cal cmp braze_lsdn
+xld_cmp vddd vss cmp_h cal cmp braze_lsdn
 xld_ok vddd vss ok_h vddd ok braze_lsdn
 xld_por vddd vss por_h vddd por braze_lsdn
 
@@ -55,6 +56,7 @@ cw_ldb ldb vss 3f
 cw_inp inp vss 3f
 cw_inn inn vss 3f
 cw_out out vss 8f
+cw_cmp_h cmp_h vss 5f
 cw_vhv vhv vss 5f
 cw_ok_h ok_h vss 5f
 cw_por_h por_h vss 5f

@@ -110,29 +110,29 @@ C {lab_pin.sym} 940 -430 0 1 {name=l107 lab=vreg}
 C {lab_pin.sym} 940 -400 0 1 {name=l108 lab=vreg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MD1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l109 lab=out}
-C {lab_pin.sym} 580 200 0 0 {name=l110 lab=ldb}
+C {lab_pin.sym} 580 200 0 0 {name=l110 lab=g2}
 C {lab_pin.sym} 620 230 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 200 0 0 {name=MD2 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 170 0 1 {name=l113 lab=out}
-C {lab_pin.sym} 740 200 0 0 {name=l114 lab=ldb}
+C {lab_pin.sym} 740 200 0 0 {name=l114 lab=g2}
 C {lab_pin.sym} 780 230 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 780 200 0 1 {name=l116 lab=vss}
-T {two load units, so lda is the trip level of ldb} 600 280 0 0 0.2 0.2 {}
-T {MILLER NETWORK} 1100 -560 0 0 0.2 0.2 {}
+T {two load units, so lda is the level that g2 holds} 600 280 0 0 0.2 0.2 {}
+T {MILLER NETWORK AND HOLD SWITCH} 1100 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -400 0 0 {name=MKN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -430 0 1 {name=l117 lab=nz}
+C {lab_pin.sym} 1120 -430 0 1 {name=l117 lab=g2}
 C {lab_pin.sym} 1080 -400 0 0 {name=l118 lab=calb}
 C {lab_pin.sym} 1120 -370 0 1 {name=l119 lab=ldb}
 C {lab_pin.sym} 1120 -400 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -280 0 0 {name=MKP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -250 0 1 {name=l121 lab=nz}
+C {lab_pin.sym} 1120 -250 0 1 {name=l121 lab=g2}
 C {lab_pin.sym} 1080 -280 0 0 {name=l122 lab=cal}
 C {lab_pin.sym} 1120 -310 0 1 {name=l123 lab=ldb}
 C {lab_pin.sym} 1120 -280 0 1 {name=l124 lab=vreg}
-T {opens Cc for comparison} 1190 -290 0 0 0.2 0.2 {}
+T {parts the second stage from ldb, so Cc holds out during calibration} 1190 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RZ1 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -430 0 1 {name=l125 lab=nz}
+C {lab_pin.sym} 1300 -430 0 1 {name=l125 lab=g2}
 C {lab_pin.sym} 1300 -370 0 1 {name=l126 lab=rz_1}
 C {sg13g2_pr/rppd.sym} 1300 -320 0 0 {name=RZ2 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -350 0 1 {name=l127 lab=rz_1}
@@ -140,13 +140,7 @@ C {lab_pin.sym} 1300 -290 0 1 {name=l128 lab=nc}
 C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -430 0 1 {name=l129 lab=nc}
 C {lab_pin.sym} 1500 -370 0 1 {name=l130 lab=out}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MKG l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -230 0 1 {name=l131 lab=nc}
-C {lab_pin.sym} 1480 -200 0 0 {name=l132 lab=cal}
-C {lab_pin.sym} 1520 -170 0 1 {name=l133 lab=vss}
-C {lab_pin.sym} 1520 -200 0 1 {name=l134 lab=vss}
-T {grounds the open Cc plate} 1590 -210 0 0 0.2 0.2 {}
-T {A floating Cc plate follows out and turns the series switch back on.} 1500 -120 0 0 0.2 0.2 {}
+T {stays across the second stage in calibration} 1590 -410 0 0 0.2 0.2 {}
 T {RESET SWITCH} 1100 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MRN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l135 lab=lda}

@@ -1,77 +1,169 @@
-* braze_amp as a comparator on shorted inputs, alternating 0.15 mV trials
+Braze comparator: 0.15 mV trials after large trials of either sign, through braze_cmp and the down shifter
 
-vreg vreg 0 dc 2.4
+.param vregv={2.3 + 0.5 * (vdd - 3.0)}
+vreg vreg 0 {vregv}
+vlogic vddd 0 {vddd}
 
-* CORE HELD BY AN IDEAL LOOP
-* With hold asserted the amplifier no longer drives vg, so the core keeps its own bench loop.
+* CORE HELD BY A BENCH LOOP
+* The core keeps its own slow loop (800 Hz through 100 MOhm on Chold), so vg stays put while the hold
+* switch is open and the amplifier is only compared.
 xcore vreg 0 vg x y vref ibn iptat braze_core
 vibn ibn nibn 0
 xnibn nibn nibn 0 0 sg13_hv_nmos w=2u l=10u ng=1 m=1
-* The bench loop is slowed to 800 Hz through 100 MOhm on Chold, so vg stays put during the trials.
 vquiet quiet 0 1.4
 eloop slow quiet x y 100
 rloop slow vg 100meg
 cvref vref 0 1p
 
-* AMPLIFIER, TRIM AND SWITCHES
-xcalsw vreg 0 out vg x y inps inn hold holdb short shortb braze_calsw
-vtrial inp inps pwl(0 0.15m 1.49u 0.15m 1.5u -0.15m 2.99u -0.15m 3u 0.15m 4.49u 0.15m 4.5u -0.15m)
-xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
-cout out 0 20f
+* AMPLIFIER, TRIM, SWITCHES AND COMPARATOR
+xcalsw vreg 0 out vg x y inps inn hold_h hold_hb short_h short_hb braze_calsw
+vbalance inpb inps dc 0
+vtrial inpt inpb pwl(0 0 {tcase} 0 {tcase+10n} 9.3m {tcase+2u} 9.3m {tcase+2.01u} 0.15m
++ {tcase+4u} 0.15m {tcase+4.01u} 9.3m {tcase+6u} 9.3m {tcase+6.01u} -0.15m
++ {tcase+8u} -0.15m {tcase+8.01u} -9.3m {tcase+10u} -9.3m {tcase+10.01u} 0.15m
++ {tcase+12u} 0.15m {tcase+12.01u} -9.3m {tcase+14u} -9.3m {tcase+14.01u} -0.15m
++ {tcase+16u} -0.15m {tcase+16.01u} 4.8m {tcase+18u} 4.8m {tcase+18.01u} 0.15m
++ {tcase+20u} 0.15m {tcase+20.01u} 4.8m {tcase+22u} 4.8m {tcase+22.01u} -0.15m
++ {tcase+24u} -0.15m {tcase+24.01u} -4.8m {tcase+26u} -4.8m {tcase+26.01u} 0.15m
++ {tcase+28u} 0.15m {tcase+28.01u} -4.8m {tcase+30u} -4.8m {tcase+30.01u} -0.15m)
+vprobe inp inpt dc 0
+xamp vreg 0 inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
+xtrim vreg 0 vg lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim
+xcmp vreg 0 iptat ldb cmp_h cal_h cal_hb rst_h rst_hb braze_cmp
+xld_cmp vddd 0 cmp_h cal cmp braze_lsdn
+ccmp cmp 0 10f
 
-* CALIBRATION CONTROLS
-vhold hold 0 2.4
-vholdb holdb 0 0
-vshort short 0 2.4
-vshortb shortb 0 0
-vcal cal 0 2.4
-vcalb calb 0 0
-vrst rst 0 pulse(0 2.4 0 10n 10n 490n 1.5u)
-vrstb rstb 0 pulse(2.4 0 0 10n 10n 490n 1.5u)
-vs s 0 0
-vsb sb 0 2.4
-vh h 0 0
-vhb hb 0 2.4
-vm0 m0 0 0
-vm1 m1 0 0
-vm2 m2 0 0
-vm3 m3 0 0
-vm4 m4 0 0
+* LOGIC LEVELS
+* Normal mode at first, cal parts the second stage at 0.5 us, hold and short follow at 1 us with
+* the first reset. Each slot is a 0.5 us reset and 1.5 us to decide, as a four-clock slot at 2 MHz.
+.param tslot0=1u tcase={tslot0+2u}
+vcal_d cal_d 0 pwl(0 0 0.5u 0 0.51u {vddd})
+vhold_d hold_d 0 pwl(0 0 {tslot0} 0 {tslot0+10n} {vddd})
+vrst_d rst_d 0 pulse(0 {vddd} {tslot0} 10n 10n 490n 2u)
+xcal cal cal_d vddd 0 sg13g2_buf_1
+xhold hold hold_d vddd 0 sg13g2_buf_1
+xshort short hold_d vddd 0 sg13g2_buf_1
+xrst rst rst_d vddd 0 sg13g2_buf_1
+xzero zero 0 vddd 0 sg13g2_buf_1
 
-* Nodesets on every block keep the npn13G2 from running away during gmin stepping.
-* They move from the typical to the fast solution with the supply, since the fast corner runs at 3.6 V.
+* UP SHIFTERS
+xls_hold vddd vreg 0 hold hold_h hold_hb braze_lsup
+xls_short vddd vreg 0 short short_h short_hb braze_lsup
+xls_cal vddd vreg 0 cal cal_h cal_hb braze_lsup
+xls_rst vddd vreg 0 rst rst_h rst_hb braze_lsup
+xls_s vddd vreg 0 zero s_h s_hb braze_lsup
+xls_h vddd vreg 0 zero h_h h_hb braze_lsup
+xls_m0 vddd vreg 0 zero m0_h m0_hb braze_lsup
+xls_m1 vddd vreg 0 zero m1_h m1_hb braze_lsup
+xls_m2 vddd vreg 0 zero m2_h m2_hb braze_lsup
+xls_m3 vddd vreg 0 zero m3_h m3_hb braze_lsup
+xls_m4 vddd vreg 0 zero m4_h m4_hb braze_lsup
+
+* WIRE LOADS
+cw_out out 0 8f
+cw_ldb ldb 0 3f
+cw_lda lda 0 3f
+cw_cmp_h cmp_h 0 5f
+
+* Nodesets keep the npn13G2 from running away during gmin stepping.
 .param hot = {max(0, min(1, (vdd - 3.3) / 0.3))}
 .nodeset v(vg)={1.39+hot*(0.0625)} v(x)={0.676+hot*(-0.1130)} v(y)={0.676+hot*(-0.1130)} v(vref)={0.599+hot*(-0.0020)} v(xcore.q1)={0.62+hot*(-0.1280)}
 .nodeset v(xcore.vcp)={0.75+hot*(0.1390)} v(xcore.nb)={0.8+hot*(-0.0810)} v(iptat)=1.0 v(ibn)=1.0 v(out)={1.39+hot*(0.0625)}
 .nodeset v(inps)={0.676+hot*(-0.1130)} v(inn)={0.676+hot*(-0.1130)} v(xamp.tail)={1.72+hot*(-0.2100)}
 .nodeset v(xamp.da)={0.91+hot*(-0.1300)} v(lda)={0.71+hot*(-0.1100)} v(ldb)={0.71+hot*(-0.1100)} v(xamp.pb)={1.4+hot*(0.1100)} v(xamp.sa)={0.2+hot*(-0.0100)}
-.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.nz)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)}
+.nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.g2)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)}
 .nodeset v(xtrim.nd)={0.7+hot*(-0.1000)}
 
 .options method=gear reltol=1e-4
+.csparam level={vddd/2}
+.csparam tfirst={tslot0}
+
 .control
-save v(out) v(rst) v(ldb) v(lda)
-tran 5n 6u
-let level = 1.2
-* trials release rst at 0.5, 2.0, 3.5 and 5.0 us, positive first
-meas tran pos1 when v(out)=1.2 rise=1 td=0.5u
-meas tran neg1 when v(out)=1.2 fall=1 td=2.0u
-meas tran pos2 when v(out)=1.2 rise=1 td=3.5u
-meas tran neg2 when v(out)=1.2 fall=1 td=5.0u
-meas tran out_pos1 find v(out) at=1.5u
-meas tran out_neg1 find v(out) at=3.0u
-meas tran out_pos2 find v(out) at=4.5u
-meas tran out_neg2 find v(out) at=6.0u
-let decide_pos = (pos2 - 3.5u) * 1e9
-let decide_neg = (neg2 - 5.0u) * 1e9
-let first_pos = (pos1 - 0.5u) * 1e9
-let first_neg = (neg1 - 2.0u) * 1e9
-echo "decide_pos_ns = $&decide_pos"
-echo "decide_neg_ns = $&decide_neg"
-echo "first_pos_ns = $&first_pos"
-echo "first_neg_ns = $&first_neg"
-echo "out_end_pos_v = $&out_pos2"
-echo "out_end_neg_v = $&out_neg2"
+save v(cmp) v(inp) v(inn) v(x) v(y) v(rst) v(out) v(ldb)
+
+* BALANCE IN NORMAL MODE
+* The closed-loop input balance is the reference of each trial and of the decision's own offset.
+op
+let balance_mv = (v(inp) - v(inn)) * 1000
+echo "balance_mv = $&balance_mv"
+let balance = v(inp) - v(inn)
+alter vbalance dc = $&balance
+
+* EIGHT CASES
+* Slot 0 is a zero trial after normal mode, then eight pairs of a large trial and a 0.15 mV one.
+tran 2n 35u
+linearize v(cmp) v(rst)
+let step = time[1] - time[0]
+set cases = ( pos93_pos pos93_neg neg93_pos neg93_neg pos48_pos pos48_neg neg48_pos neg48_neg )
+let signs = vector(8)
+let signs[0] = 1
+let signs[1] = -1
+let signs[2] = 1
+let signs[3] = -1
+let signs[4] = 1
+let signs[5] = -1
+let signs[6] = 1
+let signs[7] = -1
+let worst_ns = 0
+let wrong = 0
+let case = 0
+foreach name $cases
+  * the small trial of case k sits in slot 2k + 2; rst falls 0.5 us into it, plus the driver delays
+  let fall = $&tfirst + (2 * case + 2) * 2u + 0.5u
+  let first = floor(fall / step) + 1
+  let last = floor((fall + 1.45u) / step)
+  let window = v(cmp)[$&first,$&last]
+  let clock = time[$&first,$&last]
+  let rst_window = v(rst)[$&first,$&last]
+  * time from the logic's rst edge, taken where it crosses the logic threshold
+  let released = vecmax((rst_window gt $&level) * clock)
+  let high = window gt $&level
+  let final = high[length(high) - 1]
+  let settled = vecmax((high ne final) * (clock - released))
+  let decide_ns = settled * 1e9
+  if decide_ns lt 0
+    let decide_ns = 0
+  end
+  let right = (final eq (signs[case] gt 0))
+  echo {$name}_ns = $&decide_ns
+  echo {$name}_right = $&right
+  if decide_ns gt worst_ns
+    let worst_ns = decide_ns
+  end
+  if right eq 0
+    let wrong = wrong + 1
+  end
+  let case = case + 1
+end
+echo "decide_worst_ns = $&worst_ns"
+echo "wrong_decisions = $&wrong"
+
+* DECISION OFFSET
+* A bisection over the first trial after normal mode, read 400 ns after rst falls. Its bounds are
+* shell variables, because every tran opens a new plot and a vector of the old one is out of reach.
+set low = -1e-3
+set high_end = 1e-3
+let sample_at = $&tfirst + 0.5u + 400n
+set sample_at = "$&sample_at"
+let count = 0
+set count = 0
+while $count lt 8
+  let middle = ($low + $high_end) / 2
+  alter vprobe dc = $&middle
+  set middle = "$&middle"
+  tran 2n 2.0u
+  meas tran decision find v(cmp) at=$sample_at
+  if decision gt $&level
+    set high_end = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+let offset_signed_mv = ($low + $high_end) / 2 * 1000
+let offset_mv = abs(offset_signed_mv)
+echo "decision_offset_signed_mv = $&offset_signed_mv"
+echo "decision_offset_mv = $&offset_mv"
 .endc
 .end

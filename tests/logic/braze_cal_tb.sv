@@ -69,7 +69,7 @@ module braze_cal_tb;
 
   // CALIBRATION RUN
   task automatic calibrate(input real offset);
-    time ok_at, hold_on_at, short_on_at, hold_off_at;
+    time ok_at, cal_on_at, hold_on_at, short_off_at, hold_off_at;
     offset_lsb = offset;
     en  = 1'b0;
     por = 1'b0;
@@ -85,17 +85,27 @@ module braze_cal_tb;
     ok    = 1'b1;
     ok_at = $time;
 
+    @(posedge cal);
+    cal_on_at = $time;
+    expect_true(!hold && !short, "cal parts the second stage before hold and short");
     @(posedge hold);
     hold_on_at = $time;
     expect_true(hold_on_at - ok_at >= 10 * 500 && hold_on_at - ok_at <= 11 * 500, $sformatf("hold 8 clocks after ok, took %0t", hold_on_at - ok_at));
-    @(posedge short);
-    short_on_at = $time;
-    expect_true(short_on_at - hold_on_at == 500 && cal, "short and cal one clock after hold");
+    expect_true(hold_on_at - cal_on_at == 500, "hold one clock after cal");
+    #1;
+    expect_true(short && rst, "short and the first reset with hold");
 
+    // CLOSE
+    @(negedge short);
+    short_off_at = $time;
+    #1;
+    expect_true(rst && hold && cal && !h, "rst high, hold and cal still high as short opens");
     @(negedge hold);
     hold_off_at = $time;
-    expect_true(hold_off_at - hold_on_at == 33 * 500, "hold held for 33 clocks");
-    expect_true(!short && !cal && !h, "short, cal and h low before hold drops");
+    expect_true(hold_off_at - hold_on_at == 32 * 500, "hold held for 32 clocks");
+    expect_true(hold_off_at - short_off_at == 500, "hold closes one clock after short opens");
+    #1;
+    expect_true(!short && !cal && !rst && !h, "cal and rst fall with hold");
 
     @(posedge ready);
     expect_true($time - hold_off_at == 12 * 500, "ready 12 clocks after hold drops");
