@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top test pytest signoff core-tc comparator clean
+.PHONY: all build netlists top test pytest signoff core-tc comparator close clean
 
 all: build top
 
@@ -30,8 +30,17 @@ top: build
 core-tc: netlists
 	sim/run tt benches/blocks/core_tc.sp
 
+DESIGN := design/braze_design.toml
+
 comparator: netlists
-	sim/run fast benches/blocks/comparator.sp
+	@set -e; for corner in slow fast fast_low; do \
+	  signoff sim $(DESIGN) comparator --corner $$corner --out build/design/comparator_$$corner -j 1; \
+	done
+
+close: netlists
+	@set -e; for corner in tt slow fast; do \
+	  signoff sim $(DESIGN) close --corner $$corner --samples 10 --out build/design/close_$$corner -j 2; \
+	done
 
 # TESTS
 test: build pytest signoff

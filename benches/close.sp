@@ -43,20 +43,23 @@ xm1 m1 m1_d vddd 0 sg13g2_buf_1
 xm0 m0 m0_d vddd 0 sg13g2_buf_1
 
 * The whole reference has a zero-current state, so the operating point is a 60 us power-up taken by
-* optran, as in the loop bench.
-.options reltol=2e-5 gmin=1e-11
+* optran, as in the loop bench. Without KLU the run stopped at the close on 'timestep too small' at
+* Q1 of the pre-regulator, as the top run once did.
+.options reltol=2e-5 gmin=1e-11 klu
 .csparam tclose={tclose}
 .csparam level={vddd}
 .csparam lsb=0.3m
 
+.tran 10n 18.5u
+
 .control
-save v(vref) v(xref.x) v(xref.y) i(vibn) v(xref.xstartup.kick_on) v(xref.xstartup.vhv)
+save v(vref) v(xref.x) v(xref.y) i(vibn) v(xref.xstartup.kick_on) v(xref.vhv)
 optran 0 0 0 20n 60u 0
 
 * CODE FROM THE RAW OFFSET
 * A negative V(x) - V(y) makes the logic keep the sign bit, as the search would.
 stop when time gt 0.5u
-tran 10n 18.5u
+run
 let raw = v(xref.x)[length(time) - 1] - v(xref.y)[length(time) - 1]
 let raw_mv = raw * 1000
 echo "offset_raw_mv = $&raw_mv"
@@ -78,10 +81,17 @@ foreach name vm0_d vm1_d vm2_d vm3_d vm4_d
   end
   let rest = half
 end
+delete all
 resume
 
 * FIGURES
-linearize v(vref) i(vibn) v(xref.xstartup.kick_on) v(xref.xstartup.vhv)
+* A run that stopped short prints nothing, so its figures fail.
+let tend = time[length(time) - 1]
+if tend lt 18.4u
+  echo "close: the run stopped at $&tend s"
+  quit 1
+end
+linearize v(vref) i(vibn) v(xref.xstartup.kick_on) v(xref.vhv)
 let step = time[1] - time[0]
 let last = length(time) - 1
 let first_close = floor($&tclose / step) + 1
@@ -96,7 +106,7 @@ let core_low = vecmin(i(vibn)[$&first_close,$&last])
 let core_ratio = core_low / core_final
 let outside = deviation gt (0.005 * vref_final)
 let settle_us = vecmax(outside * (clock - $&tclose)) * 1e6
-let kick_ratio = vecmax(v(xref.xstartup.kick_on)[$&first_close,$&last] / v(xref.xstartup.vhv)[$&first_close,$&last])
+let kick_ratio = vecmax(v(xref.xstartup.kick_on)[$&first_close,$&last] / v(xref.vhv)[$&first_close,$&last])
 let vref_final_v = vref_final
 let core_final_ua = core_final * 1e6
 echo "vref_final_v = $&vref_final_v"

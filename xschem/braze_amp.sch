@@ -125,12 +125,12 @@ C {lab_pin.sym} 1120 -430 0 1 {name=l117 lab=g2}
 C {lab_pin.sym} 1080 -400 0 0 {name=l118 lab=calb}
 C {lab_pin.sym} 1120 -370 0 1 {name=l119 lab=ldb}
 C {lab_pin.sym} 1120 -400 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -280 0 0 {name=MKP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -250 0 1 {name=l121 lab=g2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -280 0 0 {name=MKD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -310 0 1 {name=l121 lab=g2}
 C {lab_pin.sym} 1080 -280 0 0 {name=l122 lab=cal}
-C {lab_pin.sym} 1120 -310 0 1 {name=l123 lab=ldb}
-C {lab_pin.sym} 1120 -280 0 1 {name=l124 lab=vreg}
-T {parts the second stage from ldb, so Cc holds out during calibration} 1190 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -250 0 1 {name=l123 lab=g2}
+C {lab_pin.sym} 1120 -280 0 1 {name=l124 lab=vss}
+T {MKN parts the second stage from ldb, so Cc holds out during calibration. The dummy MKD takes back its charge, which would move out by Q/Cc and vg with it.} 1190 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RZ1 w=0.5e-6 l=17.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l125 lab=g2}
 C {lab_pin.sym} 1300 -370 0 1 {name=l126 lab=rz_1}

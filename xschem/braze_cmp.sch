@@ -26,12 +26,12 @@ C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 20 -220 0 1 {name=l7 lab=pbias}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=vreg}
 T {load bias on vc, so the loads follow vreg} 90 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MBN l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MBN l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=iptat}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
-T {half the iptat diode, about 0.8 uA} 90 -110 0 0 0.2 0.2 {}
+T {an eighth of the iptat diode, about 0.2 uA, so vreg hardly moves when cal rises} 90 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=MO l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l13 lab=out}
 C {lab_pin.sym} -20 50 0 0 {name=l14 lab=calb}
@@ -104,16 +104,12 @@ C {lab_pin.sym} 1420 -280 0 1 {name=l55 lab=r1}
 C {lab_pin.sym} 1380 -250 0 0 {name=l56 lab=rstb}
 C {lab_pin.sym} 1420 -220 0 1 {name=l57 lab=r0}
 C {lab_pin.sym} 1420 -250 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MDS l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MDS l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l59 lab=r0}
 C {lab_pin.sym} 1380 -100 0 0 {name=l60 lab=iptat}
 C {lab_pin.sym} 1420 -70 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1420 -100 0 1 {name=l62 lab=vss}
-T {starves the fall of r1 to about 0.8 uA} 1490 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 50 0 0 {name=CD model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 20 0 1 {name=l63 lab=r1}
-C {lab_pin.sym} 1400 80 0 1 {name=l64 lab=vss}
-T {13 fF sets the delay} 1490 40 0 0 0.2 0.2 {}
+T {starves the fall of r1 to about 0.2 uA, for about 30 ns} 1490 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MEP l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -430 0 1 {name=l65 lab=vc}
 C {lab_pin.sym} 1880 -400 0 0 {name=l66 lab=r1}
