@@ -124,6 +124,7 @@ foreach name $cases
   if decide_ns lt 0
     let decide_ns = 0
   end
+  let decide_ns = abs(decide_ns)
   let right = (final eq (signs[case] gt 0))
   echo {$name}_ns = $&decide_ns
   echo {$name}_right = $&right
