@@ -32,8 +32,8 @@ Core collapses when the loop closes after calibration
    shut the mirrors. The kick on the amplifier output was 1 uA, far weaker than the amplifier,
    so it could not pull the core out again. The kick stack (M18 to M21) is now 1 um / 4 um per
    device, about 10 uA. In the next run the failing fast sample settled at 0.573 V, and no sample
-   of the CI run ends in that state. Closing the hold switch without the charge step is still
-   open.
+   of the CI run ends in that state. out is now held at vg through the calibration, so the close
+   no longer shares a railed output onto vg (see Calibration with out held).
 
 
 Trim reference that never started
@@ -245,3 +245,83 @@ Level shifters
 Negative down-shifter delay
    The NAND of ``braze_lsdn`` switches near 0.6 V, well before the middle of a 10 ns input edge,
    so the measured delay came out negative. The bench now drives 1 ns edges.
+
+Calibration with out held
+-------------------------
+
+The amplifier output no longer decides the trials. While cal is high, MKN parts the second
+stage's gate (g2) from the first-stage output ldb, and Cc stays across the second stage, so out
+keeps the level it had when the loop was broken. The hold switch opens a clock later and vg rests
+on Chold. braze_cmp reads ldb through a 54 fF cap_cmim and drives the down shifter. It is three
+NMOS common-source stages with PMOS loads, each at about 0.2 uA, behind a supply gate that is on
+only while cal is high. The first stage is shorted to its trip point until about 30 ns after rst
+falls. At the close, rst resets the first stage with short already open, and cal, hold and rst
+fall together one clock later. Rz is now 2 x 35 um, because the switch that used to open Cc no
+longer adds its resistance to the zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 40
+
+   * - Device
+     - Size
+     - Reason
+   * - MKN, MKD
+     - 2 um / 0.45 um each
+     - part switch in the signal path, and its dummy on g2
+   * - CIN
+     - 6 um x 6 um (54 fF)
+     - couples ldb to the first comparator stage
+   * - MN1 to MN3, ML1 to ML3
+     - 1 um / 2 um, 2 um / 4 um
+     - gain stages, loads copied from MB
+   * - MBN, MDS
+     - 0.5 um / 20 um
+     - an eighth of the iptat diode, about 0.2 uA
+   * - MZN, MZD
+     - 1 um and 0.5 um / 0.45 um
+     - auto-zero switch and its dummy
+
+Comparator inverters behind one supply gate
+   The first braze_cmp was three CMOS inverters behind one PMOS gate on vreg. While rst was high
+   all three sat at their trip point and drew 16 uA. When the later stages swung after rst fell,
+   the drop across the gate moved the first inverter's trip, and its output ran the wrong way
+   for about 300 ns. The stages are now NMOS common-source stages whose PMOS loads copy a diode
+   (MB) on the same gated node, so the loads follow that node and each input trips against vss,
+   as ldb does.
+
+Supply step as cal rises
+   At 0.8 uA a stage, turning braze_cmp on pulled vreg down by 8 mV at tt in the close bench.
+   out, held by the parted second stage, is referred to vss, so the mirrors lost 9 mV of gate
+   drive before the hold switch opened and VREF sagged by 20 mV through the calibration. The
+   stages now run at 0.2 uA (MBN 0.5 um / 20 um).
+
+Charge of the part switch
+   The first part switch was a transmission gate. Its NMOS half left its channel charge on g2 as
+   cal rose, out moved by Q/Cc while the hold switch was still closed, and vg moved with it. The
+   switch is now MKN alone with an equal dummy MKD on g2, which turns on as MKN turns off. The
+   close bench at tt then reads a VREF excursion of 8.8 mV, against 15.5 mV with the gate.
+
+First-stage step as rst opens
+   Releasing the first-stage reset steps ldb by about 35 mV at tt. With the auto-zero opened by
+   the same edge, braze_cmp read the step as a positive input, and negative 0.15 mV trials were
+   decided late or wrong. Dummies on ldb and a slowed reset edge made the step larger, or left a
+   ringing of about 20 mV on ldb. The auto-zero now opens about 30 ns after rst falls (a starved
+   inverter and two plain ones), so the step is stored on CIN. Its dummy MZD is half the size of
+   MZN, because it turns on only after MZN is off. An equal dummy kicked the stage's input up by
+   35 mV.
+
+Close run stopped on the pre-regulator
+   Without KLU, the close bench stopped at the close with 'timestep too small' at Q1 of the
+   pre-regulator's Brokaw pair, as a top sample once did (see Sample stopped at the close). It
+   now runs with KLU at ``reltol=2e-5``, and a run that stops short prints no figures.
+
+Raw offset read after the loop opened
+   offset_raw_mv averaged V(x) - V(y) over the microsecond before hold rose. cal now parts the
+   second stage a clock earlier, so that window caught the open loop, and the tt top run read
+   -1.23 mV where the loop held 0.0015 mV. The window now ends one clock before hold.
+
+Trial sign in the comparator bench
+   The trial sources of the comparator bench were first written with their nodes swapped, so
+   every trial had the sign opposite to its name. The 9.3 mV trials drove ldb the wrong way,
+   which showed it.

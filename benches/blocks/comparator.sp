@@ -25,7 +25,8 @@ vtrial inpt inpb pwl(0 0 {tcase} 0 {tcase+10n} 9.3m {tcase+2u} 9.3m {tcase+2.01u
 + {tcase+16u} -0.15m {tcase+16.01u} 4.8m {tcase+18u} 4.8m {tcase+18.01u} 0.15m
 + {tcase+20u} 0.15m {tcase+20.01u} 4.8m {tcase+22u} 4.8m {tcase+22.01u} -0.15m
 + {tcase+24u} -0.15m {tcase+24.01u} -4.8m {tcase+26u} -4.8m {tcase+26.01u} 0.15m
-+ {tcase+28u} 0.15m {tcase+28.01u} -4.8m {tcase+30u} -4.8m {tcase+30.01u} -0.15m)
++ {tcase+28u} 0.15m {tcase+28.01u} -4.8m {tcase+30u} -4.8m {tcase+30.01u} -0.15m
++ {tcase+32u} -0.15m {tcase+32.01u} 0)
 vprobe inp inpt dc 0
 xamp vreg 0 inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
 xtrim vreg 0 vg lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim
@@ -36,6 +37,7 @@ ccmp cmp 0 10f
 * LOGIC LEVELS
 * Normal mode at first, cal parts the second stage at 0.5 us, hold and short follow at 1 us with
 * the first reset. Each slot is a 0.5 us reset and 1.5 us to decide, as a four-clock slot at 2 MHz.
+* Slot 0 is a zero trial, slots 1 to 16 the eight cases and slots 17 to 24 a bisection.
 .param tslot0=1u tcase={tslot0+2u}
 vcal_d cal_d 0 pwl(0 0 0.5u 0 0.51u {vddd})
 vhold_d hold_d 0 pwl(0 0 {tslot0} 0 {tslot0+10n} {vddd})
@@ -89,9 +91,39 @@ echo "balance_mv = $&balance_mv"
 let balance = v(inp) - v(inn)
 alter vbalance dc = $&balance
 
+* DECISION OFFSET
+* A bisection over slots 17 to 24 in the same run, each read 400 ns after rst falls: the run
+* stops there, the next probe is set and the run resumes.
+set low = -1e-3
+set high_end = 1e-3
+set middle = 0
+let sample_at = $&tfirst + 17 * 2u + 0.9u
+stop when time gt $&sample_at
+tran 2n 51u
+foreach slot 18 19 20 21 22 23 24 25
+  let decision = v(cmp)[length(v(cmp)) - 1]
+  if decision gt $&level
+    set high_end = $middle
+  else
+    set low = $middle
+  end
+  let middle = ($low + $high_end) / 2
+  set middle = "$&middle"
+  alter vprobe dc = $middle
+  delete all
+  if $slot lt 25
+    let sample_at = $&tfirst + $slot * 2u + 0.9u
+    stop when time gt $&sample_at
+  end
+  resume
+end
+let offset_signed_mv = ($low + $high_end) / 2 * 1000
+let offset_mv = abs(offset_signed_mv)
+echo "decision_offset_signed_mv = $&offset_signed_mv"
+echo "decision_offset_mv = $&offset_mv"
+
 * EIGHT CASES
 * Slot 0 is a zero trial after normal mode, then eight pairs of a large trial and a 0.15 mV one.
-tran 2n 35u
 linearize v(cmp) v(rst)
 let step = time[1] - time[0]
 set cases = ( pos93_pos pos93_neg neg93_pos neg93_neg pos48_pos pos48_neg neg48_pos neg48_neg )
@@ -138,33 +170,5 @@ foreach name $cases
 end
 echo "decide_worst_ns = $&worst_ns"
 echo "wrong_decisions = $&wrong"
-
-* DECISION OFFSET
-* A bisection over the first trial after normal mode, read 400 ns after rst falls. Its bounds are
-* shell variables, because every tran opens a new plot and a vector of the old one is out of reach.
-set low = -1e-3
-set high_end = 1e-3
-let sample_at = $&tfirst + 0.5u + 400n
-set sample_at = "$&sample_at"
-let count = 0
-set count = 0
-while $count lt 8
-  let middle = ($low + $high_end) / 2
-  alter vprobe dc = $&middle
-  set middle = "$&middle"
-  tran 2n 2.0u
-  meas tran decision find v(cmp) at=$sample_at
-  if decision gt $&level
-    set high_end = $middle
-  else
-    set low = $middle
-  end
-  let count = $count + 1
-  set count = "$&count"
-end
-let offset_signed_mv = ($low + $high_end) / 2 * 1000
-let offset_mv = abs(offset_signed_mv)
-echo "decision_offset_signed_mv = $&offset_signed_mv"
-echo "decision_offset_mv = $&offset_mv"
 .endc
 .end
