@@ -146,3 +146,54 @@ Cases of the second review
        which drifts more.
      - trim_step at tt over 0 to 110 C: 26% drift. The tc bench with a skewed input pair is not
        built. Still open.
+
+Findings after the first circuit
+--------------------------------
+
+These rows cover the calibration path only. The comparator and close figures come from the
+design configuration (``make comparator``, ``make close``), and offset_trimmed from the top bench
+of the sign-off configuration, all on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 28 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR13
+     - serious
+     - Slow 0 C, samples with a raw offset of 2.5 to 2.9 mV ended at 1.35 to 2.54 mV, because the
+       down shifter's own trip on out decided, and one sign had to slew out by 0.85 V.
+     - braze_cmp, an auto-zeroed comparator on the first-stage output ldb, decides each trial.
+       The second stage is parted from ldb while cal is high, so out no longer moves.
+     - DR13_RESULT
+   * - DR17
+     - serious
+     - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
+       0.52 to 0.72 V.
+     - out is held at vg through the calibration (DR24), and the close resets the first stage on
+       the real inputs before the second stage is reconnected.
+     - DR17_RESULT
+   * - DR24
+     - serious
+     - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
+     - Miller hold: MKN parts g2 from ldb and Cc stays across the second stage. cal rises one
+       clock before hold. An equal dummy MKD on g2 takes back MKN's charge.
+     - DR24_RESULT
+   * - DR25
+     - serious
+     - Slow and fast: a 0.15 mV trial right after a large trial of the same sign was never
+       tested.
+     - The comparator bench runs all eight cases, 9.3 mV and 4.8 mV of either sign followed by
+       0.15 mV of either sign.
+     - DR25_RESULT
+   * - DR27
+     - moderate
+     - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
+     - Deadline of 400 ns from rst falling at the logic to cmp at the down shifter's output.
+       Slots of four clocks (five for the last three trials), 31 clocks in all.
+     - DR27_RESULT
+

@@ -62,12 +62,12 @@ C {lab_pin.sym} 380 -100 0 0 {name=l28 lab=rz}
 C {lab_pin.sym} 420 -70 0 1 {name=l29 lab=b}
 C {lab_pin.sym} 420 -100 0 1 {name=l30 lab=vss}
 T {shorts a to b until rz falls} 490 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 50 0 0 {name=MZD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 50 0 0 {name=MZD l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l31 lab=a}
 C {lab_pin.sym} 380 50 0 0 {name=l32 lab=rzd}
 C {lab_pin.sym} 420 80 0 1 {name=l33 lab=a}
 C {lab_pin.sym} 420 50 0 1 {name=l34 lab=vss}
-T {half-size dummy, turns on after MZN is off} 490 40 0 0 0.2 0.2 {}
+T {a little over half of MZN, because it turns on after MZN is off} 490 40 0 0 0.2 0.2 {}
 T {GAIN STAGES} 900 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=ML2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l35 lab=vc}
