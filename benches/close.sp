@@ -43,9 +43,9 @@ xm1 m1 m1_d vddd 0 sg13g2_buf_1
 xm0 m0 m0_d vddd 0 sg13g2_buf_1
 
 * The whole reference has a zero-current state, so the operating point is a 60 us power-up taken by
-* optran, as in the loop bench. Without KLU the run stopped at the close on 'timestep too small' at
-* Q1 of the pre-regulator, as the top run once did.
-.options reltol=2e-5 gmin=1e-11 klu
+* optran, as in the loop bench. At reltol=2e-5, with or without KLU, some samples stopped on 'timestep
+* too small' at Q1 of the pre-regulator as a control edge arrived, as a top sample once did.
+.options reltol=1e-5 gmin=1e-11 klu
 .csparam tclose={tclose}
 .csparam level={vddd}
 .csparam lsb=0.3m
