@@ -279,7 +279,7 @@ longer adds its resistance to the zero.
      - 0.5 um / 20 um
      - an eighth of the iptat diode, about 0.2 uA
    * - MZN, MZD
-     - 1 um and 0.5 um / 0.45 um
+     - 1 um and 0.6 um / 0.45 um
      - auto-zero switch and its dummy
 
 Comparator inverters behind one supply gate
@@ -307,14 +307,17 @@ First-stage step as rst opens
    the same edge, braze_cmp read the step as a positive input, and negative 0.15 mV trials were
    decided late or wrong. Dummies on ldb and a slowed reset edge made the step larger, or left a
    ringing of about 20 mV on ldb. The auto-zero now opens about 30 ns after rst falls (a starved
-   inverter and two plain ones), so the step is stored on CIN. Its dummy MZD is half the size of
-   MZN, because it turns on only after MZN is off. An equal dummy kicked the stage's input up by
-   35 mV.
+   inverter and two plain ones), so the step is stored on CIN. Its dummy MZD turns on only after
+   MZN is off, so it takes the whole of its own charge from the input. An equal dummy kicked the
+   input up by 35 mV and a half-size one down by 5.6 mV at tt, which left a decision offset of
+   -0.105 mV at fast. At 0.6 um the fast corner reads 0.004 mV.
 
 Close run stopped on the pre-regulator
    Without KLU, the close bench stopped at the close with 'timestep too small' at Q1 of the
-   pre-regulator's Brokaw pair, as a top sample once did (see Sample stopped at the close). It
-   now runs with KLU at ``reltol=2e-5``, and a run that stops short prints no figures.
+   pre-regulator's Brokaw pair, as a top sample once did (see Sample stopped at the close). With
+   KLU at ``reltol=2e-5``, 2 of 10 samples at tt still stopped there, at 5.0 and 6.0 us, as cal
+   rose and as rst fell. At ``reltol=1e-5`` the second of them finished, so the close bench runs
+   there. A run that stops short prints no figures. The node behind it is still not found.
 
 Raw offset read after the loop opened
    offset_raw_mv averaged V(x) - V(y) over the microsecond before hold rose. cal now parts the
