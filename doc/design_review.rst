@@ -42,12 +42,8 @@ Findings of the first review
        data.
      - Reset of the first-stage output before every trial, four clocks a bit (five for the last
        three, one more than planned because of the cmp synchroniser), final half-LSB step.
-     - ``make comparator`` (fast, 110 C, alternating 0.15 mV, rerun with the amplifier's
-       strings as one instance, same result): the positive trial decides in
-       875 ns, but the negative one does not fall through the threshold within its slot and
-       ends at 0.61 V. In the CI top runs with mismatch, 4 of 20 samples, all with raw offsets
-       of -2.1 to -4.9 mV, end with codes too far negative and 1.04 to 2.54 mV left. Open;
-       offset_trimmed at slow and fast with 10 samples in CI.
+     - The down shifter no longer decides on out. braze_cmp decides on the first stage (DR13 and
+       DR25 below), and offset_trimmed at slow and fast with 10 samples in CI.
    * - DR4
      - serious
      - At slow, 3.0 V, a measure of v(vdda) = 3.0 V never fires.
@@ -65,10 +61,11 @@ Findings of the first review
      - moderate
      - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
      - Switch sized for R_on at most 1/(3 gm2).
-     - pm_amp at every corner in CI, with the switch in the loop: 53.6 deg at tt, 55.1 at
-       slow and 58.4 at fast, since the pre-regulator no longer sets vreg from ibn. The planted
-       fault cc_half lowers it to 21.5 to 23.4 deg and is caught. The AC readings behind these
-       figures are not yet backed by a transient check (ac_after_optran in the pending list).
+     - pm_amp at every corner in CI, with the hold switch and the part switch MKN in the loop:
+       58.5 deg at tt, 54.3 at slow and 56.3 at fast (``signoff sim ... loop_amp``, each corner),
+       after Rz went from 2 x 17.5 um to 2 x 35 um. The planted fault cc_half lowers it to 20.0 deg
+       at tt and is caught. The AC readings behind these figures are not yet backed by a
+       transient check (ac_after_optran in the pending list).
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
@@ -176,13 +173,21 @@ of the sign-off configuration, all on the schematics.
        0.52 to 0.72 V.
      - out is held at vg through the calibration (DR24), and the close resets the first stage on
        the real inputs before the second stage is reconnected.
-     - DR17_RESULT
+     - ``make close`` (close bench, 10 samples a corner): VREF stays within 8.9 to 9.8 mV of its
+       final value at tt, 7.6 to 8.3 mV at slow and 10.6 to 12.3 mV at fast, the core current
+       stays above 0.91, 0.94 and 0.91 of its final value, VREF is within 0.5% 0.91 to 1.05 us
+       after the close begins, and kick_on stays under 1e-7 of vhv. Slow sample 10 stopped on
+       'timestep too small' at Q1 of the pre-regulator as rst fell at 6.0 us, before the close,
+       so it has no figure. Open until every sample finishes.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
      - Miller hold: MKN parts g2 from ldb and Cc stays across the second stage. cal rises one
        clock before hold. An equal dummy MKD on g2 takes back MKN's charge.
-     - DR24_RESULT
+     - The close runs of DR17. Most of the VREF excursion is a sag while calibrating, before the
+       close: the comparator's own supply draw and the part switch's charge move the held vg
+       against vreg. In the close bench at tt without mismatch, VREF sat 7 mV below its final
+       value as the close began and dipped 1.5 mV further during it.
    * - DR25
      - serious
      - Slow and fast: a 0.15 mV trial right after a large trial of the same sign was never
@@ -195,5 +200,9 @@ of the sign-off configuration, all on the schematics.
      - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
      - Deadline of 400 ns from rst falling at the logic to cmp at the down shifter's output.
        Slots of four clocks (five for the last three trials), 31 clocks in all.
-     - DR27_RESULT
+     - ``make logic-bench`` passes with the new sequence (cal one clock before hold, hold held for
+       32 clocks, the search 31 of them). The latest decision in the comparator bench is DR25's.
+       ready rises at 32.2 us in the top run at tt, 33.7 us at slow and 31.7 to 32.2 us at fast,
+       counted from time zero with the 1 us ramp starting at 1 us. The startup bench was not run
+       with this sequence.
 
