@@ -186,8 +186,8 @@ of the sign-off configuration, all on the schematics.
        clock before hold. An equal dummy MKD on g2 takes back MKN's charge.
      - The close runs of DR17. Most of the VREF excursion is a sag while calibrating, before the
        close: the comparator's own supply draw and the part switch's charge move the held vg
-       against vreg. In the close bench at tt without mismatch, VREF sat 7 mV below its final
-       value as the close began and dipped 1.5 mV further during it.
+       against vreg. Waveforms of the close bench at tt without mismatch show VREF already below its
+       final value as the close begins, and only a small further dip during it.
    * - DR25
      - serious
      - Slow and fast: a 0.15 mV trial right after a large trial of the same sign was never
