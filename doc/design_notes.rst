@@ -317,7 +317,9 @@ Close run stopped on the pre-regulator
    pre-regulator's Brokaw pair, as a top sample once did (see Sample stopped at the close). With
    KLU at ``reltol=2e-5``, 2 of 10 samples at tt still stopped there, at 5.0 and 6.0 us, as cal
    rose and as rst fell. At ``reltol=1e-5`` the second of them finished, so the close bench runs
-   there. A run that stops short prints no figures. The node behind it is still not found.
+   there. A run that stops short prints no figures. Slow sample 10 still stops as rst falls at
+   6.0 us, and with ``rshunt=1e12`` added it reached the close and stopped there, on the same
+   device. The node behind it is still not found.
 
 Raw offset read after the loop opened
    offset_raw_mv averaged V(x) - V(y) over the microsecond before hold rose. cal now parts the

@@ -166,7 +166,11 @@ of the sign-off configuration, all on the schematics.
        down shifter's own trip on out decided, and one sign had to slew out by 0.85 V.
      - braze_cmp, an auto-zeroed comparator on the first-stage output ldb, decides each trial.
        The second stage is parted from ldb while cal is high, so out no longer moves.
-     - DR13_RESULT
+     - top at slow and at fast with 10 samples each (``signoff sim signoff/braze.toml top --corner
+       slow``, then ``--corner fast``): offset_trimmed is met, at most 0.278 mV at slow and
+       0.217 mV at fast, against raw offsets of -4.76 to 4.47 mV (sigma 2.95 mV) and -4.91 to
+       4.62 mV (sigma 3.06 mV). Slow sample 5 (raw -2.07 mV), which ended at code -16 and
+       2.54 mV, now ends at code -8 and 0.13 mV. Fixed.
    * - DR17
      - serious
      - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
@@ -194,7 +198,11 @@ of the sign-off configuration, all on the schematics.
        tested.
      - The comparator bench runs all eight cases, 9.3 mV and 4.8 mV of either sign followed by
        0.15 mV of either sign.
-     - DR25_RESULT
+     - ``make comparator`` (slow, fast and fast_low): all eight cases are decided right at each
+       corner. The latest decision is 232 ns at slow, 224 ns at fast and 246 ns at fast_low
+       after rst falls at the logic, against 400 ns. The decision's own offset, found by a
+       bisection in the same run, is 0.004 mV at slow and fast and 0.043 mV at fast_low,
+       against 0.1 mV. Fixed.
    * - DR27
      - moderate
      - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
