@@ -256,8 +256,9 @@ on Chold. braze_cmp reads ldb through a 54 fF cap_cmim and drives the down shift
 NMOS common-source stages with PMOS loads, each at about 0.2 uA, behind a supply gate that is on
 only while cal is high. The first stage is shorted to its trip point until about 30 ns after rst
 falls. At the close, rst resets the first stage with short already open, and cal, hold and rst
-fall together one clock later. Rz is now 2 x 35 um, because the switch that used to open Cc no
-longer adds its resistance to the zero.
+fall together one clock later. Rz is now 2 x 45 um, because the switch that used to open Cc no
+longer adds its resistance to the zero. At 2 x 35 um pm_amp read 58.5 deg at tt but 54.3 deg at
+slow, and at 2 x 45 um it reads 56.0 to 57.3 deg at the three corners.
 
 .. list-table::
    :header-rows: 1
