@@ -131,10 +131,10 @@ C {lab_pin.sym} 1080 -280 0 0 {name=l122 lab=cal}
 C {lab_pin.sym} 1120 -250 0 1 {name=l123 lab=g2}
 C {lab_pin.sym} 1120 -280 0 1 {name=l124 lab=vss}
 T {MKN parts the second stage from ldb, so Cc holds out during calibration. The dummy MKD takes back its charge, which would move out by Q/Cc and vg with it.} 1190 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RZ1 w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RZ1 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l125 lab=g2}
 C {lab_pin.sym} 1300 -370 0 1 {name=l126 lab=rz_1}
-C {sg13g2_pr/rppd.sym} 1300 -320 0 0 {name=RZ2 w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -320 0 0 {name=RZ2 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -350 0 1 {name=l127 lab=rz_1}
 C {lab_pin.sym} 1300 -290 0 1 {name=l128 lab=nc}
 C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
