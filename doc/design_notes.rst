@@ -256,9 +256,9 @@ on Chold. braze_cmp reads ldb through a 54 fF cap_cmim and drives the down shift
 NMOS common-source stages with PMOS loads, each at about 0.2 uA, behind a supply gate that is on
 only while cal is high. The first stage is shorted to its trip point until about 30 ns after rst
 falls. At the close, rst resets the first stage with short already open, and cal, hold and rst
-fall together one clock later. Rz is now 2 x 45 um, because the switch that used to open Cc no
-longer adds its resistance to the zero. At 2 x 35 um pm_amp read 58.5 deg at tt but 54.3 deg at
-slow, and at 2 x 45 um it reads 56.0 to 57.3 deg at the three corners.
+fall together one clock later. Rz is now 2 x 35 um, because the switch that used to open Cc no
+longer adds its resistance to the zero. pm_amp reads 58.5 deg at tt, 54.3 at slow and 56.3 at
+fast, so slow misses the 55 deg aim.
 
 .. list-table::
    :header-rows: 1
@@ -331,3 +331,10 @@ Trial sign in the comparator bench
    The trial sources of the comparator bench were first written with their nodes swapped, so
    every trial had the sign opposite to its name. The 9.3 mV trials drove ldb the wrong way,
    which showed it.
+
+Longer Rz and the close bench
+   Rz at 2 x 45 um gives pm_amp of 56.0, 56.6 and 57.3 deg at tt, slow and fast. With it the
+   close bench stopped on 'timestep too small' at Q1 of the pre-regulator in 2 of 10 samples at
+   tt and 5 of 10 at slow, each as a control edge arrived (cal rising at 5.0 us, rst falling at
+   6.0 us, or the close at 8.5 us). The samples that finished read as at 2 x 35 um. Rz stays at
+   2 x 35 um, where every figure recorded here was made, until the failing node is found.

@@ -62,9 +62,10 @@ Findings of the first review
      - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
      - Switch sized for R_on at most 1/(3 gm2).
      - pm_amp at every corner in CI, with the hold switch and the part switch MKN in the loop:
-       56.0 deg at tt, 56.6 at slow and 57.3 at fast (``signoff sim ... loop_amp``, each corner),
-       with Rz at 2 x 45 um. At 2 x 35 um slow read 54.3 deg. The planted fault cc_half lowers it
-       to 20.1 deg at tt and is caught. The AC readings behind these figures are not yet backed by a
+       58.5 deg at tt, 54.3 at slow and 56.3 at fast (``signoff sim ... loop_amp``, each corner),
+       with Rz at 2 x 35 um, so slow misses the 55 deg aim. The planted fault cc_half lowers it to
+       20.0 deg at tt and is caught. Rz at 2 x 45 um gives 56.0, 56.6 and 57.3 deg (cc_half 20.1
+       deg) but was not kept (see the design notes). The AC readings behind these figures are not yet backed by a
        transient check (ac_after_optran in the pending list).
    * - DR7
      - moderate
@@ -170,8 +171,7 @@ of the sign-off configuration, all on the schematics.
        slow``, then ``--corner fast``): offset_trimmed is met, at most 0.278 mV at slow and
        0.217 mV at fast, against raw offsets of -4.76 to 4.47 mV (sigma 2.95 mV) and -4.91 to
        4.62 mV (sigma 3.06 mV). Slow sample 5 (raw -2.07 mV), which ended at code -16 and
-       2.54 mV, now ends at code -8 and 0.13 mV. These runs had Rz at 2 x 35 um, which acts only
-       in the closed loop. Fixed.
+       2.54 mV, now ends at code -8 and 0.13 mV. Fixed.
    * - DR17
      - serious
      - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
