@@ -65,8 +65,8 @@ Findings of the first review
        58.5 deg at tt, 54.3 at slow and 56.3 at fast (``signoff sim ... loop_amp``, each corner),
        with Rz at 2 x 35 um, so slow misses the 55 deg aim. The planted fault cc_half lowers it to
        20.0 deg at tt and is caught. Rz at 2 x 45 um gives 56.0, 56.6 and 57.3 deg (cc_half 20.1
-       deg) but was not kept (see the design notes). The AC readings behind these figures are not yet backed by a
-       transient check (ac_after_optran in the pending list).
+       deg) but was not kept (see the design notes). The AC readings behind these figures are
+       not yet backed by a transient check (ac_after_optran in the pending list).
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
