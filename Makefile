@@ -10,7 +10,7 @@ DESIGN := design/braze_design.toml
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran
 
-.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator crossings top-second-seed sequences device-voltages clean
+.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator close crossings top-second-seed sequences device-voltages clean
 
 all: build top
 
@@ -71,8 +71,11 @@ device-voltages: build
 top-second-seed: build
 	signoff sim $(DESIGN) top --corner slow,fast --seed 2 --out build/design/second_seed
 
-comparator: netlists
-	sim/run fast benches/blocks/comparator.sp
+comparator: build
+	signoff sim $(DESIGN) comparator --corner slow,fast,fast_low --out build/design/comparator
+
+close: build
+	signoff sim $(DESIGN) close --corner tt,slow,fast --out build/design/close
 
 # TESTS
 test: build pytest rules signoff

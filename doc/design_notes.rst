@@ -32,8 +32,8 @@ Core collapses when the loop closes after calibration
    shut the mirrors. The kick on the amplifier output was 1 uA, far weaker than the amplifier,
    so it could not pull the core out again. The kick stack (M18 to M21) is now 1 um / 4 um per
    device, about 10 uA. In the next run the failing fast sample settled at 0.573 V, and no sample
-   of the CI run ends in that state. Closing the hold switch without the charge step is still
-   open.
+   of the CI run ends in that state. out is now held at vg through the calibration, so the close
+   no longer shares a railed output onto vg (see Calibration with out held).
 
 
 Trim reference that never started
@@ -474,3 +474,96 @@ Fingers and strings against the schematic
    like one wide device. The schematic should draw MIN and MIP as two 10 um instances each, and
    MLA, MLB, MCA and MCB as two 5 um instances each. RSB and RSC pass lvs at -0.7% as drawn, and
    each of RZ1 and RZ2 is drawn as two strips of half its length.
+
+Calibration with out held
+-------------------------
+
+The amplifier output no longer decides the trials. While cal is high, MKN parts the second
+stage's gate (g2) from the first-stage output ldb, and Cc stays across the second stage, so out
+keeps the level it had when the loop was broken. The hold switch opens a clock later and vg rests
+on Chold. braze_cmp reads ldb through a 54 fF cap_cmim and drives the down shifter. It is three
+NMOS common-source stages with PMOS loads, each at about 0.2 uA, behind a supply gate that is on
+only while cal is high. The first stage is shorted to its trip point until about 30 ns after rst
+falls. At the close, rst resets the first stage with short already open, and cal, hold and rst
+fall together one clock later. Rz is now 2 x 35 um, because the switch that used to open Cc no
+longer adds its resistance to the zero. pm_amp reads 58.5 deg at tt, 54.3 at slow and 56.3 at
+fast, so slow misses the 55 deg aim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 40
+
+   * - Device
+     - Size
+     - Reason
+   * - MKN, MKD
+     - 2 um / 0.45 um each
+     - part switch in the signal path, and its dummy on g2
+   * - CIN
+     - 6 um x 6 um (54 fF)
+     - couples ldb to the first comparator stage
+   * - MN1 to MN3, ML1 to ML3
+     - 1 um / 2 um, 2 um / 4 um
+     - gain stages, loads copied from MB
+   * - MBN, MDS
+     - 0.5 um / 20 um
+     - an eighth of the iptat diode, about 0.2 uA
+   * - MZN, MZD
+     - 1 um and 0.6 um / 0.45 um
+     - auto-zero switch and its dummy
+
+Comparator inverters behind one supply gate
+   The first braze_cmp was three CMOS inverters behind one PMOS gate on vreg. While rst was high
+   all three sat at their trip point and drew 16 uA. When the later stages swung after rst fell,
+   the drop across the gate moved the first inverter's trip, and its output ran the wrong way
+   for about 300 ns. The stages are now NMOS common-source stages whose PMOS loads copy a diode
+   (MB) on the same gated node, so the loads follow that node and each input trips against vss,
+   as ldb does.
+
+Supply step as cal rises
+   At 0.8 uA a stage, turning braze_cmp on pulled vreg down by 8 mV at tt in the close bench.
+   out, held by the parted second stage, is referred to vss, so the mirrors lost 9 mV of gate
+   drive before the hold switch opened and VREF sagged by 20 mV through the calibration. The
+   stages now run at 0.2 uA (MBN 0.5 um / 20 um).
+
+Charge of the part switch
+   The first part switch was a transmission gate. Its NMOS half left its channel charge on g2 as
+   cal rose, out moved by Q/Cc while the hold switch was still closed, and vg moved with it. The
+   switch is now MKN alone with an equal dummy MKD on g2, which turns on as MKN turns off. The
+   close bench at tt then reads a VREF excursion of 8.8 mV, against 15.5 mV with the gate.
+
+First-stage step as rst opens
+   Releasing the first-stage reset steps ldb by about 35 mV at tt. With the auto-zero opened by
+   the same edge, braze_cmp read the step as a positive input, and negative 0.15 mV trials were
+   decided late or wrong. Dummies on ldb and a slowed reset edge made the step larger, or left a
+   ringing of about 20 mV on ldb. The auto-zero now opens about 30 ns after rst falls (a starved
+   inverter and two plain ones), so the step is stored on CIN. Its dummy MZD turns on only after
+   MZN is off, so it takes the whole of its own charge from the input. An equal dummy kicked the
+   input up by 35 mV and a half-size one down by 5.6 mV at tt, which left a decision offset of
+   -0.105 mV at fast. At 0.6 um the fast corner reads 0.004 mV.
+
+Close run stopped on the pre-regulator
+   Without KLU, the close bench stopped at the close with 'timestep too small' at Q1 of the
+   pre-regulator's Brokaw pair, as a top sample once did (see Sample stopped at the close). With
+   KLU at ``reltol=2e-5``, 2 of 10 samples at tt still stopped there, at 5.0 and 6.0 us, as cal
+   rose and as rst fell. At ``reltol=1e-5`` the second of them finished, so the close bench runs
+   there. A run that stops short prints no figures. Slow sample 10 still stops as rst falls at
+   6.0 us, and with ``rshunt=1e12`` added it reached the close and stopped there, on the same
+   device. The node behind it is still not found.
+
+Raw offset read after the loop opened
+   offset_raw_mv averaged V(x) - V(y) over the microsecond before hold rose. cal now parts the
+   second stage a clock earlier, so that window caught the open loop, and the tt top run read
+   -1.23 mV where the loop held 0.0015 mV. The window now ends one clock before hold.
+
+Trial sign in the comparator bench
+   The trial sources of the comparator bench were first written with their nodes swapped, so
+   every trial had the sign opposite to its name. The 9.3 mV trials drove ldb the wrong way,
+   which showed it.
+
+Longer Rz and the close bench
+   Rz at 2 x 45 um gives pm_amp of 56.0, 56.6 and 57.3 deg at tt, slow and fast. With it the
+   close bench stopped on 'timestep too small' at Q1 of the pre-regulator in 2 of 10 samples at
+   tt and 5 of 10 at slow, each as a control edge arrived (cal rising at 5.0 us, rst falling at
+   6.0 us, or the close at 8.5 us). The samples that finished read as at 2 x 35 um. Rz stays at
+   2 x 35 um, where every figure recorded here was made, until the failing node is found.

@@ -42,12 +42,8 @@ Findings of the first review
        data.
      - Reset of the first-stage output before every trial, four clocks a bit (five for the last
        three, one more than planned because of the cmp synchroniser), final half-LSB step.
-     - ``make comparator`` (fast, 110 C, alternating 0.15 mV, rerun with the amplifier's
-       strings as one instance, same result): the positive trial decides in
-       875 ns, but the negative one does not fall through the threshold within its slot and
-       ends at 0.61 V. In the CI top runs with mismatch, 4 of 20 samples, all with raw offsets
-       of -2.1 to -4.9 mV, end with codes too far negative and 1.04 to 2.54 mV left. Open;
-       offset_trimmed at slow and fast with 10 samples in CI.
+     - The down shifter no longer decides on out. braze_cmp decides on the first stage (DR13 and
+       DR25 below), and offset_trimmed at slow and fast with 10 samples in CI.
    * - DR4
      - serious
      - At slow, 3.0 V, a measure of v(vdda) = 3.0 V never fires.
@@ -65,10 +61,12 @@ Findings of the first review
      - moderate
      - The hold switch's on-resistance at slow 0 C lowers the second pole and the phase margin.
      - Switch sized for R_on at most 1/(3 gm2).
-     - pm_amp at every corner in CI, with the switch in the loop: 53.6 deg at tt, 55.1 at
-       slow and 58.4 at fast, since the pre-regulator no longer sets vreg from ibn. The planted
-       fault cc_half lowers it to 21.5 to 23.4 deg and is caught. The AC readings behind these
-       figures are not yet backed by a transient check (ac_after_optran in the pending list).
+     - pm_amp at every corner in CI, with the hold switch and the part switch MKN in the loop:
+       58.5 deg at tt, 54.3 at slow and 56.3 at fast (``signoff sim ... loop_amp``, each corner),
+       with Rz at 2 x 35 um, so slow misses the 55 deg aim. The planted fault cc_half lowers it to
+       20.0 deg at tt and is caught. Rz at 2 x 45 um gives 56.0, 56.6 and 57.3 deg (cc_half 20.1
+       deg) but was not kept (see the design notes). The AC readings behind these figures are
+       not yet backed by a transient check (ac_after_optran in the pending list).
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
@@ -146,3 +144,74 @@ Cases of the second review
        which drifts more.
      - trim_step at tt over 0 to 110 C: 26% drift. The tc bench with a skewed input pair is not
        built. Still open.
+
+Findings after the first circuit
+--------------------------------
+
+These rows cover the calibration path only. The comparator and close figures come from the
+design configuration (``make comparator``, ``make close``), and offset_trimmed from the top bench
+of the sign-off configuration, all on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 28 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR13
+     - serious
+     - Slow 0 C, samples with a raw offset of 2.5 to 2.9 mV ended at 1.35 to 2.54 mV, because the
+       down shifter's own trip on out decided, and one sign had to slew out by 0.85 V.
+     - braze_cmp, an auto-zeroed comparator on the first-stage output ldb, decides each trial.
+       The second stage is parted from ldb while cal is high, so out no longer moves.
+     - top at slow and at fast with 10 samples each (``signoff sim signoff/braze.toml top --corner
+       slow``, then ``--corner fast``): offset_trimmed is met, at most 0.278 mV at slow and
+       0.217 mV at fast, against raw offsets of -4.76 to 4.47 mV (sigma 2.95 mV) and -4.91 to
+       4.62 mV (sigma 3.06 mV). Slow sample 5 (raw -2.07 mV), which ended at code -16 and
+       2.54 mV, now ends at code -8 and 0.13 mV. Fixed.
+   * - DR17
+     - serious
+     - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
+       0.52 to 0.72 V.
+     - out is held at vg through the calibration (DR24), and the close resets the first stage on
+       the real inputs before the second stage is reconnected.
+     - ``make close`` (close bench, 10 samples a corner): VREF stays within 8.9 to 9.8 mV of its
+       final value at tt, 7.6 to 8.3 mV at slow and 10.6 to 12.3 mV at fast, the core current
+       stays above 0.91, 0.94 and 0.91 of its final value, VREF is within 0.5% 0.91 to 1.05 us
+       after the close begins, and kick_on stays under 1e-7 of vhv. Slow sample 10 stopped on
+       'timestep too small' at Q1 of the pre-regulator as rst fell at 6.0 us, before the close,
+       so it has no figure. Open until every sample finishes.
+   * - DR24
+     - serious
+     - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
+     - Miller hold: MKN parts g2 from ldb and Cc stays across the second stage. cal rises one
+       clock before hold. An equal dummy MKD on g2 takes back MKN's charge.
+     - The close runs of DR17. Most of the VREF excursion is a sag while calibrating, before the
+       close: the comparator's own supply draw and the part switch's charge move the held vg
+       against vreg. Waveforms of the close bench at tt without mismatch show VREF already below its
+       final value as the close begins, and only a small further dip during it.
+   * - DR25
+     - serious
+     - Slow and fast: a 0.15 mV trial right after a large trial of the same sign was never
+       tested.
+     - The comparator bench runs all eight cases, 9.3 mV and 4.8 mV of either sign followed by
+       0.15 mV of either sign.
+     - ``make comparator`` (slow, fast and fast_low): all eight cases are decided right at each
+       corner. The latest decision is 232 ns at slow, 224 ns at fast and 246 ns at fast_low
+       after rst falls at the logic, against 400 ns. The decision's own offset, found by a
+       bisection in the same run, is 0.004 mV at slow and fast and 0.043 mV at fast_low,
+       against 0.1 mV. Fixed.
+   * - DR27
+     - moderate
+     - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
+     - Deadline of 400 ns from rst falling at the logic to cmp at the down shifter's output.
+       Slots of four clocks (five for the last three trials), 31 clocks in all.
+     - ``make logic-bench`` passes with the new sequence (cal one clock before hold, hold held for
+       32 clocks, the search 31 of them). The latest decision in the comparator bench is DR25's.
+       ready rises at 32.2 us in the top run at tt, 33.7 us at slow and 31.7 to 32.2 us at fast,
+       counted from time zero with the 1 us ramp starting at 1 us. The startup bench was not run
+       with this sequence.
+
