@@ -49,13 +49,9 @@ xld_por vddd vss por_h vddd por_vdda braze_lsdn
 xporv vddd vreg vss por_vdda por absent_h braze_porv
 
 * WIRE LOADS
-* The core's own nets are extracted from its layout.
+* The nets inside the core and the amplifier are extracted from their layouts.
 cw_vgservo vgservo vss 5f
 cw_iptat iptat vss 5f
-cw_lda lda vss 3f
-cw_ldb ldb vss 3f
-cw_inp inp vss 3f
-cw_inn inn vss 3f
 cw_out out vss 8f
 cw_cmp_h cmp_h vss 5f
 cw_vhv vhv vss 5f

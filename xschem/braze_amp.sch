@@ -50,13 +50,13 @@ C {lab_pin.sym} 340 -370 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 300 -400 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} 340 -430 0 1 {name=l35 lab=vreg}
 C {lab_pin.sym} 340 -400 0 1 {name=l36 lab=vreg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MIN l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MINA l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l37 lab=da}
 C {lab_pin.sym} -20 -250 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 20 -280 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 20 -250 0 1 {name=l40 lab=vreg}
 T {40 um2 for 0.7 mV sigma} 90 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -250 0 0 {name=MIP l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -250 0 0 {name=MIPA l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -220 0 1 {name=l41 lab=db}
 C {lab_pin.sym} 220 -250 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 260 -280 0 1 {name=l43 lab=tail}
@@ -71,23 +71,23 @@ C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RSC w=0.5e-6 l=159.7056e-6 model=rppd bod
 C {lab_pin.sym} 400 -30 0 1 {name=l63 lab=db}
 C {lab_pin.sym} 400 30 0 1 {name=l64 lab=ldb}
 T {matching string keeps both pair drains at one level} 400 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MCA l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MCAA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l81 lab=lda}
 C {lab_pin.sym} -20 40 0 0 {name=l82 lab=da}
 C {lab_pin.sym} 20 70 0 1 {name=l83 lab=sa}
 C {lab_pin.sym} 20 40 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 40 0 0 {name=MCB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 40 0 0 {name=MCBA l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 10 0 1 {name=l85 lab=ldb}
 C {lab_pin.sym} 440 40 0 0 {name=l86 lab=da}
 C {lab_pin.sym} 480 70 0 1 {name=l87 lab=sb}
 C {lab_pin.sym} 480 40 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLA l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MLAA l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l89 lab=sa}
 C {lab_pin.sym} -20 200 0 0 {name=l90 lab=lda}
 C {lab_pin.sym} 20 230 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l92 lab=vss}
 T {weak inversion keeps da under 0.95 V hot} 90 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=MLB l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 200 0 0 {name=MLBA l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 170 0 1 {name=l93 lab=sb}
 C {lab_pin.sym} 440 200 0 0 {name=l94 lab=lda}
 C {lab_pin.sym} 480 230 0 1 {name=l95 lab=vss}
@@ -153,3 +153,35 @@ C {lab_pin.sym} 1080 220 0 0 {name=l140 lab=rstb}
 C {lab_pin.sym} 1120 190 0 1 {name=l141 lab=ldb}
 C {lab_pin.sym} 1120 220 0 1 {name=l142 lab=vreg}
 T {balances ldb against lda before a trial} 1190 210 0 0 0.2 0.2 {}
+T {SECOND FINGERS} -1500 -400 0 0 0.3 0.3 {}
+T {each device here and its first finger are drawn as one pair of fingers in the layout} -1500 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1500 -250 0 0 {name=MINB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1480 -280 0 1 {name=l901 lab=tail}
+C {lab_pin.sym} -1520 -250 0 0 {name=l902 lab=inn}
+C {lab_pin.sym} -1480 -220 0 1 {name=l903 lab=da}
+C {lab_pin.sym} -1480 -250 0 1 {name=l904 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1300 -250 0 0 {name=MIPB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -280 0 1 {name=l905 lab=tail}
+C {lab_pin.sym} -1320 -250 0 0 {name=l906 lab=inp}
+C {lab_pin.sym} -1280 -220 0 1 {name=l907 lab=db}
+C {lab_pin.sym} -1280 -250 0 1 {name=l908 lab=vreg}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 -250 0 0 {name=MLAB l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -280 0 1 {name=l909 lab=sa}
+C {lab_pin.sym} -1120 -250 0 0 {name=l910 lab=lda}
+C {lab_pin.sym} -1080 -220 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} -1080 -250 0 1 {name=l912 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -250 0 0 {name=MLBB l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 -280 0 1 {name=l913 lab=sb}
+C {lab_pin.sym} -920 -250 0 0 {name=l914 lab=lda}
+C {lab_pin.sym} -880 -220 0 1 {name=l915 lab=vss}
+C {lab_pin.sym} -880 -250 0 1 {name=l916 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -250 0 0 {name=MCAB l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 -280 0 1 {name=l917 lab=lda}
+C {lab_pin.sym} -720 -250 0 0 {name=l918 lab=da}
+C {lab_pin.sym} -680 -220 0 1 {name=l919 lab=sa}
+C {lab_pin.sym} -680 -250 0 1 {name=l920 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 -250 0 0 {name=MCBB l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 -280 0 1 {name=l921 lab=ldb}
+C {lab_pin.sym} -520 -250 0 0 {name=l922 lab=da}
+C {lab_pin.sym} -480 -220 0 1 {name=l923 lab=sb}
+C {lab_pin.sym} -480 -250 0 1 {name=l924 lab=vss}
