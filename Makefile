@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists top test pytest signoff core-tc comparator clean
+.PHONY: all build netlists top test pytest signoff core-tc comparator loop-steps trim-step vreg-peak clean
 
 all: build top
 
@@ -32,6 +32,20 @@ core-tc: netlists
 
 comparator: netlists
 	sim/run fast benches/blocks/comparator.sp
+
+DESIGN := design/braze_design.toml
+
+loop-steps: netlists
+	@set -e; for corner in tt slow fast; do for bench in step_amp step_prereg; do \
+	  signoff sim $(DESIGN) $$bench --corner $$corner --samples 0 --out build/design/$$bench-$$corner; done; done
+
+trim-step: netlists
+	@set -e; for corner in tt slow fast; do \
+	  signoff sim $(DESIGN) trim_step --corner $$corner --samples 0 --out build/design/trim_step-$$corner; done
+
+vreg-peak: netlists
+	@set -e; for corner in fast ff_wcs; do for tramp in 1u 100u; do \
+	  signoff sim $(DESIGN) vreg_peak --corner $$corner --samples 0 --at tramp=$$tramp --out build/design/vreg_peak-$$corner-$$tramp; done; done
 
 # TESTS
 test: build pytest signoff

@@ -21,7 +21,7 @@ cw_en_h en_h vss 10f
 xstartup vdda vreg vss out ibn vref y kick ok_h por_h en_h vhv ibias braze_startup
 xcore vreg vss vgcore x y vref ibn iptat braze_core
 xamp vreg vss inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
-xtrim vreg vss vgcore lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim
+xtrim vreg vss vgcore lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h vref braze_trim
 xcalsw vreg vss out vgservo x y inp inn hold_h hold_hb short_h short_hb braze_calsw
 
 * UP SHIFTERS

@@ -18,13 +18,100 @@ C {ipin.sym} -700 -200 0 0 {name=p11 lab=m1}
 C {ipin.sym} -700 -170 0 0 {name=p12 lab=m2}
 C {ipin.sym} -700 -140 0 0 {name=p13 lab=m3}
 C {ipin.sym} -700 -110 0 0 {name=p14 lab=m4}
-T {UNIT CURRENT REFERENCE} 800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -370 0 1 {name=l55 lab=nd}
-C {lab_pin.sym} 780 -400 0 0 {name=l56 lab=vg}
-C {lab_pin.sym} 820 -430 0 1 {name=l57 lab=vreg}
-C {lab_pin.sym} 820 -400 0 1 {name=l58 lab=vreg}
-T {a tenth of a core mirror leg, so the step follows the mirror current} 890 -410 0 0 0.2 0.2 {}
+C {ipin.sym} -700 -80 0 0 {name=p15 lab=vref}
+T {UNIT CURRENT REFERENCE} 800 -1860 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1700 0 0 {name=MPB l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -1730 0 1 {name=l201 lab=vreg}
+C {lab_pin.sym} 780 -1700 0 0 {name=l202 lab=vg}
+C {lab_pin.sym} 820 -1670 0 1 {name=l203 lab=tail}
+C {lab_pin.sym} 820 -1700 0 1 {name=l204 lab=vreg}
+T {tail, an eighth of a core mirror leg, so the follower runs once the core does} 890 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1550 0 0 {name=MIA l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -1580 0 1 {name=l205 lab=tail}
+C {lab_pin.sym} 780 -1550 0 0 {name=l206 lab=vref}
+C {lab_pin.sym} 820 -1520 0 1 {name=l207 lab=na}
+C {lab_pin.sym} 820 -1550 0 1 {name=l208 lab=vreg}
+T {8 um2 a side, about 1 mV of offset or 0.2% of the unit; the body on vreg lifts tail above n1} 890 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1550 0 0 {name=MIR l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1580 0 1 {name=l209 lab=tail}
+C {lab_pin.sym} 1280 -1550 0 0 {name=l210 lab=r}
+C {lab_pin.sym} 1320 -1520 0 1 {name=l211 lab=n1}
+C {lab_pin.sym} 1320 -1550 0 1 {name=l212 lab=vreg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1400 0 0 {name=MLA l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -1430 0 1 {name=l213 lab=na}
+C {lab_pin.sym} 780 -1400 0 0 {name=l214 lab=na}
+C {lab_pin.sym} 820 -1370 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 820 -1400 0 1 {name=l216 lab=vss}
+T {pair load} 890 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -1400 0 0 {name=MLB l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1430 0 1 {name=l217 lab=n1}
+C {lab_pin.sym} 1280 -1400 0 0 {name=l218 lab=na}
+C {lab_pin.sym} 1320 -1370 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1320 -1400 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 -1400 0 0 {name=CC w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -1430 0 1 {name=l221 lab=n1}
+C {lab_pin.sym} 1800 -1370 0 1 {name=l222 lab=vss}
+T {0.5 pF, the only slow node, so the loop crosses near 1 MHz, far below the pole at r} 1890 -1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1250 0 0 {name=MNF l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -1280 0 1 {name=l223 lab=pd}
+C {lab_pin.sym} 780 -1250 0 0 {name=l224 lab=n1}
+C {lab_pin.sym} 820 -1220 0 1 {name=l225 lab=r}
+C {lab_pin.sym} 820 -1250 0 1 {name=l226 lab=vss}
+T {follower: r sees 1/gm, so the strip's own pole drops out of the loop} 890 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -1250 0 0 {name=RU w=0.5e-6 l=1704.4112e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -1280 0 1 {name=l227 lab=r}
+C {lab_pin.sym} 1300 -1220 0 1 {name=l228 lab=vss}
+T {17 units, 0.88 MOhm with vref across it} 1390 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1100 0 0 {name=MPD1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -1130 0 1 {name=l229 lab=vreg}
+C {lab_pin.sym} 780 -1100 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 820 -1070 0 1 {name=l231 lab=pd}
+C {lab_pin.sym} 820 -1100 0 1 {name=l232 lab=vreg}
+T {diode, three units} 890 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -1100 0 0 {name=MPD2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -1130 0 1 {name=l233 lab=vreg}
+C {lab_pin.sym} 940 -1100 0 0 {name=l234 lab=pd}
+C {lab_pin.sym} 980 -1070 0 1 {name=l235 lab=pd}
+C {lab_pin.sym} 980 -1100 0 1 {name=l236 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -1100 0 0 {name=MPD3 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -1130 0 1 {name=l237 lab=vreg}
+C {lab_pin.sym} 1100 -1100 0 0 {name=l238 lab=pd}
+C {lab_pin.sym} 1140 -1070 0 1 {name=l239 lab=pd}
+C {lab_pin.sym} 1140 -1100 0 1 {name=l240 lab=vreg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1100 0 0 {name=MPM l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -1130 0 1 {name=l241 lab=vreg}
+C {lab_pin.sym} 1280 -1100 0 0 {name=l242 lab=pd}
+C {lab_pin.sym} 1320 -1070 0 1 {name=l243 lab=nd}
+C {lab_pin.sym} 1320 -1100 0 1 {name=l244 lab=vreg}
+T {one unit, vref / (3 RU), into the reference diodes} 1390 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1100 0 0 {name=MPS l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1130 0 1 {name=l245 lab=vreg}
+C {lab_pin.sym} 1780 -1100 0 0 {name=l246 lab=vg}
+C {lab_pin.sym} 1820 -1070 0 1 {name=l247 lab=sd}
+C {lab_pin.sym} 1820 -1100 0 1 {name=l248 lab=vreg}
+T {PTAT copy, an eighth of a core mirror leg} 1890 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -950 0 0 {name=MSD1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -980 0 1 {name=l249 lab=sd}
+C {lab_pin.sym} 1780 -950 0 0 {name=l250 lab=sd}
+C {lab_pin.sym} 1820 -920 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1820 -950 0 1 {name=l252 lab=vss}
+T {diode, three units} 1890 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 -950 0 0 {name=MSD2 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -980 0 1 {name=l253 lab=sd}
+C {lab_pin.sym} 1940 -950 0 0 {name=l254 lab=sd}
+C {lab_pin.sym} 1980 -920 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 1980 -950 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 -950 0 0 {name=MSD3 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 -980 0 1 {name=l257 lab=sd}
+C {lab_pin.sym} 2100 -950 0 0 {name=l258 lab=sd}
+C {lab_pin.sym} 2140 -920 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 2140 -950 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -950 0 0 {name=MSS l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -980 0 1 {name=l261 lab=nd}
+C {lab_pin.sym} 2280 -950 0 0 {name=l262 lab=sd}
+C {lab_pin.sym} 2320 -920 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 2320 -950 0 1 {name=l264 lab=vss}
+T {takes a third of the copy from the reference diodes, so the unit falls with temperature as gm1 of the PTAT-biased pair does} 2390 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MND1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {one of the twenty reference units} 890 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l59 lab=nd}
@@ -126,7 +213,7 @@ C {lab_pin.sym} 1460 220 0 1 {name=l135 lab=nd}
 C {lab_pin.sym} 1420 250 0 0 {name=l136 lab=nd}
 C {lab_pin.sym} 1460 280 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1460 250 0 1 {name=l138 lab=vss}
-T {twenty units, so one unit is RT current / 40} 800 420 0 0 0.2 0.2 {}
+T {twenty units, so one unit is a twentieth of vref / (3 RU) less the PTAT share} 800 420 0 0 0.2 0.2 {}
 T {BINARY WEIGHTS} 0 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MU0_1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l139 lab=b0}

@@ -5,7 +5,7 @@ vreg vreg 0 dc 2.4 ac 0
 * BLOCKS
 xcore vreg 0 vg x y vref ibn iptat braze_core
 xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
+xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 vref braze_trim
 xcalsw vreg 0 back vg x y inp inn hold holdb short shortb braze_calsw
 vibn ibn nibn 0
 xnibn nibn nibn 0 0 sg13_hv_nmos w=2u l=10u ng=1 m=1

@@ -16,7 +16,11 @@ eservo inp inn servo 0 1
 eerror servo 0 mid out 0.1
 vmid mid 0 1.2
 xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
-xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 braze_trim
+xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 vfollow braze_trim
+
+* FOLLOWER CHECK
+* An AC step on the follower's input gives its closed-loop peaking, which reads its margin against the strip's pole.
+vfollow vfollow vref dc 0 ac 0
 
 * CONTROLS
 vcal cal 0 0
@@ -37,7 +41,7 @@ vm4 m4 0 0
 .nodeset v(vg)=1.39 v(x)=0.676 v(y)=0.676 v(vref)=0.599 v(xcore.q1)=0.62 v(xcore.vcp)=0.95 v(xcore.nb)=0.8
 .nodeset v(iptat)=1.0 v(ibn)=1.0 v(out)=1.2 v(xamp.tail)=1.72 v(xamp.da)=0.91 v(lda)=0.71 v(ldb)=0.71
 .nodeset v(xamp.pb)=1.40 v(xamp.sa)=0.2 v(xamp.sb)=0.2 v(xamp.nz)=0.71 v(xamp.nc)=0.71
-.nodeset v(xtrim.nd)=0.7
+.nodeset v(xtrim.nd)=0.53 v(xtrim.r)=0.6 v(xtrim.tail)=1.59 v(xtrim.na)=0.6 v(xtrim.n1)=1.37 v(xtrim.pd)=1.46 v(xtrim.sd)=0.6
 
 .control
 * codes: m = 0, 1, 15, 16, 31 with s = 0, then m = 31 and 1 with s = 1, then h alone
@@ -102,5 +106,23 @@ echo "lsb_mv_0c = $&lsb0"
 echo "lsb_mv_110c = $&lsb110"
 echo "lsb_drift_pct = $&drift"
 echo "offset_code0_mv = $&offset0"
+
+* FOLLOWER
+alter vm0 dc = 0
+alter vm1 dc = 0
+alter vm2 dc = 0
+alter vm3 dc = 0
+alter vm4 dc = 0
+alter vh dc = 0
+alter vhb dc = 2.4
+op
+let follower_error_mv = (v(xtrim.r) - v(vref)) * 1e3
+echo "follower_error_mv = $&follower_error_mv"
+alter vfollow acmag = 1
+ac dec 20 1k 100meg
+let response_db = db(v(xtrim.r))
+let follower_peak_db = vecmax(response_db)
+meas ac follower_bw_hz when response_db=-3 fall=1
+echo "follower_peak_db = $&follower_peak_db"
 .endc
 .end
