@@ -44,14 +44,24 @@ if vref_op_v > 0.55
   if vref_op_v < 0.65
 
     * AMPLIFIER LOOP
+    * The mirrors and Chold take vg against vreg, so the injected voltage is read against vreg as well.
+    * Read against ground, the return ratio also holds vreg's path through the output stage and the
+    * mirrors (out to vreg at about 19 nA/V), which is regenerative with vg fixed to ground and puts a
+    * pole in the right half-plane; read against vreg, that path is part of the loop.
     alter vinject acmag = 1
     ac dec 20 10 100meg
-    let tv = -v(vgservo) / v(vgcore)
+    let tv = -(v(vgservo) - v(vreg)) / (v(vgcore) - v(vreg))
+    let tv_ground = -v(vgservo) / v(vgcore)
     alter vinject acmag = 0
     alter iinject acmag = 1
     ac dec 20 10 100meg
     let ti = i(vinject) / (1 - i(vinject))
     let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+    let loop_ground = (ac1.tv_ground * ti - 1) / (ac1.tv_ground + ti + 2)
+    let dc_return = real(loop[0])
+    let dc_return_ground = real(loop_ground[0])
+    echo "dc_return = $&dc_return"
+    echo "dc_return_ground = $&dc_return_ground"
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
     let dc_gain_db = loop_db[0]
@@ -59,12 +69,15 @@ if vref_op_v > 0.55
     meas ac ugf_hz when loop_db=0 fall=1
     set ugf = $&ugf_hz
     meas ac phase_deg find loop_deg at=ugf_hz
-    * margin = angle between T at the crossing and -1, which also reads right if T(0) < 0
-    let phase_wrapped = phase_deg - 360 * floor((phase_deg + 180) / 360)
-    let pm_deg = 180 - abs(phase_wrapped)
-    let dc_phase_deg = loop_deg[0] - 360 * floor((loop_deg[0] + 180) / 360)
+    let dc_phase_deg = loop_deg[0]
     echo "dc_phase_deg = $&dc_phase_deg"
-    echo "pm_deg = $&pm_deg"
+    let pm_deg = 180 + phase_deg
+    let dc_phase_abs = abs(dc_phase_deg)
+    if dc_return > 1
+      if dc_phase_abs < 90
+        echo "pm_deg = $&pm_deg"
+      end
+    end
 
     * INNER LOOP, VG HELD
     * The held circuit is solved again from power-up, which lands on the same point only while the

@@ -18,6 +18,10 @@ meas tran vg_min_v min v(xbraze.xanalog.vg) from=2u
 meas tran vreg_end_v avg v(xbraze.xanalog.vreg) from=$&tlate to=$&tend
 meas tran vref_end_v avg v(vref) from=$&tlate to=$&tend
 meas tran trim_r_end_v avg v(xbraze.xanalog.xref.xtrim.r) from=$&tlate to=$&tend
+meas tran trim_r_high max v(xbraze.xanalog.xref.xtrim.r) from=$&tlate to=$&tend
+meas tran trim_r_low min v(xbraze.xanalog.xref.xtrim.r) from=$&tlate to=$&tend
+let trim_ripple_mv = (trim_r_high - trim_r_low) * 1e3
+echo "trim_ripple_mv = $&trim_ripple_mv"
 let level = vreg_max_v - 1e-3
 meas tran t_peak when v(xbraze.xanalog.vreg)=$&level rise=1
 let vreg_max_us = t_peak * 1e6

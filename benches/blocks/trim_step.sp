@@ -7,7 +7,10 @@ xcore vreg 0 vg x y vref ibn iptat braze_core
 vibn ibn nibn 0
 xnibn nibn nibn 0 0 sg13_hv_nmos w=2u l=10u ng=1 m=1
 vquiet quiet 0 1.4
-eloop vg quiet x y 1e4
+* ideal loop with a 100 Hz pole, which the follower's step transient needs
+gloop quiet vg x y 1e-4
+rloop vg quiet 1e8
+cloop vg quiet 16p
 
 * AMPLIFIER AND TRIM
 * The servo moves inp until out sits at vreg/2, so v(inp) - v(inn) is minus the trim offset.
@@ -19,8 +22,9 @@ xamp vreg 0 inp inn out iptat lda ldb cal calb rst rstb braze_amp
 xtrim vreg 0 vg lda ldb s sb h hb m0 m1 m2 m3 m4 vfollow braze_trim
 
 * FOLLOWER CHECK
-* An AC step on the follower's input gives its closed-loop peaking, which reads its margin against the strip's pole.
-vfollow vfollow vref dc 0 ac 0
+* A 10 mV step on the follower's input, whose overshoot reads its margin; closed-loop AC peaking alone did not
+* show that an earlier follower crossed over with a negative margin.
+vfollow vfollow vref dc 0 ac 0 pwl(0 0 2u 0 2.01u 10m)
 
 * CONTROLS
 vcal cal 0 0
@@ -124,5 +128,12 @@ let response_db = db(v(xtrim.r))
 let follower_peak_db = vecmax(response_db)
 meas ac follower_bw_hz when response_db=-3 fall=1
 echo "follower_peak_db = $&follower_peak_db"
+alter vfollow acmag = 0
+tran 2n 8u
+meas tran r_before avg v(xtrim.r) from=1u to=2u
+meas tran r_after avg v(xtrim.r) from=7u to=8u
+meas tran r_peak max v(xtrim.r) from=2u to=8u
+let follower_overshoot_pct = (r_peak - r_after) / (r_after - r_before) * 100
+echo "follower_overshoot_pct = $&follower_overshoot_pct"
 .endc
 .end
