@@ -78,12 +78,46 @@ ok comparator without bias
    mirrors it again, and the same run settles before the crossing.
 
 Amplifier loop still negative at DC
-   With the vreg-ibn loop gone, the amplifier loop's return ratio still has a phase of about
-   -178 deg at 10 Hz at every corner. With vg held, the output stage's PMOS loads vreg by about
-   19 nA/V, and through vreg's impedance and the core this closes a regenerative loop around the
-   amplifier's whole DC gain. Cascoding that stage cut the coupling 155 times and made T(0)
-   positive at tt, but not at slow or fast, so it was not kept. This is open. The margin is read
-   as the angle between T at the crossing and -1, which holds for either sign of T(0).
+   With the vreg-ibn loop gone, the amplifier loop's return ratio still had a phase of about
+   -178 deg at 10 Hz at every corner. loop_amp read the injected voltage at vg against ground, so
+   the circuit behind the return ratio's poles held vg at a fixed voltage while vreg moved. There
+   the output stage loads vreg by about 19 nA per volt of out, vreg moves the mirror currents
+   through their gate-source voltage, and the amplifier's whole gain closes a regenerative loop.
+   The return ratio therefore had a pole in the right half-plane, and its phase rose from
+   -178 deg at 10 Hz to about -93 deg at 10 kHz (tt). Cascoding the output stage cut the coupling
+   155 times and was still not enough at slow and fast. In a copy of the loop_amp deck at tt with
+   vreg tied through 10 Ohm to a source at its own level, the same reading gave +1.5e5 at 10 Hz,
+   and through 300 Ohm it was still negative. Mending it in the pre-regulator would need vreg's
+   impedance below about 100 Ohm up to a few hundred hertz, where the pre-regulator gives
+   8.2 kOhm, flat to 100 kHz, with vg held. The mirrors and Chold take vg against vreg, so
+   loop_amp now reads the injected voltage against vreg. That return ratio has the same
+   closed-loop poles (one plus either has the same zeros), a DC value of +1.1e5 to +1.5e5 and its
+   first pole near 15 Hz in the left half-plane, so its margin is read the usual way.
+
+Amplifier margin below the limit
+   Read against vreg, pm_amp is 41.4, 46.9 and 45.9 deg at tt, slow and fast (loop_amp), where
+   the angle between the old return ratio and -1 gave 53.6 to 58.4 deg. The closed-loop step of
+   step_amp overshoots by 19.9, 18.6 and 19.3%, which a second-order loop shows at about 48 to
+   50 deg. The amplifier's compensation has to be retuned.
+
+Trim follower with a negative margin
+   The first follower for the vref-over-rppd unit was a PMOS-input pair driving an NMOS stage, a
+   PMOS diode and three PMOS copies into the strip. Its loop had 68 dB of gain and crossed at
+   2.2 MHz, above the poles of the strip and of the diode, with a margin of -50 deg (loop broken
+   at the follower's r input in a copy of the cell, tt, not kept). Closed-loop AC from vref to r
+   peaked by only 1 to 4 dB and did not show it. An NMOS source follower (MNF) now drives the
+   strip, so r is a low-impedance node and the strip's own pole drops out of the loop, and n1
+   with 0.5 pF is the only slow node. The same broken loop gives 45 to 48 dB, a crossing at 260
+   to 540 kHz and 87 to 88 deg (ss 0 C, tt, ff 110 C), and a 10 mV step on vref settles at r
+   without overshoot in trim_step at tt, slow and fast.
+
+Trim step from a constant unit current
+   With the unit current set by vref over the strip alone, the step still drifted 11.3 to 12.0%
+   from 0 to 110 C (trim_step at tt, slow and fast). gm1 of the input pair falls about 12% over
+   that range, because its tail follows a mirror leg that is not purely PTAT and the pair is not
+   in deep weak inversion. A third of a PTAT copy (MPS, an eighth of a mirror leg, through a 3:1
+   NMOS mirror) is now taken from the reference diodes, so the unit falls with temperature as gm1
+   does, and the drift is 4.3 to 5.2%.
 
 Benches and measurement
 -----------------------

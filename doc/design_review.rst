@@ -89,11 +89,11 @@ Findings of the first review
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.
-     - Tail current from iptat. A unit current from V(y) through a follower was tried and never
-       started in a transient (see the design notes), so the unit current is now a tenth of a
-       mirror leg.
-     - ``benches/blocks/trim_step.sp`` at tt over 0 to 110 C: LSB 0.280 to 0.358 mV, a drift of
-       26% against the 10% budget. Open.
+     - Tail current from iptat. The unit current is vref over an rppd strip, held across it by a
+       follower biased from the core's mirror gate, less a third of a PTAT copy so that it falls
+       with temperature as gm1 does (see DR16).
+     - ``make trim-step`` (trim_step at tt, slow and fast, 0 to 110 C): drift 4.75, 5.17 and
+       4.29%. Fixed.
    * - DR10
      - moderate
      - At 3.6 V, rail-to-rail swings on vdda put 3.6 V across gate oxide rated 3.3 V.
@@ -141,8 +141,70 @@ Cases of the second review
    * - 2
      - A mirror leg carries I_Q + (V(y) - vref) / R2, which is not PTAT, so a trim step set from
        vref drifts about 20% and a 3-sigma code moves VREF by about 3 mV over temperature.
-     - The unit current from V(y) sensed by a gate was built, but its follower did not start in
-       a power-up transient and oscillated after it. The unit current is now a mirror copy,
-       which drifts more.
-     - trim_step at tt over 0 to 110 C: 26% drift. The tc bench with a skewed input pair is not
-       built. Still open.
+     - The unit current is vref over an rppd strip through an NMOS follower whose bias comes from
+       the core's mirror gate, so it runs once the core does, less a third of a PTAT copy.
+     - trim_step at tt, slow and fast: 4.3 to 5.2% drift over 0 to 110 C. The follower settles
+       in a power-up at fast (vreg_peak, r within 2.3 mV of vref). The tc bench with a skewed
+       input pair is not built. Open for that run.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+Only the rows for the loops, the trim unit and vreg during the kick are kept here so far. The
+loop and step figures are from schematic runs of ``signoff sim`` without mismatch samples, on
+``signoff/braze.toml`` (loop_amp, loop_prereg) and on ``design/braze_design.toml``
+(``make loop-steps``, ``make trim-step``, ``make vreg-peak``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 28 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR14
+     - serious
+     - pm_amp at fast 110 C is 44.6 deg, so the planted Miller fault cannot count.
+     - loop_amp now reads the injected voltage at vg against vreg (see DR21). Its return ratio is
+       positive at DC at every corner and the margin is read the usual way. The amplifier's
+       compensation still has to be retuned for 55 deg.
+     - loop_amp: 41.4, 46.9 and 45.9 deg at tt, slow and fast (crossing 2.13, 1.90 and
+       2.12 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 19.9, 18.6
+       and 19.3%, about 48 to 50 deg for a second-order loop. Open.
+   * - DR16
+     - moderate
+     - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
+       gate.
+     - Unit current from vref over a 0.88 MOhm rppd strip through an NMOS follower biased from the
+       core's mirror gate, compensated on its input stage so that the strip's pole stays out of
+       the loop, less a third of a PTAT copy.
+     - trim_step at tt, slow and fast: drift 4.75, 5.17 and 4.29%, LSB 0.255, 0.252 and
+       0.259 mV at 27 C, range +-7.8 to +-8.0 mV against raw offsets of -4.9 to +4.6 mV, half
+       step 0.50 LSB. A 10 mV step on the follower's input settles without overshoot. The tc
+       bench with a skewed input pair is not built. Fixed, that run open.
+   * - DR21
+     - serious
+     - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
+       gain about 20.
+     - vreg is set against the pre-regulator's own Brokaw pair, so ibn no longer reaches the
+       setpoint. Read against ground, the amplifier loop's return ratio still held a regenerative
+       path (out to vreg through the output stage, vreg to the mirrors with vg fixed) and a pole in
+       the right half-plane. The mirrors and Chold take vg against vreg, so loop_amp reads it
+       against vreg, which keeps that path inside the loop.
+     - loop_amp: inner return ratio through ibn 0.0075, 0.017 and 0.0086 at DC and 0.0060, 0.0071
+       and 0.0069 at the crossing (tt, slow, fast). Return ratio at 10 Hz +1.42e5, +1.44e5 and
+       +1.12e5 against vreg, -652, -6084 and -4353 against ground. Fixed.
+   * - DR26
+     - serious
+     - loop_amp at fast 110 C, inner loop about 19 through the npn leg.
+     - As DR21.
+     - As DR21, with step_amp at every corner (``make loop-steps``). Fixed.
+   * - DR29
+     - moderate
+     - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
+     - The Brokaw setpoint of the pre-regulator bounds vreg during the kick, and no further
+       clamp was needed.
+     - vreg_peak at fast: largest vreg 2.71 V at 3.8 us on the 1 us ramp. The device-voltage
+       run of DR19 is not built. Open for that run.
