@@ -24,10 +24,10 @@ vinner ibnpre ibncore dc 0 ac 0
 iinner 0 ibnpre dc 0 ac 0
 
 * VG HOLD
-* Open (1 TOhm) while the operating point is found, then shorted to vg's own level against vreg for the
-* inner loop, as the amplifier loop is read.
+* Open (1 TOhm) while the operating point is found, then shorted to vg's own level for the inner loop.
+* Held against vreg instead, the amplifier's output current into the hold moves vreg and vref by 35 to 42 mV.
 rhold vgcore vgfix 1e12
-vgfix vgfix vreg dc 0
+vgfix vgfix 0 dc 0
 
 * The whole reference has a zero-current state and a cold DC solve of it does not converge.
 * The operating point is therefore taken by ngspice's transient op (optran): 60 us of power-up
@@ -38,8 +38,8 @@ vgfix vgfix vreg dc 0
 optran 0 0 0 20n 60u 0
 op
 let vref_op_v = v(vref)
-let gate_op_v = v(vgcore) - v(vreg)
-alter vgfix dc = gate_op_v
+let vg_op_v = v(vgcore)
+alter vgfix dc = vg_op_v
 echo "vref_op_v = $&vref_op_v"
 if vref_op_v > 0.55
   if vref_op_v < 0.65

@@ -242,12 +242,23 @@ AC analysis after the transient operating point
    found the cause. loop_prereg now prints no margin unless the return ratio is positive and above
    1 at DC, and the AC figures stay listed as not trusted until a transient check backs them.
 
+   step_amp and step_prereg are that check. Each runs a power-up transient, then a voltage step in
+   series with the broken node and a current step into it, and one minus the sum of the two shares
+   is the closed-loop step T / (1 + T) of the same return ratio that the AC bench reads. With the
+   new trim unit, loop_prereg at slow again read 21.3 dB at 180 deg with gear, while step_prereg at
+   slow settles to 0.987 (about 38 dB) with 4.3% overshoot. Setting method=trap before the AC
+   analyses gave 28.3 dB and 120.7 deg at slow, but it also moved tt from 31.4 to 21.8 dB and from
+   114.9 to 125.5 deg, and neither method matches the 37.5 dB of the step at tt. The benches keep
+   gear, and the AC margins stay not trusted.
+
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second
    operating point. Where the held circuit is regenerative it lands elsewhere (the old design went
    to vref near 0 V and vreg of 1.73 V), so the bench prints the inner figures only when the held
    vref stays within 1 mV of the first operating point.
+   The hold stays on ground: held against vreg, as the amplifier loop is now read, the amplifier's
+   output current flows through the hold into vreg and the held vref moved by 35 to 42 mV.
 
 Calibration logic and its co-simulation
 ---------------------------------------

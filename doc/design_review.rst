@@ -206,5 +206,12 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
      - The Brokaw setpoint of the pre-regulator bounds vreg during the kick, and no further
        clamp was needed.
-     - vreg_peak at fast: largest vreg 2.71 V at 3.8 us on the 1 us ramp. The device-voltage
-       run of DR19 is not built. Open for that run.
+     - vreg_peak (``make vreg-peak``): largest vreg 2.71 V (1 us ramp) and 2.45 V (100 us ramp)
+       at fast, 2.61 V and 2.44 V at ff with wcs passives, all at 3.6 V. The device-voltage run
+       of DR19 is not built. Fixed for vreg, open for that run.
+
+The pre-regulator loop is backed the same way. loop_prereg gives 114.9 deg at tt and 102.9 deg at
+fast. At slow its AC analysis after the transient operating point read 21.3 dB at 180 deg and printed
+no margin, while step_prereg, the closed-loop step of the same return ratio, settles to 0.987 (about
+38 dB) with 4.3% overshoot, against 5.3% at tt and 5.9% at fast. A 1 uA load step droops vreg by 4.6,
+4.7 and 5.6 mV at tt, slow and fast.
