@@ -71,6 +71,13 @@ if vref_op_v > 0.55
     echo "dip_mv = $&dip_mv"
     echo "final = $&final"
     echo "overshoot_pct = $&overshoot_pct"
+    * margin of a second-order loop with the same overshoot, for comparison with the AC reading
+    if overshoot_pct > 0.01
+      let decay = ln(overshoot_pct / 100)
+      let zeta = -decay / sqrt(pi * pi + decay * decay)
+      let pm_step_deg = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta ^ 4) - 2 * zeta ^ 2))
+      echo "pm_step_deg = $&pm_step_deg"
+    end
   end
 end
 .endc

@@ -51,7 +51,7 @@ C {lab_pin.sym} 1320 -1400 0 1 {name=l220 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 -1400 0 0 {name=CC w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -1430 0 1 {name=l221 lab=n1}
 C {lab_pin.sym} 1800 -1370 0 1 {name=l222 lab=vss}
-T {0.5 pF, the only slow node, so the loop crosses near 1 MHz, far below the pole at r} 1890 -1410 0 0 0.2 0.2 {}
+T {0.5 pF on the only slow node puts the crossing at 0.3 to 0.5 MHz, far below the pole at r} 1890 -1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1250 0 0 {name=MNF l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -1280 0 1 {name=l223 lab=pd}
 C {lab_pin.sym} 780 -1250 0 0 {name=l224 lab=n1}
