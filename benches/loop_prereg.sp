@@ -8,10 +8,13 @@ ren vddd en 1k
 xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
 
 * braze_analog taken apart at the pre-regulator sense input, which vreg drives
-xprereg vdda vreg 0 ibn kick en_h sense ibias braze_prereg
+xprereg vdda vreg 0 ibn kick en_h sensein ibias braze_prereg
 xref vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por vreg ibn kick en_h vg vg ibias braze_ref
 vinject sense vreg dc 0 ac 0
 iinject 0 sense dc 0 ac 0
+* The sense input's share of the injected current is probed directly rather than taken as one less the
+* driver's share.
+vload sense sensein 0
 cload vref 0 1p
 
 * The whole reference has a zero-current state and a cold DC solve of it does not converge.
@@ -32,11 +35,15 @@ if vref_op_v > 0.55
     alter vinject acmag = 0
     alter iinject acmag = 1
     ac dec 20 10 100meg
-    let ti = i(vinject) / (1 - i(vinject))
+    let ti = i(vinject) / i(vload)
     let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
     let dc_gain_db = loop_db[0]
+    let tv_dc = real(ac1.tv[0])
+    let ti_dc = real(ti[0])
+    echo "tv_dc = $&tv_dc"
+    echo "ti_dc = $&ti_dc"
     echo "dc_gain_db = $&dc_gain_db"
     meas ac ugf_hz when loop_db=0 fall=1
     meas ac phase_deg find loop_deg at=ugf_hz

@@ -94,11 +94,14 @@ Amplifier loop still negative at DC
    closed-loop poles (one plus either has the same zeros), a DC value of +1.1e5 to +1.5e5 and its
    first pole near 15 Hz in the left half-plane, so its margin is read the usual way.
 
-Amplifier margin below the limit
-   Read against vreg, pm_amp is 41.4, 46.9 and 45.9 deg at tt, slow and fast (loop_amp), where
-   the angle between the old return ratio and -1 gave 53.6 to 58.4 deg. The closed-loop step of
-   step_amp overshoots by 19.9, 18.6 and 19.3%, which a second-order loop shows at about 48 to
-   50 deg. The amplifier's compensation has to be retuned.
+Amplifier margin and the capacitor on vreg
+   Read against vreg, pm_amp was 41.4, 46.9 and 45.9 deg at tt, slow and fast (loop_amp) with
+   5 pF on vreg, where the angle between the old return ratio and -1 had given 53.6 to 58.4 deg,
+   and step_amp overshot by 19.9, 18.6 and 19.3%. At the amplifier's crossing vreg moves with the
+   core current, and that motion adds phase to the loop, so a stiffer vreg costs margin. At tt,
+   45 pF more on vreg gave 36.2 deg (a copy of the loop_amp deck), 2.5 pF gave 49.0 deg
+   (loop_amp), and 1.26 and 0.6 pF gave 52.8 and 51.7 deg (copies of the deck). C2 is now
+   1.26 pF, which gives 52.8, 52.6 and 54.5 deg in loop_amp at tt, slow and fast.
 
 Trim follower with a negative margin
    The first follower for the vref-over-rppd unit was a PMOS-input pair driving an NMOS stage, a
