@@ -167,12 +167,13 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
    * - DR14
      - serious
      - pm_amp at fast 110 C is 44.6 deg, so the planted Miller fault cannot count.
-     - loop_amp now reads the injected voltage at vg against vreg (see DR21). Its return ratio is
-       positive at DC at every corner and the margin is read the usual way. The amplifier's
-       compensation still has to be retuned for 55 deg.
-     - loop_amp: 41.4, 46.9 and 45.9 deg at tt, slow and fast (crossing 2.13, 1.90 and
-       2.12 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 19.9, 18.6
-       and 19.3%, about 48 to 50 deg for a second-order loop. Open.
+     - loop_amp now reads the injected voltage at vg against vreg (see DR21), so its return ratio
+       is positive at DC and the margin is read the usual way. Read so, the margin with 5 pF on
+       vreg was 41.4 to 46.9 deg. vreg's motion at the crossing adds phase, so C2 is now 1.26 pF.
+     - loop_amp: 52.8, 52.6 and 54.5 deg at tt, slow and fast (crossing 2.00, 1.89 and
+       2.06 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 15.8, 14.7
+       and 13.3%, which a second-order loop shows at 52.4, 53.4 and 55.0 deg. Met, short of the
+       55 deg aim at tt and slow. The planted fault was not rerun.
    * - DR16
      - moderate
      - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
@@ -193,9 +194,10 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
        path (out to vreg through the output stage, vreg to the mirrors with vg fixed) and a pole in
        the right half-plane. The mirrors and Chold take vg against vreg, so loop_amp reads it
        against vreg, which keeps that path inside the loop.
-     - loop_amp: inner return ratio through ibn 0.0075, 0.017 and 0.0086 at DC and 0.0060, 0.0071
-       and 0.0069 at the crossing (tt, slow, fast). Return ratio at 10 Hz +1.42e5, +1.44e5 and
-       +1.12e5 against vreg, -652, -6084 and -4353 against ground. Fixed.
+     - loop_amp with 1.26 pF on vreg: inner return ratio through ibn 0.0091, 0.0076 and 0.0078
+       at DC and 0.0069, 0.0063 and 0.0073 at the crossing (tt, slow, fast). Return ratio at
+       10 Hz +1.48e5, +1.44e5 and +1.12e5 against vreg, -6636, -5446 and -4542 against ground.
+       Fixed.
    * - DR26
      - serious
      - loop_amp at fast 110 C, inner loop about 19 through the npn leg.

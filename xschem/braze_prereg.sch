@@ -257,7 +257,7 @@ C {lab_pin.sym} 2480 2400 0 0 {name=l168 lab=g}
 C {lab_pin.sym} 2520 2430 0 1 {name=l169 lab=vreg}
 C {lab_pin.sym} 2520 2400 0 1 {name=l170 lab=vdda}
 T {LOAD CAP} 2940 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -400 0 0 {name=C2 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -400 0 0 {name=C2 w=29e-6 l=29e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -430 0 1 {name=l171 lab=vreg}
 C {lab_pin.sym} 3000 -370 0 1 {name=l172 lab=vss}
-T {5 pF on vreg} 3090 -410 0 0 0.2 0.2 {}
+T {1.26 pF on vreg: a stiffer vreg takes phase from the amplifier loop at its crossing} 3090 -410 0 0 0.2 0.2 {}
