@@ -248,11 +248,14 @@ AC analysis after the transient operating point
    step_amp and step_prereg are that check. Each runs a power-up transient, then a voltage step in
    series with the broken node and a current step into it, and one minus the sum of the two shares
    is the closed-loop step T / (1 + T) of the same return ratio that the AC bench reads. With the
-   new trim unit, loop_prereg at slow again read 21.3 dB at 180 deg with gear, while step_prereg at
-   slow settles to 0.987 (about 38 dB) with 4.3% overshoot. Setting method=trap before the AC
-   analyses gave 28.3 dB and 120.7 deg at slow, but it also moved tt from 31.4 to 21.8 dB and from
-   114.9 to 125.5 deg, and neither method matches the 37.5 dB of the step at tt. The benches keep
-   gear, and the AC margins stay not trusted.
+   new trim unit and 5 pF on vreg, loop_prereg at slow again read 21.3 dB at 180 deg with gear,
+   while step_prereg at slow settles to 0.987 (about 38 dB) with 4.3% overshoot. Setting
+   method=trap before the AC analyses gave 28.3 dB and 120.7 deg at slow, but it also moved tt from
+   31.4 to 21.8 dB and from 114.9 to 125.5 deg, and moved pm_amp at tt from 41.4 to 36.9 deg, so
+   the benches keep gear. With 1.26 pF on vreg the gear reading at tt flipped in the same way: at
+   10 Hz the voltage and current injection ratios read -90 and -13.9, so vreg would rise with
+   sense, while the step at tt regulates with a share of 0.987. The sense input now has its own
+   current probe, which did not change this. The AC margins stay not trusted.
 
 
 Inner loop measured from a new operating point

@@ -212,8 +212,11 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
        at fast, 2.61 V and 2.44 V at ff with wcs passives, all at 3.6 V. The device-voltage run
        of DR19 is not built. Fixed for vreg, open for that run.
 
-The pre-regulator loop is backed the same way. loop_prereg gives 114.9 deg at tt and 102.9 deg at
-fast. At slow its AC analysis after the transient operating point read 21.3 dB at 180 deg and printed
-no margin, while step_prereg, the closed-loop step of the same return ratio, settles to 0.987 (about
-38 dB) with 4.3% overshoot, against 5.3% at tt and 5.9% at fast. A 1 uA load step droops vreg by 4.6,
-4.7 and 5.6 mV at tt, slow and fast.
+The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
+step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,
+which a second-order loop shows at 64.5, 65.7 and 63.7 deg, and settles to 0.987, 0.987 and 0.983 of
+the step (a DC return ratio of about 58 to 76). A 1 uA load step droops vreg by 4.6, 4.7 and 5.6 mV,
+with a dip of 6.3, 6.3 and 7.3 mV. loop_prereg gives 71.3 deg at slow and 120.4 deg at fast, and at
+tt its AC analysis after the transient operating point reads both injection ratios negative at 10 Hz
+(-90 and -13.9), which no working regulator shows, and prints no margin. pm_prereg at tt therefore
+has no AC figure until that analysis is mended.
