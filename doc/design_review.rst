@@ -173,7 +173,8 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
      - loop_amp: 52.8, 52.6 and 54.5 deg at tt, slow and fast (crossing 2.00, 1.89 and
        2.06 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 15.8, 14.7
        and 13.3%, which a second-order loop shows at 52.4, 53.4 and 55.0 deg. Met, short of the
-       55 deg aim at tt and slow. The planted fault was not rerun.
+       55 deg aim at tt and slow. With the planted half-size Miller capacitor, loop_amp reads
+       26.6 deg at tt (a patched copy, tt only).
    * - DR16
      - moderate
      - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
@@ -208,9 +209,9 @@ loop and step figures are from schematic runs of ``signoff sim`` without mismatc
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
      - The Brokaw setpoint of the pre-regulator bounds vreg during the kick, and no further
        clamp was needed.
-     - vreg_peak (``make vreg-peak``): largest vreg 2.71 V (1 us ramp) and 2.45 V (100 us ramp)
-       at fast, 2.61 V and 2.44 V at ff with wcs passives, all at 3.6 V. The device-voltage run
-       of DR19 is not built. Fixed for vreg, open for that run.
+     - vreg_peak (``make vreg-peak``) with 1.26 pF on vreg: largest vreg 2.75 V (1 us ramp) and
+       2.48 V (100 us ramp) at fast, 2.61 V and 2.45 V at ff with wcs passives, all at 3.6 V.
+       The device-voltage run of DR19 is not built. Fixed for vreg, open for that run.
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
 step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,
