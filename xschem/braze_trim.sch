@@ -31,7 +31,7 @@ C {lab_pin.sym} 820 -1580 0 1 {name=l205 lab=tail}
 C {lab_pin.sym} 780 -1550 0 0 {name=l206 lab=vref}
 C {lab_pin.sym} 820 -1520 0 1 {name=l207 lab=na}
 C {lab_pin.sym} 820 -1550 0 1 {name=l208 lab=vreg}
-T {8 um2 a side, about 1 mV of offset or 0.2% of the unit; the body on vreg lifts tail above n1} 890 -1560 0 0 0.2 0.2 {}
+T {8 um2 a side, an offset sigma of about 1.6 mV or 0.3% of the unit; the body on vreg lifts tail above n1} 890 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1550 0 0 {name=MIR l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1580 0 1 {name=l209 lab=tail}
 C {lab_pin.sym} 1280 -1550 0 0 {name=l210 lab=r}
