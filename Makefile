@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 DESIGN := design/braze_design.toml
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
-CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran
+CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran trim_step comparator
 
-.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator close crossings top-second-seed sequences device-voltages clean
+.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator close crossings top-second-seed sequences device-voltages loop-steps trim-step vreg-peak clean
 
 all: build top
 
@@ -76,6 +76,15 @@ comparator: build
 
 close: build
 	signoff sim $(DESIGN) close --corner tt,slow,fast --out build/design/close
+
+loop-steps: build
+	signoff sim $(DESIGN) step_amp step_prereg --corner tt,slow,fast --samples 0 --out build/design/loop_steps
+
+trim-step: build
+	signoff sim $(DESIGN) trim_step --corner tt,slow,fast --samples 0 --out build/design/trim_step
+
+vreg-peak: build
+	signoff sim $(DESIGN) vreg_peak --corner fast,ff_wcs --samples 0 --at tramp=1u,100u --out build/design/vreg_peak
 
 # TESTS
 test: build pytest rules signoff

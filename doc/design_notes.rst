@@ -78,12 +78,49 @@ ok comparator without bias
    mirrors it again, and the same run settles before the crossing.
 
 Amplifier loop still negative at DC
-   With the vreg-ibn loop gone, the amplifier loop's return ratio still has a phase of about
-   -178 deg at 10 Hz at every corner. With vg held, the output stage's PMOS loads vreg by about
-   19 nA/V, and through vreg's impedance and the core this closes a regenerative loop around the
-   amplifier's whole DC gain. Cascoding that stage cut the coupling 155 times and made T(0)
-   positive at tt, but not at slow or fast, so it was not kept. This is open. The margin is read
-   as the angle between T at the crossing and -1, which holds for either sign of T(0).
+   With the vreg-ibn loop gone, the amplifier loop's return ratio still had a phase of about
+   -178 deg at 10 Hz at every corner. loop_amp read the injected voltage at vg against ground, so
+   the circuit behind the return ratio's poles held vg at a fixed voltage while vreg moved. There
+   the output stage loads vreg by about 19 nA per volt of out, vreg moves the mirror currents
+   through their gate-source voltage, and the amplifier's whole gain closes a regenerative loop.
+   The return ratio therefore had a pole in the right half-plane, and its phase rose from
+   -178 deg at 10 Hz to about -93 deg at 10 kHz (tt). Cascoding the output stage cut the coupling
+   155 times and was still not enough at slow and fast. In a copy of the loop_amp deck at tt with
+   vreg tied through 10 Ohm to a source at its own level, the same reading gave +1.5e5 at 10 Hz,
+   and through 300 Ohm it was still negative. Mending it in the pre-regulator would need vreg's
+   impedance below about 100 Ohm up to a few hundred hertz, where the pre-regulator gives
+   8.2 kOhm, flat to 100 kHz, with vg held. The mirrors and Chold take vg against vreg, so
+   loop_amp now reads the injected voltage against vreg. That return ratio has the same
+   closed-loop poles (one plus either has the same zeros), a DC value of +1.1e5 to +1.5e5 and its
+   first pole near 15 Hz in the left half-plane, so its margin is read the usual way.
+
+Amplifier margin and the capacitor on vreg
+   Read against vreg, pm_amp was 41.4, 46.9 and 45.9 deg at tt, slow and fast (loop_amp) with
+   5 pF on vreg, where the angle between the old return ratio and -1 had given 53.6 to 58.4 deg,
+   and step_amp overshot by 19.9, 18.6 and 19.3%. At the amplifier's crossing vreg moves with the
+   core current, and that motion adds phase to the loop, so a stiffer vreg costs margin. At tt,
+   45 pF more on vreg gave 36.2 deg (a copy of the loop_amp deck), 2.5 pF gave 49.0 deg
+   (loop_amp), and 1.26 and 0.6 pF gave 52.8 and 51.7 deg (copies of the deck). C2 is now
+   1.26 pF, which gives 52.8, 52.6 and 54.5 deg in loop_amp at tt, slow and fast.
+
+Trim follower with a negative margin
+   The first follower for the vref-over-rppd unit was a PMOS-input pair driving an NMOS stage, a
+   PMOS diode and three PMOS copies into the strip. Its loop had 68 dB of gain and crossed at
+   2.2 MHz, above the poles of the strip and of the diode, with a margin of -50 deg (loop broken
+   at the follower's r input in a copy of the cell, tt, not kept). Closed-loop AC from vref to r
+   peaked by only 1 to 4 dB and did not show it. An NMOS source follower (MNF) now drives the
+   strip, so r is a low-impedance node and the strip's own pole drops out of the loop, and n1
+   with 0.5 pF is the only slow node. The same broken loop gives 45 to 48 dB, a crossing at 260
+   to 540 kHz and 87 to 88 deg (ss 0 C, tt, ff 110 C), and a 10 mV step on vref settles at r
+   without overshoot in trim_step at tt, slow and fast.
+
+Trim step from a constant unit current
+   With the unit current set by vref over the strip alone, the step still drifted 11.3 to 12.0%
+   from 0 to 110 C (trim_step at tt, slow and fast). gm1 of the input pair falls about 12% over
+   that range, because its tail follows a mirror leg that is not purely PTAT and the pair is not
+   in deep weak inversion. A third of a PTAT copy (MPS, an eighth of a mirror leg, through a 3:1
+   NMOS mirror) is now taken from the reference diodes, so the unit falls with temperature as gm1
+   does, and the drift is 4.3 to 5.2%.
 
 Benches and measurement
 -----------------------
@@ -208,12 +245,26 @@ AC analysis after the transient operating point
    found the cause. loop_prereg now prints no margin unless the return ratio is positive and above
    1 at DC, and the AC figures stay listed as not trusted until a transient check backs them.
 
+   step_amp and step_prereg are that check. Each runs a power-up transient, then a voltage step in
+   series with the broken node and a current step into it, and one minus the sum of the two shares
+   is the closed-loop step T / (1 + T) of the same return ratio that the AC bench reads. With the
+   new trim unit and 5 pF on vreg, loop_prereg at slow again read 21.3 dB at 180 deg with gear,
+   while step_prereg at slow settles to 0.987 (about 38 dB) with 4.3% overshoot. Setting
+   method=trap before the AC analyses gave 28.3 dB and 120.7 deg at slow, but it also moved tt from
+   31.4 to 21.8 dB and from 114.9 to 125.5 deg, and moved pm_amp at tt from 41.4 to 36.9 deg, so
+   the benches keep gear. With 1.26 pF on vreg the gear reading at tt flipped in the same way: at
+   10 Hz the voltage and current injection ratios read -90 and -13.9, so vreg would rise with
+   sense, while the step at tt regulates with a share of 0.987. The sense input now has its own
+   current probe, which did not change this. The AC margins stay not trusted.
+
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second
    operating point. Where the held circuit is regenerative it lands elsewhere (the old design went
    to vref near 0 V and vreg of 1.73 V), so the bench prints the inner figures only when the held
    vref stays within 1 mV of the first operating point.
+   The hold stays on ground: held against vreg, as the amplifier loop is now read, the amplifier's
+   output current flows through the hold into vreg and the held vref moved by 35 to 42 mV.
 
 Logic model path in the tc bench
    The tc bench writes its own decks, and ngspice expands ``$ROOT`` in an ``.include`` path

@@ -87,11 +87,11 @@ Findings of the first review
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.
-     - Tail current from iptat. A unit current from V(y) through a follower was tried and never
-       started in a transient (see the design notes), so the unit current is now a tenth of a
-       mirror leg.
-     - ``benches/blocks/trim_step.sp`` at tt over 0 to 110 C: LSB 0.280 to 0.358 mV, a drift of
-       26% against the 10% budget. Open.
+     - Tail current from iptat. The unit current is vref over an rppd strip, held across it by a
+       follower biased from the core's mirror gate, less a third of a PTAT copy so that it falls
+       with temperature as gm1 does (see DR16).
+     - ``make trim-step`` (trim_step at tt, slow and fast, 0 to 110 C): drift 4.75, 5.17 and
+       4.29%. Fixed.
    * - DR10
      - moderate
      - At 3.6 V, rail-to-rail swings on vdda put 3.6 V across gate oxide rated 3.3 V.
@@ -139,18 +139,18 @@ Cases of the second review
    * - 2
      - A mirror leg carries I_Q + (V(y) - vref) / R2, which is not PTAT, so a trim step set from
        vref drifts about 20% and a 3-sigma code moves VREF by about 3 mV over temperature.
-     - The unit current from V(y) sensed by a gate was built, but its follower did not start in
-       a power-up transient and oscillated after it. The unit current is now a mirror copy,
-       which drifts more.
-     - trim_step at tt over 0 to 110 C: 26% drift. The tc bench with a skewed input pair is not
-       built. Still open.
+     - The unit current is vref over an rppd strip through an NMOS follower whose bias comes from
+       the core's mirror gate, so it runs once the core does, less a third of a PTAT copy.
+     - trim_step at tt, slow and fast: 4.3 to 5.2% drift over 0 to 110 C. The follower settles
+       in a power-up at fast (vreg_peak, r within 2.3 mV of vref). The tc bench with a skewed
+       input pair is not built. Open for that run.
 
-Findings after the first circuit
---------------------------------
+Findings of the review of the first circuit
+-------------------------------------------
 
-These rows cover the calibration path only. The comparator and close figures come from the
-design configuration (``make comparator``, ``make close``), and offset_trimmed from the top bench
-of the sign-off configuration, all on the schematics.
+The figures in these rows come from runs of ``signoff sim`` on the schematics unless a row says
+otherwise, on ``signoff/braze.toml`` for its own benches and on ``design/braze_design.toml`` for
+the design runs that the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,28 @@ of the sign-off configuration, all on the schematics.
        0.217 mV at fast, against raw offsets of -4.76 to 4.47 mV (sigma 2.95 mV) and -4.91 to
        4.62 mV (sigma 3.06 mV). Slow sample 5 (raw -2.07 mV), which ended at code -16 and
        2.54 mV, now ends at code -8 and 0.13 mV. Fixed.
+   * - DR14
+     - serious
+     - pm_amp at fast 110 C is 44.6 deg, so the planted Miller fault cannot count.
+     - loop_amp now reads the injected voltage at vg against vreg (see DR21), so its return ratio
+       is positive at DC and the margin is read the usual way. Read so, the margin with 5 pF on
+       vreg was 41.4 to 46.9 deg. vreg's motion at the crossing adds phase, so C2 is now 1.26 pF.
+     - loop_amp: 52.8, 52.6 and 54.5 deg at tt, slow and fast (crossing 2.00, 1.89 and
+       2.06 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 15.8, 14.7
+       and 13.3%, which a second-order loop shows at 52.4, 53.4 and 55.0 deg. Met, short of the
+       55 deg aim at tt and slow. With the planted half-size Miller capacitor, loop_amp reads
+       26.6 deg at tt (a patched copy, tt only).
+   * - DR16
+     - moderate
+     - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
+       gate.
+     - Unit current from vref over a 0.88 MOhm rppd strip through an NMOS follower biased from the
+       core's mirror gate, compensated on its input stage so that the strip's pole stays out of
+       the loop, less a third of a PTAT copy.
+     - trim_step at tt, slow and fast: drift 4.75, 5.17 and 4.29%, LSB 0.255, 0.252 and
+       0.259 mV at 27 C, range +-7.8 to +-8.0 mV against raw offsets of -4.9 to +4.6 mV, half
+       step 0.50 LSB. A 10 mV step on the follower's input settles without overshoot. The tc
+       bench with a skewed input pair is not built. Fixed, that run open.
    * - DR17
      - serious
      - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
@@ -184,6 +206,19 @@ of the sign-off configuration, all on the schematics.
        after the close begins, and kick_on stays under 1e-7 of vhv. Slow sample 10 stopped on
        'timestep too small' at Q1 of the pre-regulator as rst fell at 6.0 us, before the close,
        so it has no figure. Open until every sample finishes.
+   * - DR21
+     - serious
+     - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
+       gain about 20.
+     - vreg is set against the pre-regulator's own Brokaw pair, so ibn no longer reaches the
+       setpoint. Read against ground, the amplifier loop's return ratio still held a regenerative
+       path (out to vreg through the output stage, vreg to the mirrors with vg fixed) and a pole in
+       the right half-plane. The mirrors and Chold take vg against vreg, so loop_amp reads it
+       against vreg, which keeps that path inside the loop.
+     - loop_amp with 1.26 pF on vreg: inner return ratio through ibn 0.0091, 0.0076 and 0.0078
+       at DC and 0.0069, 0.0063 and 0.0073 at the crossing (tt, slow, fast). Return ratio at
+       10 Hz +1.48e5, +1.44e5 and +1.12e5 against vreg, -6636, -5446 and -4542 against ground.
+       Fixed.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -204,6 +239,11 @@ of the sign-off configuration, all on the schematics.
        after rst falls at the logic, against 400 ns. The decision's own offset, found by a
        bisection in the same run, is 0.004 mV at slow and fast and 0.043 mV at fast_low,
        against 0.1 mV. Fixed.
+   * - DR26
+     - serious
+     - loop_amp at fast 110 C, inner loop about 19 through the npn leg.
+     - As DR21.
+     - As DR21, with step_amp at every corner (``make loop-steps``). Fixed.
    * - DR27
      - moderate
      - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
@@ -214,4 +254,20 @@ of the sign-off configuration, all on the schematics.
        ready rises at 32.2 us in the top run at tt, 33.7 us at slow and 31.7 to 32.2 us at fast,
        counted from time zero with the 1 us ramp starting at 1 us. The startup bench was not run
        with this sequence.
+   * - DR29
+     - moderate
+     - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
+     - The Brokaw setpoint of the pre-regulator bounds vreg during the kick, and no further
+       clamp was needed.
+     - vreg_peak (``make vreg-peak``) with 1.26 pF on vreg: largest vreg 2.75 V (1 us ramp) and
+       2.48 V (100 us ramp) at fast, 2.61 V and 2.45 V at ff with wcs passives, all at 3.6 V.
+       The device-voltage run of DR19 is not built. Fixed for vreg, open for that run.
 
+The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
+step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,
+which a second-order loop shows at 64.5, 65.7 and 63.7 deg, and settles to 0.987, 0.987 and 0.983 of
+the step (a DC return ratio of about 58 to 76). A 1 uA load step droops vreg by 4.6, 4.7 and 5.6 mV,
+with a dip of 6.3, 6.3 and 7.3 mV. loop_prereg gives 71.3 deg at slow and 120.4 deg at fast, and at
+tt its AC analysis after the transient operating point reads both injection ratios negative at 10 Hz
+(-90 and -13.9), which no working regulator shows, and prints no margin. pm_prereg at tt therefore
+has no AC figure until that analysis is mended.
