@@ -23,7 +23,7 @@ set hold_l 0.45
 set reset_w 1.0         ;# MRN, MRP
 set reset_n_l 0.45
 set reset_p_l 0.4
-set cc_side 20.0        ;# Cc, square
+set cc_side 28.0        ;# Cc, square
 set rz_length 35.0      ;# RZ1 and RZ2, each two strips
 
 # RSB and RSC are nine 17.5 um units each. lvs sums the strip lengths, while

@@ -137,7 +137,7 @@ C {lab_pin.sym} 1300 -370 0 1 {name=l126 lab=rz_1}
 C {sg13g2_pr/rppd.sym} 1300 -320 0 0 {name=RZ2 w=0.5e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -350 0 1 {name=l127 lab=rz_1}
 C {lab_pin.sym} 1300 -290 0 1 {name=l128 lab=nc}
-C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CC model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -430 0 1 {name=l129 lab=nc}
 C {lab_pin.sym} 1500 -370 0 1 {name=l130 lab=out}
 T {stays across the second stage in calibration} 1590 -410 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ vtrial inpt inpb pwl(0 0 {tcase} 0 {tcase+10n} 9.3m {tcase+2u} 9.3m {tcase+2.01u
 + {tcase+32u} -0.15m {tcase+32.01u} 0)
 vprobe inp inpt dc 0
 xamp vreg 0 inp inn out iptat lda ldb cal_h cal_hb rst_h rst_hb braze_amp
-xtrim vreg 0 vg lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h braze_trim
+xtrim vreg 0 vg lda ldb s_h s_hb h_h h_hb m0_h m1_h m2_h m3_h m4_h vref braze_trim
 xcmp vreg 0 iptat ldb cmp_h cal_h cal_hb rst_h rst_hb braze_cmp
 xld_cmp vddd 0 cmp_h cal cmp braze_lsdn
 ccmp cmp 0 10f
