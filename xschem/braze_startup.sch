@@ -190,12 +190,78 @@ C {lab_pin.sym} 1520 1030 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l220 lab=vss}
 T {ends the kick as soon as ibn rises} 1590 990 0 0 0.2 0.2 {}
 T {POWER-ON} 1940 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -400 0 0 {name=M29 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -370 0 1 {name=l221 lab=porb}
-C {lab_pin.sym} 1980 -400 0 0 {name=l222 lab=tap_ok}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -400 0 0 {name=M29 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -370 0 1 {name=l221 lab=porb_1}
+C {lab_pin.sym} 1980 -400 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 2020 -430 0 1 {name=l223 lab=vhv}
 C {lab_pin.sym} 2020 -400 0 1 {name=l224 lab=vhv}
-T {weak pull-up of about 0.1 uA, one long device because the internal nodes of a series stack swung to -8 V in the power-up at fast} 2090 -410 0 0 0.2 0.2 {}
+T {weak pull-up, tens of nA} 2090 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -260 0 0 {name=M30 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 -270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -230 0 1 {name=l225 lab=porb_2}
+C {lab_pin.sym} 1980 -260 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 2020 -290 0 1 {name=l227 lab=porb_1}
+C {lab_pin.sym} 2020 -260 0 1 {name=l228 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -120 0 0 {name=M31 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -90 0 1 {name=l229 lab=porb_3}
+C {lab_pin.sym} 1980 -120 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 2020 -150 0 1 {name=l231 lab=porb_2}
+C {lab_pin.sym} 2020 -120 0 1 {name=l232 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 20 0 0 {name=M32 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 50 0 1 {name=l233 lab=porb_4}
+C {lab_pin.sym} 1980 20 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 2020 -10 0 1 {name=l235 lab=porb_3}
+C {lab_pin.sym} 2020 20 0 1 {name=l236 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 160 0 0 {name=M33 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 190 0 1 {name=l237 lab=porb_5}
+C {lab_pin.sym} 1980 160 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 2020 130 0 1 {name=l239 lab=porb_4}
+C {lab_pin.sym} 2020 160 0 1 {name=l240 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=M34 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 330 0 1 {name=l241 lab=porb_6}
+C {lab_pin.sym} 1980 300 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 2020 270 0 1 {name=l243 lab=porb_5}
+C {lab_pin.sym} 2020 300 0 1 {name=l244 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 440 0 0 {name=M35 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 470 0 1 {name=l245 lab=porb_7}
+C {lab_pin.sym} 1980 440 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 2020 410 0 1 {name=l247 lab=porb_6}
+C {lab_pin.sym} 2020 440 0 1 {name=l248 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 580 0 0 {name=M36 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 610 0 1 {name=l249 lab=porb_8}
+C {lab_pin.sym} 1980 580 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 2020 550 0 1 {name=l251 lab=porb_7}
+C {lab_pin.sym} 2020 580 0 1 {name=l252 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 720 0 0 {name=M37 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 750 0 1 {name=l253 lab=porb_9}
+C {lab_pin.sym} 1980 720 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 2020 690 0 1 {name=l255 lab=porb_8}
+C {lab_pin.sym} 2020 720 0 1 {name=l256 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 860 0 0 {name=M38 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 890 0 1 {name=l257 lab=porb_10}
+C {lab_pin.sym} 1980 860 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 2020 830 0 1 {name=l259 lab=porb_9}
+C {lab_pin.sym} 2020 860 0 1 {name=l260 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=M39 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1030 0 1 {name=l261 lab=porb_11}
+C {lab_pin.sym} 1980 1000 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 2020 970 0 1 {name=l263 lab=porb_10}
+C {lab_pin.sym} 2020 1000 0 1 {name=l264 lab=vhv}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1140 0 0 {name=M40 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack of M29} 2090 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1170 0 1 {name=l265 lab=porb}
+C {lab_pin.sym} 1980 1140 0 0 {name=l266 lab=vss}
+C {lab_pin.sym} 2020 1110 0 1 {name=l267 lab=porb_11}
+C {lab_pin.sym} 2020 1140 0 1 {name=l268 lab=vhv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M41 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1250 0 1 {name=l269 lab=porb}
 C {lab_pin.sym} 1980 1280 0 0 {name=l270 lab=tap_por}
