@@ -7,9 +7,10 @@ npn13G2 pair and resistive division sets VREF, and a small block of 1.2 V logic 
 amplifier's offset with a 6-bit trim each time en rises. VREF is a high-impedance output for a
 gate load.
 
-Every figure below comes from schematic simulations with estimated wire loads; nothing has
-been extracted from layout yet. Each figure names its bench and corner, and the run is
-``signoff run signoff/braze.toml`` unless another is named.
+Every figure below comes from simulations in which braze_core and braze_amp are extracted from
+their layouts (capacitance only) and the other blocks are schematics with estimated wire loads.
+Each figure names its bench and corner, and the run is ``signoff run signoff/braze.toml`` unless
+another is named.
 
 Pins
 ----
@@ -65,13 +66,22 @@ Power-up and calibration
 ------------------------
 
 After vdda rises, the start-up block kicks the pre-regulator and the core until the run
-detector sees y at the level of a conducting Q2, then raises ok. While en is low or por is low
-the logic is held in reset. Once ok is seen, the logic waits 8 clocks, opens the hold switch so
-that Chold keeps vg, shorts the amplifier inputs to y and runs the amplifier open-loop as a
-comparator. It decides the sign at zero magnitude, then five magnitude bits from the MSB, then a
-final half-LSB step, resetting the first-stage output before each trial. Each trial is four
-clocks (five for the last three bits), 31 clocks in all. It then reconnects the inputs, closes
-the hold switch, waits 12 clocks and raises ready. code[5:0] then holds the result.
+detector sees y at the level of a conducting Q2, then raises ok. The logic is held in reset
+while en, por or the delayed vddd-good of braze_porv is low. Once ok is seen, the logic waits
+for the loop to settle and raises cal, which parts the amplifier's second stage from its first
+stage. Cc stays across the second stage, so out, and with it vg, holds its value (a Miller
+hold). The hold switch then opens so that Chold keeps vg, the amplifier inputs are shorted to y,
+and braze_cmp, an auto-zeroed comparator on the first-stage output, decides each trial. The
+logic decides the sign at zero magnitude, then five magnitude bits from the MSB, then a final
+half-LSB step, resetting the first stage and the comparator before each trial. Each trial is
+four clocks (five for the last three bits), 31 clocks in all. At the close the first stage is
+reset with the inputs back on x and y, the second stage is reconnected and the hold switch
+closes, so vg moves by well under a millivolt. After 12 more clocks ready rises, and code[5:0]
+holds the result.
+
+Without vddd, braze_porv forces every up shifter to normal mode (enabled, hold closed, trim at
+zero), so VREF comes up uncalibrated within its untrimmed spread. When vddd returns, the
+delayed vddd-good resets the logic and calibration runs again.
 
 .. figure:: img/power_up.png
 

@@ -266,6 +266,16 @@ Inner loop measured from a new operating point
    The hold stays on ground: held against vreg, as the amplifier loop is now read, the amplifier's
    output current flows through the hold into vreg and the held vref moved by 35 to 42 mV.
 
+Thermal node of npn13G2 with selft=0
+   With ``selft=0`` the kit's npn13G2 sets its thermal resistance to zero, and the VBIC thermal
+   node of each instance is then tied to nothing. Samples of the close bench and of the power
+   sequences stopped on 'timestep too small' at Q1 of the pre-regulator at control edges (6 of
+   30 close runs), as earlier samples had stopped at Q1 or Q2 of the core, which the extracted
+   core no longer shows because extraction drops ``selft=0``. The stopping close sample (tt,
+   sample 6) finished with self-heating on and gave the same figures as its neighbours. Every
+   npn13G2 now keeps the kit's self-heating. The failures that first made us turn it off came
+   from the npn run detector in deep saturation, which is an NMOS now.
+
 Logic model path in the tc bench
    The tc bench writes its own decks, and ngspice expands ``$ROOT`` in an ``.include`` path
    but not in the d_cosim model's ``simulation`` path, so the calibration ran with no logic
@@ -314,13 +324,18 @@ Start-up and power-on
 ---------------------
 
 Power-on pull-up stack at -8 V
-   The power-on detector held porb up through twelve 0.5 um by 50 um PMOS in series with their
-   gates on vss. In the device-voltage run at fast with a 1 us ramp, the inner nodes of that
-   stack swung to -8 V while vhv rose through the PMOS threshold, which put 9 V across the
-   devices. Each inner node is reached only through the channels of two devices that are off
-   at the start, and the channel charge of these long devices is far larger than the node's
-   own capacitance. The pull-up is now one 0.5 um by 100 um PMOS with its gate on the ok tap,
-   about 0.1 uA, with no inner node. The same run then shows no start-up device above 3.0 V.
+   The power-on detector holds porb up through twelve 0.5 um by 50 um PMOS in series with their
+   gates on vss, about 36 nA. In the device-voltage run at fast with a 1 us ramp, the inner
+   nodes of that stack swung to -8 V while vhv rose through the PMOS threshold, which put 9 V
+   across the devices. Each inner node is reached only through the channels of two devices
+   that are off at the start, and the channel charge of these long devices is far larger than
+   the node's own capacitance. We drew the pull-up as one 0.5 um by 100 um PMOS with its gate
+   on the ok tap instead. Once por was high that device drew about 0.3 uA from vhv through M41,
+   which lowered vhv from 0.80 to 0.73 of vdda. At slow, 3.0 V, the ok tap then sat at 0.613 V,
+   below the untrimmed VREF of samples with a high VREF (0.629 V in slow sample 3), so ok never
+   rose and 3 of 10 slow samples did not calibrate. The stack is back, and its inner nodes are
+   still listed in ``signoff/pending``. A pull-up that replaces it must draw no more than the
+   stack from vhv.
 
 Level shifters
 --------------

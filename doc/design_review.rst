@@ -33,9 +33,10 @@ Findings of the first review
      - Reset is !en or !por, with two-flop synchronisers on the reset release, ok and cmp
        (``rtl/braze_cal.sv``). Every logic-driven bench starts Verilator from a random state with
        a fixed seed.
-     - Random start: top, startup, idd and tc in CI. The Icarus reset test (logic_reset row)
-       and the vddd power-on pulse are not built yet, and no run with vddd rising after vdda has
-       been made. Open.
+     - Random start: top, startup, idd and tc in CI. braze_porv now joins a delayed vddd-good to
+       the reset, and the runs with vddd late, with a vddd dropout and with en toggled are
+       DR18's and DR31's. The Icarus reset test (logic_reset row) is not a command bench yet.
+       Open for that test.
    * - DR3
      - serious
      - A first-stage output left clamped from the previous trial decides the last bits on stale
@@ -73,8 +74,9 @@ Findings of the first review
      - psrr, loop_amp and loop_prereg print their figures only for an operating-point vref
        between 0.55 and 0.65 V. loop_prereg also prints no margin unless its return ratio is
        positive and above 1 at DC.
-     - The three decks in CI. The planted fault that breaks the start-up and must fail psrr_10k
-       is not built yet. Open.
+     - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
+       the core kick's gate the run detector's wrong sense, and the faults check runs psrr with
+       it: @FAULT_STARTUP@
    * - DR8
      - moderate
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
@@ -96,8 +98,7 @@ Findings of the first review
      - moderate
      - At 3.6 V, rail-to-rail swings on vdda put 3.6 V across gate oxide rated 3.3 V.
      - en_h and the kicks swing within vhv, a level below vdda.
-     - The fast top run that prints the largest gate-source and gate-drain voltages is not
-       built, so no oxide voltage at 3.6 V has been measured yet. Open.
+     - ``make device-voltages`` at fast, 3.6 V (DR19). Open for the pass device.
    * - DR11
      - moderate
      - The npn13G2 area spread moves VREF by about 11 mV and its TC by about 60 ppm/C per sigma.
@@ -183,6 +184,13 @@ the design runs that the README lists.
        and 13.3%, which a second-order loop shows at 52.4, 53.4 and 55.0 deg. Met, short of the
        55 deg aim at tt and slow. With the planted half-size Miller capacitor, loop_amp reads
        26.6 deg at tt (a patched copy, tt only).
+   * - DR15
+     - moderate
+     - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
+       braze_startup, so tc_box had no figure there.
+     - Each series rppd string is one instance, and the power-up decks run with KLU at
+       ``reltol=2e-5``. The tc bench no longer borrows the retired deck assembler.
+     - tc_box at every corner in CI: @TC@. Fixed.
    * - DR16
      - moderate
      - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
@@ -206,6 +214,30 @@ the design runs that the README lists.
        after the close begins, and kick_on stays under 1e-7 of vhv. Slow sample 10 stopped on
        'timestep too small' at Q1 of the pre-regulator as rst fell at 6.0 us, before the close,
        so it has no figure. Open until every sample finishes.
+   * - DR18
+     - serious
+     - vddd rising after vdda, or a vddd dropout after ready, left the logic unreset.
+     - braze_porv gives a delayed vddd-good that joins por, so the logic's reset is !en or !por
+       or !vddd_good.
+     - ``make sequences`` (tt, slow and fast, 3 samples each): @SEQ_LATE@ @SEQ_DROP@
+   * - DR19
+     - moderate
+     - Fast 3.6 V: no device voltage had been measured, and the start-up, the en_h shifter and
+       the pass device see the whole rail during power-up.
+     - ``make device-voltages`` prints the largest gate-source, gate-drain and drain-source
+       voltage of every hv MOS and the base-emitter and collector-emitter voltage of every
+       npn13G2, with the time each stays over the kit's value (3.0 V and 1.6 V). Its first run
+       found the inner nodes of the power-on pull-up stack at -8 V, so that stack is one device
+       now (see the design notes). vhv is 0.80 of vdda, from its divider.
+     - @DEVV@ Open for the pass device (prereg_device_voltage in the pending list).
+   * - DR20
+     - moderate
+     - CI took 26 to 38 minutes on 8 cores and a top run 2.6 minutes.
+     - A profile of the top run at tt (10,818 accepted steps over 53 us) put 2,043 steps in the
+       first 5 us of power-up, about 6,800 in the calibration, where each clock edge costs
+       about 80 steps, and 1,930 after ready. Strings are single instances, and the top bench
+       saves 11 vectors.
+     - @TIMES@
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
@@ -219,6 +251,23 @@ the design runs that the README lists.
        at DC and 0.0069, 0.0063 and 0.0073 at the crossing (tt, slow, fast). Return ratio at
        10 Hz +1.48e5, +1.44e5 and +1.12e5 against vreg, -6636, -5446 and -4542 against ground.
        Fixed.
+   * - DR22
+     - serious
+     - A second draw stopped 4 of 20 top runs on 'timestep too small', and an en toggle at tt
+       stopped at 6.9 us.
+     - The power-on pull-up of braze_startup was a stack of twelve long PMOS whose inner nodes
+       are reached only through channels that are off at the start. In a power-up at fast they
+       swung to -8 V. It is one long device now. The power-up decks keep KLU at
+       ``reltol=2e-5``, which let every run below finish.
+     - @SEED@ Open while samples still stop at the pre-regulator's Q1 (dr22_solver_stops in the
+       pending list).
+   * - DR23
+     - moderate
+     - No block's bench had been run at the crossings of the specification's ranges.
+     - ``make crossings`` runs the shortest bench of the core, the start-up block, both shifters,
+       the trim and the comparator at slow, fast at 3.0 V, ss with bcs passives and ff with wcs
+       passives, on ``design/braze_design.toml``.
+     - @CROSS@
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -254,6 +303,13 @@ the design runs that the README lists.
        ready rises at 32.2 us in the top run at tt, 33.7 us at slow and 31.7 to 32.2 us at fast,
        counted from time zero with the 1 us ramp starting at 1 us. The startup bench was not run
        with this sequence.
+   * - DR28
+     - moderate
+     - With vddd at 0 V both inputs of each up shifter sit at 0 V, so it powers up either way.
+     - braze_porv's vddd-absent signal (an NMOS with its gate on vddd against a 0.5 um by 50 um
+       pull-up from vreg) drives a force input of every up shifter: en_h high and every other
+       output low.
+     - sequence_absent in ``make sequences``: @SEQ_ABS@
    * - DR29
      - moderate
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
@@ -261,7 +317,18 @@ the design runs that the README lists.
        clamp was needed.
      - vreg_peak (``make vreg-peak``) with 1.26 pF on vreg: largest vreg 2.75 V (1 us ramp) and
        2.48 V (100 us ramp) at fast, 2.61 V and 2.45 V at ff with wcs passives, all at 3.6 V.
-       The device-voltage run of DR19 is not built. Fixed for vreg, open for that run.
+       Fixed for vreg. The device voltages are DR19's.
+   * - DR30
+     - moderate
+     - Doubling the rppd unit would leave R1 as two units and a coarse TC step.
+     - The strip stays 17.5 um (about 9 kOhm). A series string is one schematic instance of the
+       same resistance, and the core layout draws every unit as its own strip.
+     - tc_typ and tc_box in CI (DR15). lvs of the core matches its strings within 1%. Fixed.
+   * - DR31
+     - moderate
+     - No bench showed that the macro calibrates again each time en rises.
+     - The logic's reset includes !en, so each rise of en starts the sequence again.
+     - sequence_en in ``make sequences``: @SEQ_EN@
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
 step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,

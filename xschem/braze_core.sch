@@ -113,49 +113,49 @@ C {lab_pin.sym} -360 10 0 1 {name=l71 lab=vreg}
 C {lab_pin.sym} -360 40 0 1 {name=l72 lab=vreg}
 T {weak diode sets 0.4 V on the mirrors} -290 30 0 0 0.2 0.2 {}
 T {Q1 EIGHT UNITS} 0 20 0 0 0.2 0.2 {}
-T {selft=0 rides on Nx, the only parameter the symbol prints; self-heating here is about 0.01 K, and its thermal node stops the solver at power-up} 0 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+T {self-heating stays on: with selft=0 the model leaves its thermal node with no path, which stopped the solver at control edges} 0 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 120 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 90 0 1 {name=l73 lab=q1}
 C {lab_pin.sym} -20 120 0 0 {name=l74 lab=q1}
 C {lab_pin.sym} 20 150 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 160 120 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 160 120 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 180 90 0 1 {name=l77 lab=q1}
 C {lab_pin.sym} 140 120 0 0 {name=l78 lab=q1}
 C {lab_pin.sym} 180 150 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 180 120 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 320 120 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 320 120 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 90 0 1 {name=l81 lab=q1}
 C {lab_pin.sym} 300 120 0 0 {name=l82 lab=q1}
 C {lab_pin.sym} 340 150 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 340 120 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 480 120 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 480 120 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 500 90 0 1 {name=l85 lab=q1}
 C {lab_pin.sym} 460 120 0 0 {name=l86 lab=q1}
 C {lab_pin.sym} 500 150 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 500 120 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 240 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 240 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 210 0 1 {name=l89 lab=q1}
 C {lab_pin.sym} -20 240 0 0 {name=l90 lab=q1}
 C {lab_pin.sym} 20 270 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 160 240 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 160 240 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 180 210 0 1 {name=l93 lab=q1}
 C {lab_pin.sym} 140 240 0 0 {name=l94 lab=q1}
 C {lab_pin.sym} 180 270 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 180 240 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 320 240 0 0 {name=Q1g model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 320 240 0 0 {name=Q1g model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 210 0 1 {name=l97 lab=q1}
 C {lab_pin.sym} 300 240 0 0 {name=l98 lab=q1}
 C {lab_pin.sym} 340 270 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 340 240 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 480 240 0 0 {name=Q1h model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 480 240 0 0 {name=Q1h model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 500 210 0 1 {name=l101 lab=q1}
 C {lab_pin.sym} 460 240 0 0 {name=l102 lab=q1}
 C {lab_pin.sym} 500 270 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 500 240 0 1 {name=l104 lab=vss}
 T {Q2 ONE UNIT} 0 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 0 460 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 T {one unit against eight: VT ln 8} 90 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 430 0 1 {name=l105 lab=y}
 C {lab_pin.sym} -20 460 0 0 {name=l106 lab=y}

@@ -53,49 +53,49 @@ C {lab_pin.sym} 520 -230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 520 -260 0 1 {name=l24 lab=vss}
 T {only the start-up's ok comparator mirrors this diode, so vreg does not depend on the core current} 590 -270 0 0 0.2 0.2 {}
 T {REFERENCE} 940 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 -400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -430 0 1 {name=l25 lab=ca}
 C {lab_pin.sym} 980 -400 0 0 {name=l26 lab=b}
 C {lab_pin.sym} 1020 -370 0 1 {name=l27 lab=e}
 C {lab_pin.sym} 1020 -400 0 1 {name=l28 lab=vss}
 T {one unit} 1090 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -260 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 -260 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -290 0 1 {name=l29 lab=cb}
 C {lab_pin.sym} 980 -260 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 1020 -230 0 1 {name=l31 lab=eb}
 C {lab_pin.sym} 1020 -260 0 1 {name=l32 lab=vss}
 T {eight units, one instance each for their own mismatch draws} 1090 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 -120 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 -120 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -150 0 1 {name=l33 lab=cb}
 C {lab_pin.sym} 980 -120 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 1020 -90 0 1 {name=l35 lab=eb}
 C {lab_pin.sym} 1020 -120 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 20 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 20 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -10 0 1 {name=l37 lab=cb}
 C {lab_pin.sym} 980 20 0 0 {name=l38 lab=b}
 C {lab_pin.sym} 1020 50 0 1 {name=l39 lab=eb}
 C {lab_pin.sym} 1020 20 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 160 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 160 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 130 0 1 {name=l41 lab=cb}
 C {lab_pin.sym} 980 160 0 0 {name=l42 lab=b}
 C {lab_pin.sym} 1020 190 0 1 {name=l43 lab=eb}
 C {lab_pin.sym} 1020 160 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 270 0 1 {name=l45 lab=cb}
 C {lab_pin.sym} 980 300 0 0 {name=l46 lab=b}
 C {lab_pin.sym} 1020 330 0 1 {name=l47 lab=eb}
 C {lab_pin.sym} 1020 300 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 440 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 440 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 410 0 1 {name=l49 lab=cb}
 C {lab_pin.sym} 980 440 0 0 {name=l50 lab=b}
 C {lab_pin.sym} 1020 470 0 1 {name=l51 lab=eb}
 C {lab_pin.sym} 1020 440 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 580 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 580 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 550 0 1 {name=l53 lab=cb}
 C {lab_pin.sym} 980 580 0 0 {name=l54 lab=b}
 C {lab_pin.sym} 1020 610 0 1 {name=l55 lab=eb}
 C {lab_pin.sym} 1020 580 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 720 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx="1 selft=0"}
+C {sg13g2_pr/npn13G2.sym} 1000 720 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 690 0 1 {name=l57 lab=cb}
 C {lab_pin.sym} 980 720 0 0 {name=l58 lab=b}
 C {lab_pin.sym} 1020 750 0 1 {name=l59 lab=eb}

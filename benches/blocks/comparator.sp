@@ -49,17 +49,17 @@ xrst rst rst_d vddd 0 sg13g2_buf_1
 xzero zero 0 vddd 0 sg13g2_buf_1
 
 * UP SHIFTERS
-xls_hold vddd vreg 0 hold hold_h hold_hb braze_lsup
-xls_short vddd vreg 0 short short_h short_hb braze_lsup
-xls_cal vddd vreg 0 cal cal_h cal_hb braze_lsup
-xls_rst vddd vreg 0 rst rst_h rst_hb braze_lsup
-xls_s vddd vreg 0 zero s_h s_hb braze_lsup
-xls_h vddd vreg 0 zero h_h h_hb braze_lsup
-xls_m0 vddd vreg 0 zero m0_h m0_hb braze_lsup
-xls_m1 vddd vreg 0 zero m1_h m1_hb braze_lsup
-xls_m2 vddd vreg 0 zero m2_h m2_hb braze_lsup
-xls_m3 vddd vreg 0 zero m3_h m3_hb braze_lsup
-xls_m4 vddd vreg 0 zero m4_h m4_hb braze_lsup
+xls_hold vddd vreg 0 hold 0 0 hold_h hold_hb braze_lsup
+xls_short vddd vreg 0 short 0 0 short_h short_hb braze_lsup
+xls_cal vddd vreg 0 cal 0 0 cal_h cal_hb braze_lsup
+xls_rst vddd vreg 0 rst 0 0 rst_h rst_hb braze_lsup
+xls_s vddd vreg 0 zero 0 0 s_h s_hb braze_lsup
+xls_h vddd vreg 0 zero 0 0 h_h h_hb braze_lsup
+xls_m0 vddd vreg 0 zero 0 0 m0_h m0_hb braze_lsup
+xls_m1 vddd vreg 0 zero 0 0 m1_h m1_hb braze_lsup
+xls_m2 vddd vreg 0 zero 0 0 m2_h m2_hb braze_lsup
+xls_m3 vddd vreg 0 zero 0 0 m3_h m3_hb braze_lsup
+xls_m4 vddd vreg 0 zero 0 0 m4_h m4_hb braze_lsup
 
 * WIRE LOADS
 cw_out out 0 8f

@@ -4,15 +4,17 @@ Braze is a self-calibrating 0.6 V bandgap reference macro in IHP SG13G2 for the 
 of an accelerator SoC. It runs from the shared 3.3 V analog rail (vdda, 3.0 to 3.6 V) behind its
 own pre-regulator, and a small block of 1.2 V logic (vddd) nulls the amplifier's offset with a
 6-bit trim each time en rises. The analog part is built from sg13_hv MOS, npn13G2, rppd and
-cap_cmim only. This is the first cut: every block is a transistor schematic, and none is drawn yet.
+cap_cmim only. braze_core and braze_amp are drawn (Magic Tcl scripts in `layout/`), and every
+bench of the specification runs on their extracted netlists. The other blocks are schematics with
+estimated wire loads.
 
 ```
  vdda ─┬─ braze_prereg ── vreg (2.4 V isolated rail) ─┬─ braze_core ── vref
-       │   pass PMOS + gm loop, 5 pF on vreg          ├─ braze_amp ─┐ (drives vg)
+       │   pass PMOS + gm loop, 1.26 pF on vreg          ├─ braze_amp ─┐ (drives vg)
        │        ^ kick                                ├─ braze_trim ┘ (first-stage load)
        └─ braze_startup (kick core and prereg, ok, por)└─ braze_calsw (hold, short, Chold)
  vddd ── braze_cal (SystemVerilog) ── braze_lsup ──> calsw, trim, amp, prereg
-             ^──── braze_lsdn x3 <── cmp (amp out), ok, por
+             ^──── braze_lsdn x3 <── cmp (braze_cmp on ldb), ok, por
 ```
 
 ## Results
@@ -81,7 +83,11 @@ Design runs that are kept out of CI are make targets, and their last results are
 | Target | Does |
 |---|---|
 | `make core-tc` | DC temperature sweep of the core alone with an ideal amplifier, tt |
-| `make comparator` | first-stage decision on alternating 0.15 mV inputs, fast 110 C |
+| `make comparator` | braze_cmp's decision on 0.15 mV of either sign after trials of 9.3 and 4.8 mV of either sign, at slow, fast and fast at 3.0 V |
+| `make close` | the end of calibration from a calibrated state, VREF excursion, core current and settling, 10 samples at each corner |
+| `make loop-steps` | closed-loop steps of the amplifier and pre-regulator loops at each corner |
+| `make trim-step` | the trim LSB and its drift over 0 to 110 C at each corner |
+| `make vreg-peak` | the largest vreg during the kick at fast and at ff with wcs passives, both ramps |
 | `make crossings` | the shortest bench of the core, start-up and shifters at slow, fast at 3.0 V, ss with bcs passives and ff with wcs passives |
 | `make sequences` | vddd held off through the vdda ramp, vddd 20 us late, a 10 us vddd dropout and a 10 us en low, at tt, slow and fast with 3 samples |
 | `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
@@ -106,23 +112,25 @@ The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calib
 
 | Cell | Ports | Contents |
 |---|---|---|
-| braze_prereg | vdda vreg vss ibn kick en_h sense ibias | Pass PMOS mirror from vdda to vreg, driven by an error pair on the collectors of a Brokaw pair of its own (1:8 npn13G2) that sits on a 2.19:1 divider of sense (tied to vreg), so vreg is about 2.45 V and does not depend on the core current. ibn ends in a diode (ibias) that the start-up block mirrors. 5 pF on vreg. |
-| braze_core | vreg vss vg x y vref ibn iptat | Four cascoded PMOS mirrors, Q1 as eight npn13G2 units and Q2 as one, R1, R2 and R3 as rppd strips. Matched legs give ibn and iptat. |
-| braze_amp | vreg vss inp inn out iptat lda ldb cal calb rst rstb | Two-stage amplifier, PMOS input pair with its tail from iptat, self-biased cascode load, Rz and Cc. cal opens Cc, rst resets the first-stage output. |
-| braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 | Sign-magnitude current DAC on the amplifier load, unit current from a PMOS on the mirror gate vg, h adds the half-LSB step. |
+| braze_prereg | vdda vreg vss ibn kick en_h sense ibias | Pass PMOS mirror from vdda to vreg, driven by an error pair on the collectors of a Brokaw pair of its own (1:8 npn13G2) that sits on a 2.19:1 divider of sense (tied to vreg), so vreg is about 2.45 V and does not depend on the core current. ibn ends in a diode (ibias) that the start-up block mirrors. 1.26 pF on vreg. |
+| braze_core | vreg vss vg x y vref ibn iptat | Cascoded PMOS mirrors (each two fingers), Q1 as eight npn13G2 units and Q2 as one, R1, R2 and R3 as rppd strips, 5 pF on vref. Matched legs give ibn and iptat. Drawn in `layout/braze_core.tcl`. |
+| braze_amp | vreg vss inp inn out iptat lda ldb cal calb rst rstb | Two-stage amplifier, PMOS input pair with its tail from iptat, self-biased cascode load, Rz and Cc (28 um square). cal parts the second stage from the first, so Cc holds out (Miller hold), and rst resets the first-stage output. Drawn in `layout/braze_amp.tcl`. |
+| braze_trim | vreg vss vg lda ldb s sb h hb m0 m1 m2 m3 m4 vref | Sign-magnitude current DAC on the amplifier load. The unit current is vref across an rppd strip through a follower biased from the mirror gate vg, less a third of a PTAT copy. h adds the half-LSB step. |
 | braze_calsw | vreg vss out vg x y inp inn hold holdb short shortb | Hold switch from out to vg, Chold from vg to vreg, input switches. |
 | braze_startup | vdda vreg vss vg ibn vref y kick ok_h por_h en_h vhv ibias | Run detector (NMOS with its gate on y), kicks of the pre-regulator and of the amplifier output, ok and por, the vhv level for en_h. |
 | braze_lsup | vddd vhi vss in lo hi out outb | Cross-coupled up shifter. lo or hi forces the output low or high while vddd is absent. |
+| braze_cmp | vreg vss iptat in out cal calb rst rstb | Auto-zeroed comparator on the first-stage output ldb: a cap_cmim into three starved inverting stages, reset by rst, powered only while cal is high. |
 | braze_lsdn | vddd vss in en out | Gated down shifter. |
 | braze_porv | vddd vreg vss por_in por absent_h | vddd power-on: a vddd-absent signal in the vreg domain (an NMOS with its gate on vddd against a weak pull-up) that forces the up shifters to normal mode, and a delayed vddd-good that joins por. |
 | braze_cal | clk en por ok cmp hold short cal rst s h m[4:0] ready code[5:0] | Calibration sequencer and SAR register. |
 
-The ports of the plan changed in five places. braze_prereg has a separate `sense` input so that
+The ports of the plan changed in these places. braze_prereg has a separate `sense` input so that
 its loop can be broken there, and it passes the diode that ends ibn to the start-up block as
 `ibias`, for the tail of the ok comparator. braze_startup drives the amplifier output (`vg` port) rather than
 the mirror gate, reads `y` for its run detector and puts out `vhv`. braze_trim takes the mirror
-gate `vg` for its unit current instead of vref. The switched cells take both polarities of each control (`calb`, `rstb`, `sb`,
-`hb`, `holdb`, `shortb`) from the up shifters.
+gate `vg` to bias its follower and `vref` for its unit current. The switched cells take both polarities of each control (`calb`, `rstb`, `sb`,
+`hb`, `holdb`, `shortb`) from the up shifters, and each up shifter has `lo` and `hi` inputs that
+braze_porv drives while vddd is absent. braze_cmp and braze_porv are new cells.
 
 The macro `braze` has the ports vdda, vddd, vss, en, clk, vref, ready and code0 to code5.
 
