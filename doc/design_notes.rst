@@ -337,6 +337,15 @@ Power-on pull-up stack at -8 V
    still listed in ``signoff/pending``. A pull-up that replaces it must draw no more than the
    stack from vhv.
 
+ok threshold below the highest untrimmed VREF
+   The ok comparator compares tap_ok with vref. The divider was sized for vhv at 0.80 of vdda,
+   but the run detector's pull-up draws about 0.3 uA from vhv once the core runs, so vhv sits
+   at 0.73 of vdda and tap_ok met a vref of 0.6 V only at 2.94 V of vdda. With the extracted core
+   the untrimmed VREF of some slow samples is 0.629 to 0.645 V, so at slow, 3.0 V, ok never rose
+   and 2 or 3 of the 10 samples never calibrated. ROK is now 13 strips and RMID 28, which puts
+   the crossing near 2.7 V for 0.6 V and below 2.95 V for 0.645 V, and moves the power-on tap up
+   by the same strip.
+
 Level shifters
 --------------
 

@@ -401,11 +401,11 @@ T {One instance between taps, 0.2757 um longer for every join of 115 um strips (
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RTOP w=0.5e-6 l=1267.757e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l355 lab=vdda}
 C {lab_pin.sym} 0 -370 0 1 {name=l356 lab=vhv}
-T {11 strips: vhv at 0.80 of vdda, under 3.0 V at 3.6 V} 90 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RMID w=0.5e-6 l=3342.7196e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {11 strips: vhv at 0.80 of vdda unloaded, 0.73 with the run detector pull-up, under 3.0 V at 3.6 V} 90 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RMID w=0.5e-6 l=3227.4439e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 1 {name=l357 lab=vhv}
 C {lab_pin.sym} 0 -230 0 1 {name=l358 lab=tap_por}
-T {29 strips: 3.2 MOhm in all keeps the divider near 1 uA} 90 -270 0 0 0.2 0.2 {}
+T {28 strips: 3.2 MOhm in all keeps the divider near 1 uA} 90 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RPOR w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -150 0 1 {name=l359 lab=tap_por}
 C {lab_pin.sym} 0 -90 0 1 {name=l360 lab=d13}
@@ -414,7 +414,7 @@ C {sg13g2_pr/rppd.sym} 0 20 0 0 {name=RHYS w=0.5e-6 l=115e-6 model=rppd body=vss
 C {lab_pin.sym} 0 -10 0 1 {name=l361 lab=d13}
 C {lab_pin.sym} 0 50 0 1 {name=l362 lab=tap_ok}
 T {1 strip of ok hysteresis, shorted by M1 once ok is high} 90 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=ROK w=0.5e-6 l=1383.0327e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=ROK w=0.5e-6 l=1498.3084e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 1 {name=l363 lab=tap_ok}
 C {lab_pin.sym} 0 190 0 1 {name=l364 lab=vss}
-T {12 strips: ok rises near 2.7 V of vdda, where tap_ok meets vref} 90 170 0 0 0.2 0.2 {}
+T {13 strips: tap_ok meets a vref of 0.6 V near 2.7 V of vdda, and the highest untrimmed vref of 0.645 V below 2.95 V} 90 170 0 0 0.2 0.2 {}
