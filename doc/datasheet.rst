@@ -90,6 +90,9 @@ delayed vddd-good resets the logic and calibration runs again.
 Characteristics
 ---------------
 
+Unless a row names another run, each figure is from the CI run of @COMMIT@ with braze_core and
+braze_amp extracted from their layouts.
+
 .. list-table::
    :header-rows: 1
 
@@ -100,69 +103,74 @@ Characteristics
      - Source
    * - VREF after calibration
      - tt
-     - 0.5991 V
+     - @vref_typ.tt@ V
      - 0.594 to 0.606 V
-     - top, tt, schematic
+     - top, tt
    * - VREF after calibration
      - slow, fast
-     - 0.6016 V, 0.5968 V
+     - @vref_corners.slow@ V, @vref_corners.fast@ V
      - 0.582 to 0.618 V
-     - top, slow and fast, schematic
+     - top, slow and fast
    * - Temperature coefficient, code held from 27 C
      - box method, 0 to 110 C
-     - 12.1 ppm/C (tt), 29.5 ppm/C (slow), 5.4 ppm/C (fast)
+     - @tc_box.tt@ ppm/C (tt), @tc_box.slow@ ppm/C (slow), @tc_box.fast@ ppm/C (fast)
      - 80 ppm/C
-     - tc, schematic
+     - tc
    * - Supply rejection, DC to 10 kHz
      - lowest over the band
-     - 81.8 dB (tt), 81.9 dB (slow), 84.0 dB (fast)
+     - @psrr_10k.tt@ dB (tt), @psrr_10k.slow@ dB (slow), @psrr_10k.fast@ dB (fast)
      - 60 dB
-     - psrr, schematic
+     - psrr
    * - Supply rejection at 1 MHz
-     -
-     - 46.2 dB (tt), 46.6 dB (slow), 45.6 dB (fast)
+     - 
+     - @psrr_1m.tt@ dB (tt), @psrr_1m.slow@ dB (slow), @psrr_1m.fast@ dB (fast)
      - 40 dB (stretch)
-     - psrr, schematic
+     - psrr
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - 0.03 to 2.54 mV; 4 of 20 samples above 1 mV
+     - @offset_trimmed.slow@ mV (slow), @offset_trimmed.fast@ mV (fast)
      - 1 mV
-     - top with mismatch, schematic
+     - top with mismatch
    * - Raw amplifier offset before trim
      - same samples
-     - -4.91 to +4.62 mV
+     - @raw.slow@ mV (slow), @raw.fast@ mV (fast)
      - reported
-     - top with mismatch, schematic
+     - top with mismatch
    * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
      - 1 us and 100 us ramps
-     - 30.8 / 26.3 us (tt), 32.2 / 27.2 us (slow), 30.4 / -1.8 us (fast), 1 us / 100 us ramp
+     - @startup.tt.1u@ / @startup.tt.100u@ us (tt), @startup.slow.1u@ / @startup.slow.100u@ us (slow), @startup.fast.1u@ / @startup.fast.100u@ us (fast)
      - 40 us
-     - startup, schematic
+     - startup
    * - Supply current, clock stopped
      - tt, 3.3 V, 27 C
-     - 31.5 uA
+     - @idd.tt@ uA
      - 60 uA
-     - idd, tt, schematic
+     - idd, tt
    * - Phase margin, amplifier loop
-     -
-     - 53.6 deg (tt), 55.1 deg (slow), 58.4 deg (fast)
+     - return ratio read against vreg
+     - @pm_amp.tt@ deg (tt), @pm_amp.slow@ deg (slow), @pm_amp.fast@ deg (fast)
      - 50 deg
-     - loop_amp, schematic
+     - loop_amp
    * - Phase margin, pre-regulator loop
-     -
-     - 116.3 deg (tt), 126.0 deg (slow), 103.3 deg (fast)
+     - 
+     - @pm_prereg.tt@ deg (tt), @pm_prereg.slow@ deg (slow), @pm_prereg.fast@ deg (fast)
      - 50 deg
-     - loop_prereg, schematic
+     - loop_prereg
    * - Trim LSB and range at the amplifier input
-     - tt, 27 C
-     - 0.299 mV, -9.25 to +9.26 mV
-     -
-     - ``benches/blocks/trim_step.sp`` with ``sim/run``, tt
+     - 27 C
+     - 0.255 mV, +-7.8 to +-8.0 mV over the corners
+     - 
+     - ``make trim-step`` before the merge of the comparator, schematic
    * - Trim LSB drift
      - 0 to 110 C
-     - 26%
+     - 4.3 to 5.2% over the corners
      - 10% (budget)
-     - ``benches/blocks/trim_step.sp``, tt
+     - ``make trim-step`` before the merge of the comparator, schematic
+   * - Close of the calibration
+     - 10 mismatch samples a corner
+     - VREF within 8.7 to 14.0 mV of final, core current above 0.90 of final, VREF within 0.5% 0.95 to 1.11 us after the close begins
+     - 30 mV, 0.5, 5 us (budgets)
+     - ``make close`` on ef61745, schematic; 6 of 30 runs stopped (pending list)
 
 .. figure:: img/vref_temperature.png
 
@@ -177,17 +185,31 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
-  reach it. Over the top bench's mismatch samples VREF spans 0.590 to 0.625 V at slow and
-  0.580 to 0.621 V at fast. The model's yield run is not built yet.
-- The amplifier loop's margin is read as the angle between its return ratio at the unity
-  crossing and -1. Its return ratio is negative at DC, because with vg held the output stage's
-  load on vreg closes a regenerative loop through the amplifier's gain.
+  reach it. Over the top bench's mismatch samples VREF spans @vref_samples@ V. The model's
+  yield run is not built yet.
 - The supply rejection and both margins come from AC analyses after a transient operating
-  point, whose readings moved with circuit changes that should not matter. They are not yet
-  backed by a transient check.
+  point, some of whose readings moved with changes that should not matter. The closed-loop step
+  runs of ``make loop-steps`` back the margins.
 - A negative start-up time means that VREF had settled, with ready high, before vdda crossed
-  3.0 V. At fast on the 100 us ramp, ok rises near 2.7 V and calibration ends before 3.0 V.
+  3.0 V, which happens at fast on the 100 us ramp.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold
   (visible at the left of the power-up plot).
-- Output noise has not been estimated yet.
+- During power-up with a 1 us ramp at 3.6 V, the pre-regulator's pass mirror and error pair see
+  up to 3.6 V across drain and source for about 1.4 us, above the kit's 3.0 V.
+- There is no curvature correction yet, and output noise has not been estimated.
 - The rows still open are listed in ``signoff/pending``.
+
+Layout
+------
+
+.. figure:: img/layout_braze_core.png
+
+   braze_core, @core_area@ um2: the mirror row with two fingers a leg along the top, the 3x3
+   npn13G2 array at the right, the 5 pF capacitor over the left half and the rppd strip row at
+   the bottom (``doc/layout_plots.py``).
+
+.. figure:: img/layout_braze_amp.png
+
+   braze_amp, @amp_area@ um2: the input quad at the top, the unit row, the second stage and the
+   load mirror below it, Cc at the lower left and the resistor strips at the upper right
+   (``doc/layout_plots.py``).

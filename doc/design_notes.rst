@@ -270,11 +270,11 @@ Thermal node of npn13G2 with selft=0
    With ``selft=0`` the kit's npn13G2 sets its thermal resistance to zero, and the VBIC thermal
    node of each instance is then tied to nothing. Samples of the close bench and of the power
    sequences stopped on 'timestep too small' at Q1 of the pre-regulator at control edges (6 of
-   30 close runs), as earlier samples had stopped at Q1 or Q2 of the core, which the extracted
-   core no longer shows because extraction drops ``selft=0``. The stopping close sample (tt,
-   sample 6) finished with self-heating on and gave the same figures as its neighbours. Every
-   npn13G2 now keeps the kit's self-heating. The failures that first made us turn it off came
-   from the npn run detector in deep saturation, which is an NMOS now.
+   30 close runs). The extracted core keeps the kit's self-heating, because extraction drops
+   ``selft=0``, and the stopping close sample (tt, sample 6) finished with self-heating on, so
+   every npn13G2 now keeps it. That did not cure the stops: ``make close`` then stopped 6 of 30
+   runs again (1 at tt, 5 at slow), now at Q2 of the core, at the same control edges. The stops
+   are listed in ``signoff/pending`` (dr22_solver_stops).
 
 Logic model path in the tc bench
    The tc bench writes its own decks, and ngspice expands ``$ROOT`` in an ``.include`` path

@@ -219,7 +219,11 @@ the design runs that the README lists.
      - vddd rising after vdda, or a vddd dropout after ready, left the logic unreset.
      - braze_porv gives a delayed vddd-good that joins por, so the logic's reset is !en or !por
        or !vddd_good.
-     - ``make sequences`` (tt, slow and fast, 3 samples each): @SEQ_LATE@ @SEQ_DROP@
+     - ``make sequences`` (tt, slow and fast, 3 samples each): with vddd 20 us late, ready is high at the end in all 9 runs; after a 10 us dropout at 60 us the
+       macro calibrates again, with VREF within 0.00% of the first calibration in 8 runs, and slow
+       sample 2 stopped on 'timestep too small' at the pre-regulator's Q1 at 79 us. These runs were
+       made on the circuit of 3e51e51, before the comparator, the Miller hold and the new trim
+       unit were merged, and have not been repeated since. Open until repeated.
    * - DR19
      - moderate
      - Fast 3.6 V: no device voltage had been measured, and the start-up, the en_h shifter and
@@ -229,7 +233,11 @@ the design runs that the README lists.
        npn13G2, with the time each stays over the kit's value (3.0 V and 1.6 V). Its first run
        found the inner nodes of the power-on pull-up stack at -8 V, so that stack is one device
        now (see the design notes). vhv is 0.80 of vdda, from its divider.
-     - @DEVV@ Open for the pass device (prereg_device_voltage in the pending list).
+     - Fast, 3.6 V, on 2bee882 (``make device-voltages``): with the 1 us ramp the inner nodes of
+       the power-on stack put up to 9.0 V across M29 to M40 for up to 0.9 us, the pre-regulator's
+       error pair and pass mirror see up to 3.60 V drain to source for up to 1.42 us while vreg
+       charges, and braze_cmp's MDS 3.36 V for 8 ns. With the 100 us ramp no device passes 2.89 V.
+       Every npn13G2 stays under 1.6 V (1.46 V at most, the pre-regulator's Q1). Open (device_voltages in the pending list).
    * - DR20
      - moderate
      - CI took 26 to 38 minutes on 8 cores and a top run 2.6 minutes.
@@ -259,15 +267,20 @@ the design runs that the README lists.
        are reached only through channels that are off at the start. In a power-up at fast they
        swung to -8 V. It is one long device now. The power-up decks keep KLU at
        ``reltol=2e-5``, which let every run below finish.
-     - @SEED@ Open while samples still stop at the pre-regulator's Q1 (dr22_solver_stops in the
-       pending list).
+     - ``make top-second-seed`` on the circuit before the comparator and the Miller hold were
+       merged: all 20 runs finished, and slow sample 20003 missed offset_trimmed (1.14 mV, raw
+       2.27 mV). It has not been repeated on the present circuit. ``make close`` stops 6 of 30
+       runs at control edges (see the design notes). Open (dr22_solver_stops in the pending list).
    * - DR23
      - moderate
      - No block's bench had been run at the crossings of the specification's ranges.
      - ``make crossings`` runs the shortest bench of the core, the start-up block, both shifters,
        the trim and the comparator at slow, fast at 3.0 V, ss with bcs passives and ff with wcs
        passives, on ``design/braze_design.toml``.
-     - @CROSS@
+     - On 4e08eef, before the merges: every bench gave its figures at the four crossings. core_tc
+       first found no operating point at ss with bcs passives, which a loop gain of 3e3 mended
+       (design notes). The trim and comparator benches were added to the target later and have
+       not been run at the crossings. Open for those two.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -309,7 +322,8 @@ the design runs that the README lists.
      - braze_porv's vddd-absent signal (an NMOS with its gate on vddd against a 0.5 um by 50 um
        pull-up from vreg) drives a force input of every up shifter: en_h high and every other
        output low.
-     - sequence_absent in ``make sequences``: @SEQ_ABS@
+     - sequence_absent in ``make sequences``: VREF ends uncalibrated at 0.562 to 0.610 V over the 9 runs, with en_h high and hold_h
+       low, on 3e51e51. Not repeated since the merges.
    * - DR29
      - moderate
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
@@ -328,7 +342,8 @@ the design runs that the README lists.
      - moderate
      - No bench showed that the macro calibrates again each time en rises.
      - The logic's reset includes !en, so each rise of en starts the sequence again.
-     - sequence_en in ``make sequences``: @SEQ_EN@
+     - sequence_en in ``make sequences``: with en low for 10 us at 60 us, every run calibrates again and ends with the same
+       VREF as after the first calibration (0.00%), on 3e51e51. Not repeated since the merges.
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
 step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,

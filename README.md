@@ -19,39 +19,46 @@ estimated wire loads.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is extracted yet), from the run of
-`signoff run signoff/braze.toml` named in the last column. Rows that are not met, and every part
-of the specification that is not built, are listed in `signoff/pending`.
+The figures below are from the CI run of a fresh clone of @COMMIT@ (`signoff run
+signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
+(capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
+not met, and every part of the specification that is not built, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5991 V | | | top, schematic |
-| vref_corners | 0.582 to 0.618 V | 0.5991 V | 0.6016 V | 0.5968 V | top, schematic |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.03 to 2.54 mV (3 of 10 missed) | 0.12 to 1.04 mV (1 of 10 missed) | top, schematic, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | 12.1 ppm/C | 29.5 ppm/C | 5.4 ppm/C | tc, schematic |
-| psrr_10k, DC to 10 kHz | at least 60 dB | 81.8 dB | 81.9 dB | 84.0 dB | psrr, schematic |
-| pm_amp | at least 50 deg | 53.6 deg | 55.1 deg | 58.4 deg | loop_amp, schematic |
-| pm_prereg | at least 50 deg | 116.3 deg | 126.0 deg | 103.3 deg | loop_prereg, schematic |
-| startup, 1 us ramp | at most 40 us | 30.8 us | 32.2 us | 30.4 us | startup, schematic |
-| startup, 100 us ramp | at most 40 us | 26.3 us | 27.2 us | -1.8 us | startup, schematic |
-| idd, clock stopped | at most 60 uA | 31.5 uA | | | idd, schematic |
-| psrr_1m (stretch) | at least 40 dB | 46.2 dB | 46.6 dB | 45.6 dB | psrr, schematic |
-| tc_typ (stretch) | at most 30 ppm/C | 12.1 ppm/C | | | tc, schematic |
+| vref_typ, VREF after calibration | 0.594 to 0.606 V | @vref_typ.tt@ V | | | top, core and amplifier extracted |
+| vref_corners | 0.582 to 0.618 V | @vref_corners.tt@ V | @vref_corners.slow@ V | @vref_corners.fast@ V | top, extracted |
+| offset_trimmed, 10 samples | at most 1 mV | | @offset_trimmed.slow@ mV | @offset_trimmed.fast@ mV | top, extracted, mismatch |
+| raw offset before trim, same samples | reported | | @raw.slow@ mV | @raw.fast@ mV | top, extracted, mismatch |
+| tc_box, code held from 27 C | at most 80 ppm/C | @tc_box.tt@ ppm/C | @tc_box.slow@ ppm/C | @tc_box.fast@ ppm/C | tc, extracted |
+| psrr_10k, DC to 10 kHz | at least 60 dB | @psrr_10k.tt@ dB | @psrr_10k.slow@ dB | @psrr_10k.fast@ dB | psrr, extracted |
+| pm_amp | at least 50 deg | @pm_amp.tt@ deg | @pm_amp.slow@ deg | @pm_amp.fast@ deg | loop_amp, extracted |
+| pm_prereg | at least 50 deg | @pm_prereg.tt@ deg | @pm_prereg.slow@ deg | @pm_prereg.fast@ deg | loop_prereg, extracted |
+| startup, 1 us ramp | at most 40 us | @startup.tt.1u@ us | @startup.slow.1u@ us | @startup.fast.1u@ us | startup, extracted |
+| startup, 100 us ramp | at most 40 us | @startup.tt.100u@ us | @startup.slow.100u@ us | @startup.fast.100u@ us | startup, extracted |
+| idd, clock stopped | at most 60 uA | @idd.tt@ uA | | | idd, extracted |
+| psrr_1m (stretch) | at least 40 dB | @psrr_1m.tt@ dB | @psrr_1m.slow@ dB | @psrr_1m.fast@ dB | psrr, extracted |
+| tc_typ (stretch) | at most 30 ppm/C | @tc_typ.tt@ ppm/C | | | tc, extracted |
 
-Every figure is from `signoff run signoff/braze.toml` on the schematic, in the CI run of a fresh
-clone. The raw amplifier offset of the same samples, before trim, spans -4.91 to +4.62 mV, and
-VREF spans 0.580 to 0.625 V, mostly from the npn13G2 area spread that the trim does not reach.
-The samples that miss offset_trimmed all have negative raw offsets and end with a code too far
-negative (a raw -2.07 mV ends at code -16), because the comparator still keeps large trials of
-the wrong sign. A negative start-up time means that VREF had settled, with ready high, before
-vdda crossed 3.0 V (at fast, ok rises near 2.7 V on the slow ramp). The amplifier loop's return
-ratio is negative at DC at every corner, so its margin is read as the angle between the return
-ratio at the unity crossing and -1. The AC figures (psrr and both margins) come from an AC
-analysis after a transient operating point whose readings moved with changes that should not
-matter, so they are listed in `signoff/pending` as not yet trusted (see `doc/design_notes.rst`).
+The raw offset is read before the trim acts, in the same mismatch samples. VREF itself spans
+@vref_samples@ V over those samples, mostly from the npn13G2 area spread that the trim does not
+reach. A negative start-up time means that VREF had settled, with ready high, before vdda crossed
+3.0 V. The amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as
+their reference, and is positive at DC. The AC figures (psrr and both margins) come from AC
+analyses after a transient operating point, and some of their readings moved with changes that
+should not matter, so they stay listed in `signoff/pending` (ac_after_optran). The closed-loop
+steps of `make loop-steps` back the two margins.
 
-A top run at tt takes 78 s on its own. The CI run of a fresh clone took 799 s on 8 cores, with
-82 minutes of CPU time in all (`.ci/run` prints both), and its `signoff run` 13 minutes.
+Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
+`signoff/braze_amp.toml`, each with a planted layout fault that lvs catches:
+
+| Block | Area | Budget | Own row |
+|---|---|---|---|
+| braze_core | @core_area@ um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: @core_vref@ V |
+| braze_amp | @amp_area@ um2 | 4,000 um2 (missed, listed in `signoff/pending`) | amp_offset: @amp_offset@ mV |
+
+A top run at tt takes @top_time@ on its own. The CI run of the fresh clone took @ci_wall@ on 8
+cores with @ci_cpu@ of CPU time (`.ci/run` prints both)@ci_note@.
 
 ## Getting started
 
@@ -66,9 +73,10 @@ make          # netlists the schematics, builds the logic for ngspice, runs the 
 make test     # what CI runs: build, pytest, then signoff run on each configuration
 ```
 
-The planted circuit fault (`tests/faults/cc_half.patch`, a Miller capacitor drawn at half size) is
-run by the faults check of `signoff run` and must fail pm_amp. It lowers pm_amp to 21.5, 23.3 and
-23.4 deg at tt, slow and fast, and the check counts it as caught.
+The faults check of `signoff run` plants each fault of `tests/faults` in a copy and must see it
+fail: the Miller capacitor of the amplifier layout drawn at half its area must fail pm_amp, the
+core kick's gate on the run detector's wrong sense must fail psrr_10k, and a mirror finger of
+either layout drawn as a dummy must fail lvs.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
