@@ -90,7 +90,7 @@ delayed vddd-good resets the logic and calibration runs again.
 Characteristics
 ---------------
 
-Unless a row names another run, each figure is from the CI run of @COMMIT@ with braze_core and
+Unless a row names another run, each figure is from the CI run of eeb3eb6 with braze_core and
 braze_amp extracted from their layouts.
 
 .. list-table::
@@ -103,57 +103,57 @@ braze_amp extracted from their layouts.
      - Source
    * - VREF after calibration
      - tt
-     - @vref_typ.tt@ V
+     - 0.5990 V
      - 0.594 to 0.606 V
      - top, tt
    * - VREF after calibration
      - slow, fast
-     - @vref_corners.slow@ V, @vref_corners.fast@ V
+     - 0.6014 V, 0.5966 V
      - 0.582 to 0.618 V
      - top, slow and fast
    * - Temperature coefficient, code held from 27 C
      - box method, 0 to 110 C
-     - @tc_box.tt@ ppm/C (tt), @tc_box.slow@ ppm/C (slow), @tc_box.fast@ ppm/C (fast)
+     - 11.0 ppm/C (tt), 27.6 ppm/C (slow), 6.3 ppm/C (fast)
      - 80 ppm/C
      - tc
    * - Supply rejection, DC to 10 kHz
      - lowest over the band
-     - @psrr_10k.tt@ dB (tt), @psrr_10k.slow@ dB (slow), @psrr_10k.fast@ dB (fast)
+     - 80.1 dB (tt), 77.7 dB (slow), 79.7 dB (fast)
      - 60 dB
      - psrr
    * - Supply rejection at 1 MHz
      - 
-     - @psrr_1m.tt@ dB (tt), @psrr_1m.slow@ dB (slow), @psrr_1m.fast@ dB (fast)
+     - 44.6 dB (tt), 45.0 dB (slow), 43.7 dB (fast)
      - 40 dB (stretch)
      - psrr
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - @offset_trimmed.slow@ mV (slow), @offset_trimmed.fast@ mV (fast)
+     - 0.005 to 0.131 (9 of 10; sample 7 stopped) mV (slow), 0.024 to 0.133 mV (fast)
      - 1 mV
      - top with mismatch
    * - Raw amplifier offset before trim
      - same samples
-     - @raw.slow@ mV (slow), @raw.fast@ mV (fast)
+     - -1.99 to +5.00 mV (slow), -1.97 to +5.07 mV (fast)
      - reported
      - top with mismatch
    * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
      - 1 us and 100 us ramps
-     - @startup.tt.1u@ / @startup.tt.100u@ us (tt), @startup.slow.1u@ / @startup.slow.100u@ us (slow), @startup.fast.1u@ / @startup.fast.100u@ us (fast)
+     - 30.8 / 18.8 us (tt), 31.2 / 18.2 us (slow), 29.9 / -8.0 us (fast)
      - 40 us
      - startup
    * - Supply current, clock stopped
      - tt, 3.3 V, 27 C
-     - @idd.tt@ uA
+     - 32.5 uA
      - 60 uA
      - idd, tt
    * - Phase margin, amplifier loop
      - return ratio read against vreg
-     - @pm_amp.tt@ deg (tt), @pm_amp.slow@ deg (slow), @pm_amp.fast@ deg (fast)
+     - 54.6 deg (tt), 68.4 deg (slow), 66.7 deg (fast)
      - 50 deg
      - loop_amp
    * - Phase margin, pre-regulator loop
      - 
-     - @pm_prereg.tt@ deg (tt), @pm_prereg.slow@ deg (slow), @pm_prereg.fast@ deg (fast)
+     - no figure at tt and slow (pending), 121.3 deg (fast)
      - 50 deg
      - loop_prereg
    * - Trim LSB and range at the amplifier input
@@ -185,7 +185,7 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
-  reach it. Over the top bench's mismatch samples VREF spans @vref_samples@ V. The model's
+  reach it. Over the top bench's mismatch samples VREF spans 0.577 to 0.625 V. The model's
   yield run is not built yet.
 - The supply rejection and both margins come from AC analyses after a transient operating
   point, some of whose readings moved with changes that should not matter. The closed-loop step
@@ -204,12 +204,12 @@ Layout
 
 .. figure:: img/layout_braze_core.png
 
-   braze_core, @core_area@ um2: the mirror row with two fingers a leg along the top, the 3x3
+   braze_core, 9,711 um2: the mirror row with two fingers a leg along the top, the 3x3
    npn13G2 array at the right, the 5 pF capacitor over the left half and the rppd strip row at
    the bottom (``doc/layout_plots.py``).
 
 .. figure:: img/layout_braze_amp.png
 
-   braze_amp, @amp_area@ um2: the input quad at the top, the unit row, the second stage and the
+   braze_amp, 5,755 um2: the input quad at the top, the unit row, the second stage and the
    load mirror below it, Cc at the lower left and the resistor strips at the upper right
    (``doc/layout_plots.py``).

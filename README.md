@@ -19,29 +19,29 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of @COMMIT@ (`signoff run
+The figures below are from the CI run of a fresh clone of eeb3eb6 (`signoff run
 signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
 (capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
 not met, and every part of the specification that is not built, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| vref_typ, VREF after calibration | 0.594 to 0.606 V | @vref_typ.tt@ V | | | top, core and amplifier extracted |
-| vref_corners | 0.582 to 0.618 V | @vref_corners.tt@ V | @vref_corners.slow@ V | @vref_corners.fast@ V | top, extracted |
-| offset_trimmed, 10 samples | at most 1 mV | | @offset_trimmed.slow@ mV | @offset_trimmed.fast@ mV | top, extracted, mismatch |
-| raw offset before trim, same samples | reported | | @raw.slow@ mV | @raw.fast@ mV | top, extracted, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | @tc_box.tt@ ppm/C | @tc_box.slow@ ppm/C | @tc_box.fast@ ppm/C | tc, extracted |
-| psrr_10k, DC to 10 kHz | at least 60 dB | @psrr_10k.tt@ dB | @psrr_10k.slow@ dB | @psrr_10k.fast@ dB | psrr, extracted |
-| pm_amp | at least 50 deg | @pm_amp.tt@ deg | @pm_amp.slow@ deg | @pm_amp.fast@ deg | loop_amp, extracted |
-| pm_prereg | at least 50 deg | @pm_prereg.tt@ deg | @pm_prereg.slow@ deg | @pm_prereg.fast@ deg | loop_prereg, extracted |
-| startup, 1 us ramp | at most 40 us | @startup.tt.1u@ us | @startup.slow.1u@ us | @startup.fast.1u@ us | startup, extracted |
-| startup, 100 us ramp | at most 40 us | @startup.tt.100u@ us | @startup.slow.100u@ us | @startup.fast.100u@ us | startup, extracted |
-| idd, clock stopped | at most 60 uA | @idd.tt@ uA | | | idd, extracted |
-| psrr_1m (stretch) | at least 40 dB | @psrr_1m.tt@ dB | @psrr_1m.slow@ dB | @psrr_1m.fast@ dB | psrr, extracted |
-| tc_typ (stretch) | at most 30 ppm/C | @tc_typ.tt@ ppm/C | | | tc, extracted |
+| vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5990 V | | | top, core and amplifier extracted |
+| vref_corners | 0.582 to 0.618 V | 0.5990 V | 0.6014 V | 0.5966 V | top, extracted |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.005 to 0.131 (9 of 10; sample 7 stopped) mV | 0.024 to 0.133 mV | top, extracted, mismatch |
+| raw offset before trim, same samples | reported | | -1.99 to +5.00 mV | -1.97 to +5.07 mV | top, extracted, mismatch |
+| tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.3 ppm/C | tc, extracted |
+| psrr_10k, DC to 10 kHz | at least 60 dB | 80.1 dB | 77.7 dB | 79.7 dB | psrr, extracted |
+| pm_amp | at least 50 deg | 54.6 deg | 68.4 deg | 66.7 deg | loop_amp, extracted |
+| pm_prereg | at least 50 deg | no figure (pending) | no figure (pending) | 121.3 deg | loop_prereg, extracted |
+| startup, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | startup, extracted |
+| startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -8.0 us | startup, extracted |
+| idd, clock stopped | at most 60 uA | 32.5 uA | | | idd, extracted |
+| psrr_1m (stretch) | at least 40 dB | 44.6 dB | 45.0 dB | 43.7 dB | psrr, extracted |
+| tc_typ (stretch) | at most 30 ppm/C | 11.0 ppm/C | | | tc, extracted |
 
 The raw offset is read before the trim acts, in the same mismatch samples. VREF itself spans
-@vref_samples@ V over those samples, mostly from the npn13G2 area spread that the trim does not
+0.577 to 0.625 V over those samples, mostly from the npn13G2 area spread that the trim does not
 reach. A negative start-up time means that VREF had settled, with ready high, before vdda crossed
 3.0 V. The amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as
 their reference, and is positive at DC. The AC figures (psrr and both margins) come from AC
@@ -54,11 +54,11 @@ Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_co
 
 | Block | Area | Budget | Own row |
 |---|---|---|---|
-| braze_core | @core_area@ um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: @core_vref@ V |
-| braze_amp | @amp_area@ um2 | 4,000 um2 (missed, listed in `signoff/pending`) | amp_offset: @amp_offset@ mV |
+| braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 at tt, slow and fast V |
+| braze_amp | 5,755 um2 | 4,000 um2 (missed, listed in `signoff/pending`) | amp_offset: -0.005, -0.004 and -0.009 at tt, slow and fast mV |
 
-A top run at tt takes @top_time@ on its own. The CI run of the fresh clone took @ci_wall@ on 8
-cores with @ci_cpu@ of CPU time (`.ci/run` prints both)@ci_note@.
+A top run at tt takes about 80 s (78 s before the blocks were extracted; not timed again on a quiet machine) on its own. The CI run of the fresh clone took 1,865 s on 8
+cores with 145 minutes of CPU time (`.ci/run` prints both), while design runs shared the machine, so the wall time is high; that run stopped after signoff/braze.toml, which failed on three items since listed in `signoff/pending`.
 
 ## Getting started
 
