@@ -85,13 +85,14 @@ delayed vddd-good resets the logic and calibration runs again.
 
 .. figure:: img/power_up.png
 
-   VREF and ready during power-up and calibration at tt with a 1 us ramp (top bench, schematic).
+   VREF and ready during power-up and calibration at tt with a 1 us ramp (top bench, braze_core and braze_amp extracted).
 
 Characteristics
 ---------------
 
-Unless a row names another run, each figure is from the CI run of eeb3eb6 with braze_core and
-braze_amp extracted from their layouts.
+Unless a row names another run, each figure is from the CI run of b1eb071 (the same figures as
+the run of eeb3eb6, the last change to the circuit) with braze_core and braze_amp extracted from
+their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +175,11 @@ braze_amp extracted from their layouts.
 
 .. figure:: img/vref_temperature.png
 
-   VREF against temperature with the code found at 27 C held (tc bench, schematic).
+   VREF against temperature with the code found at 27 C held (tc bench, braze_core and braze_amp extracted).
 
 .. figure:: img/psrr.png
 
-   Supply rejection from vdda to vref in normal mode (psrr bench, schematic).
+   Supply rejection from vdda to vref in normal mode (psrr bench, braze_core and braze_amp extracted).
 
 Known limits
 ------------

@@ -76,7 +76,10 @@ Findings of the first review
        positive and above 1 at DC.
      - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
        the core kick's gate the run detector's wrong sense, and the faults check runs psrr with
-       it: @FAULT_STARTUP@
+       it. In a copy at tt the operating point sat at vref = 0.94 V, outside the window, so
+       psrr gives no figure. The faults check counts only a pass that turns into a fail, so it
+       does not count this error as caught (listed in ``signoff/pending``). With the kick's drain
+       left open instead, the core still started at tt and psrr_10k read 84.4 dB. Open.
    * - DR8
      - moderate
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
@@ -168,29 +171,33 @@ the design runs that the README lists.
        down shifter's own trip on out decided, and one sign had to slew out by 0.85 V.
      - braze_cmp, an auto-zeroed comparator on the first-stage output ldb, decides each trial.
        The second stage is parted from ldb while cal is high, so out no longer moves.
-     - top at slow and at fast with 10 samples each (``signoff sim signoff/braze.toml top --corner
-       slow``, then ``--corner fast``): offset_trimmed is met, at most 0.278 mV at slow and
-       0.217 mV at fast, against raw offsets of -4.76 to 4.47 mV (sigma 2.95 mV) and -4.91 to
-       4.62 mV (sigma 3.06 mV). Slow sample 5 (raw -2.07 mV), which ended at code -16 and
-       2.54 mV, now ends at code -8 and 0.13 mV. Fixed.
+     - offset_trimmed in the CI run of eeb3eb6, core and amplifier extracted: 0.005 to
+       0.131 mV at slow and 0.024 to 0.133 mV at fast, against raw offsets of -1.99 to
+       +5.07 mV. Slow sample 7 stopped on 'timestep too small' at Q2 of the core at 17.7 us
+       and has no figure (DR22). Before the merges, with the schematics, the same row gave at
+       most 0.278 and 0.217 mV, and slow sample 5 (raw -2.07 mV), which had ended at code -16
+       and 2.54 mV, ended at code -8 and 0.13 mV. Open for the stopped sample.
    * - DR14
      - serious
      - pm_amp at fast 110 C is 44.6 deg, so the planted Miller fault cannot count.
      - loop_amp now reads the injected voltage at vg against vreg (see DR21), so its return ratio
        is positive at DC and the margin is read the usual way. Read so, the margin with 5 pF on
        vreg was 41.4 to 46.9 deg. vreg's motion at the crossing adds phase, so C2 is now 1.26 pF.
-     - loop_amp: 52.8, 52.6 and 54.5 deg at tt, slow and fast (crossing 2.00, 1.89 and
-       2.06 MHz). step_amp, the closed-loop step of the same return ratio: overshoot 15.8, 14.7
-       and 13.3%, which a second-order loop shows at 52.4, 53.4 and 55.0 deg. Met, short of the
-       55 deg aim at tt and slow. With the planted half-size Miller capacitor, loop_amp reads
-       26.6 deg at tt (a patched copy, tt only).
+     - With Cc at 20 um square, the merged circuit read 44.7, 46.6 and 44.4 deg, so Cc is now
+       28 um square. pm_amp in the CI run of eeb3eb6, both blocks extracted: 54.6, 68.4 and
+       66.7 deg at tt, slow and fast. step_amp (``make loop-steps``) was run before the merges
+       with the old amplifier: overshoot 15.8, 14.7 and 13.3%, which a second-order loop shows
+       at 52.4, 53.4 and 55.0 deg, and has not been repeated. The planted Miller fault now
+       halves Cc in the amplifier's layout, and with it loop_amp read 41.6, 43.5 and 37.8 deg
+       (a patched copy). Met, short of the 55 deg aim at tt.
    * - DR15
      - moderate
      - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
        braze_startup, so tc_box had no figure there.
      - Each series rppd string is one instance, and the power-up decks run with KLU at
        ``reltol=2e-5``. The tc bench no longer borrows the retired deck assembler.
-     - tc_box at every corner in CI: @TC@. Fixed.
+     - tc_box at every corner in the CI run of eeb3eb6: 11.0, 27.6 and 6.3 ppm/C at tt, slow
+       and fast. Fixed.
    * - DR16
      - moderate
      - The trim step drifts 26% over 0 to 110 C because the unit current came from the mirror
@@ -208,22 +215,23 @@ the design runs that the README lists.
        0.52 to 0.72 V.
      - out is held at vg through the calibration (DR24), and the close resets the first stage on
        the real inputs before the second stage is reconnected.
-     - ``make close`` (close bench, 10 samples a corner): VREF stays within 8.9 to 9.8 mV of its
-       final value at tt, 7.6 to 8.3 mV at slow and 10.6 to 12.3 mV at fast, the core current
-       stays above 0.91, 0.94 and 0.91 of its final value, VREF is within 0.5% 0.91 to 1.05 us
-       after the close begins, and kick_on stays under 1e-7 of vhv. Slow sample 10 stopped on
-       'timestep too small' at Q1 of the pre-regulator as rst fell at 6.0 us, before the close,
-       so it has no figure. Open until every sample finishes.
+     - ``make close`` on ef61745 (10 samples a corner, schematics): VREF stays within 9.9 to
+       11.3 mV of its final value at tt, 8.7 to 9.9 mV at slow and 12.1 to 14.0 mV at fast, the
+       core current above 0.915, 0.934 and 0.908 of its final value, VREF is within 0.5% 0.95 to
+       1.11 us after the close begins, and kick_on stays under 1.1e-7 of vhv. 6 of the 30 runs
+       (tt sample 3 and 5 slow samples) stopped on 'timestep too small' at Q2 of the core at a
+       control edge before the close, so they have no figure. Open until every sample finishes.
    * - DR18
      - serious
      - vddd rising after vdda, or a vddd dropout after ready, left the logic unreset.
      - braze_porv gives a delayed vddd-good that joins por, so the logic's reset is !en or !por
        or !vddd_good.
-     - ``make sequences`` (tt, slow and fast, 3 samples each): with vddd 20 us late, ready is high at the end in all 9 runs; after a 10 us dropout at 60 us the
-       macro calibrates again, with VREF within 0.00% of the first calibration in 8 runs, and slow
-       sample 2 stopped on 'timestep too small' at the pre-regulator's Q1 at 79 us. These runs were
-       made on the circuit of 3e51e51, before the comparator, the Miller hold and the new trim
-       unit were merged, and have not been repeated since. Open until repeated.
+     - ``make sequences`` on eeb3eb6 (tt, slow and fast, 3 samples each): with vddd 20 us late,
+       ready is high at the end in 8 of 9 runs; after a 10 us dropout at 60 us the macro
+       calibrates again in 8 of 9 runs, with VREF within 0.0001% of the first calibration. Slow
+       sample 2 stopped on 'timestep too small' at the pre-regulator's Q1 in each sequence
+       (at 30.7 us late, at 20.2 us in the first calibration otherwise), so it has no figure
+       (DR22). Open for that sample.
    * - DR19
      - moderate
      - Fast 3.6 V: no device voltage had been measured, and the start-up, the en_h shifter and
@@ -245,7 +253,10 @@ the design runs that the README lists.
        first 5 us of power-up, about 6,800 in the calibration, where each clock edge costs
        about 80 steps, and 1,930 after ready. Strings are single instances, and the top bench
        saves 11 vectors.
-     - @TIMES@
+     - The CI run of b1eb071 on a fresh clone, with both blocks extracted, took 1,580 s and
+       142 CPU-minutes (2.4 CPU-hours) on 8 cores, with design runs sharing the machine for part
+       of it, and its spec check 1,310 s. The top run at tt was not timed alone after the blocks
+       were extracted (78 s before). Open until both are timed on a quiet machine.
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
@@ -277,10 +288,11 @@ the design runs that the README lists.
      - ``make crossings`` runs the shortest bench of the core, the start-up block, both shifters,
        the trim and the comparator at slow, fast at 3.0 V, ss with bcs passives and ff with wcs
        passives, on ``design/braze_design.toml``.
-     - On 4e08eef, before the merges: every bench gave its figures at the four crossings. core_tc
-       first found no operating point at ss with bcs passives, which a loop gain of 3e3 mended
-       (design notes). The trim and comparator benches were added to the target later and have
-       not been run at the crossings. Open for those two.
+     - On eeb3eb6: the core, shifter and trim benches give their figures at all four crossings,
+       with a trim drift of 4.2 to 5.1% (budget 10%). core_tc first found no operating point at
+       ss with bcs passives, which a loop gain of 3e3 mended (design notes). startup_ramp stops
+       on 'timestep too small' at Q1a of the core at 9.4 us at ss with bcs passives, and the
+       comparator bench finds no operating point at ff with wcs passives. Open for those two.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -296,11 +308,13 @@ the design runs that the README lists.
        tested.
      - The comparator bench runs all eight cases, 9.3 mV and 4.8 mV of either sign followed by
        0.15 mV of either sign.
-     - ``make comparator`` (slow, fast and fast_low): all eight cases are decided right at each
-       corner. The latest decision is 232 ns at slow, 224 ns at fast and 246 ns at fast_low
-       after rst falls at the logic, against 400 ns. The decision's own offset, found by a
-       bisection in the same run, is 0.004 mV at slow and fast and 0.043 mV at fast_low,
-       against 0.1 mV. Fixed.
+     - ``make comparator`` on 04da989 at fast and fast_low, and ``make crossings`` on eeb3eb6 at
+       slow, fast_low and ss with bcs passives: all eight cases are decided right. The latest
+       decision is 224 ns at fast, 234 ns at slow, 262 ns at fast_low and 210 ns at ss with bcs
+       passives after rst falls at the logic, against 400 ns. The decision's own offset, found
+       by a bisection in the same run, is 0.020 mV at fast, 0.004 mV at slow and at ss with bcs
+       passives and 0.059 mV at fast_low, against 0.1 mV. At ff with wcs passives the bench finds
+       no operating point. Open for that crossing.
    * - DR26
      - serious
      - loop_amp at fast 110 C, inner loop about 19 through the npn leg.
@@ -322,8 +336,9 @@ the design runs that the README lists.
      - braze_porv's vddd-absent signal (an NMOS with its gate on vddd against a 0.5 um by 50 um
        pull-up from vreg) drives a force input of every up shifter: en_h high and every other
        output low.
-     - sequence_absent in ``make sequences``: VREF ends uncalibrated at 0.562 to 0.610 V over the 9 runs, with en_h high and hold_h
-       low, on 3e51e51. Not repeated since the merges.
+     - sequence_absent in ``make sequences`` on eeb3eb6: VREF ends uncalibrated at 0.585 to
+       0.631 V over the 9 runs, within its untrimmed spread, with en_h high and hold_h low.
+       Fixed.
    * - DR29
      - moderate
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
@@ -342,8 +357,9 @@ the design runs that the README lists.
      - moderate
      - No bench showed that the macro calibrates again each time en rises.
      - The logic's reset includes !en, so each rise of en starts the sequence again.
-     - sequence_en in ``make sequences``: with en low for 10 us at 60 us, every run calibrates again and ends with the same
-       VREF as after the first calibration (0.00%), on 3e51e51. Not repeated since the merges.
+     - sequence_en in ``make sequences`` on eeb3eb6: with en low for 10 us at 60 us, 8 of 9
+       runs calibrate again and end within 0.0001% of the first calibration. Slow sample 2
+       stopped in the first calibration (DR22). Open for that sample.
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
 step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,
@@ -352,4 +368,6 @@ the step (a DC return ratio of about 58 to 76). A 1 uA load step droops vreg by 
 with a dip of 6.3, 6.3 and 7.3 mV. loop_prereg gives 71.3 deg at slow and 120.4 deg at fast, and at
 tt its AC analysis after the transient operating point reads both injection ratios negative at 10 Hz
 (-90 and -13.9), which no working regulator shows, and prints no margin. pm_prereg at tt therefore
-has no AC figure until that analysis is mended.
+has no AC figure until that analysis is mended. These step and loop figures were made before the comparator, the Miller hold
+and the 28 um Cc were merged and have not been repeated. In the CI run of eeb3eb6, loop_prereg
+prints no margin at tt or at slow, and 121.3 deg at fast.

@@ -33,7 +33,7 @@ def save(fig, path):
 
 
 def vref_temperature(run, out):
-    fig, axes = figure("VREF, code held from 27 C (tc bench, schematic)", "temperature (C)", "VREF (V)")
+    fig, axes = figure("VREF, code held from 27 C (tc bench, extracted)", "temperature (C)", "VREF (V)")
     for corner in CORNERS:
         path = run / "spec" / "tc" / corner / "tc.txt"
         if not path.is_file():
@@ -46,7 +46,7 @@ def vref_temperature(run, out):
 
 
 def supply_rejection(run, out):
-    fig, axes = figure("Supply rejection, vdda to vref (psrr bench, schematic)", "frequency (Hz)", "PSRR (dB)")
+    fig, axes = figure("Supply rejection, vdda to vref (psrr bench, extracted)", "frequency (Hz)", "PSRR (dB)")
     for corner in CORNERS:
         columns = table.read(run / "spec" / "psrr" / corner / "psrr.txt")
         scale = columns.get("frequency")
@@ -59,7 +59,7 @@ def supply_rejection(run, out):
 def power_up(run, out):
     columns = table.read(run / "spec" / "top" / "tt" / "top.txt")
     time_us = [value * 1e6 for value in columns["time"]]
-    fig, axes = figure("Power-up and calibration at tt, 1 us ramp (top bench, schematic)", "time (us)", "VREF (V)")
+    fig, axes = figure("Power-up and calibration at tt, 1 us ramp (top bench, extracted)", "time (us)", "VREF (V)")
     axes.plot(time_us, table.column(columns, "vref"), label="vref")
     ready = axes.twinx()
     ready.plot(time_us, table.column(columns, "ready"), color="tab:red", linewidth=0.8, label="ready")

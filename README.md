@@ -19,8 +19,9 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of eeb3eb6 (`signoff run
-signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
+The figures below are from the CI run of a fresh clone of b1eb071 (`signoff run
+signoff/braze.toml`), which gave exactly the figures of the run of eeb3eb6, the last commit that
+changed the circuit. In every bench braze_core and braze_amp are extracted from their layouts
 (capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
 not met, and every part of the specification that is not built, are listed in `signoff/pending`.
 
@@ -57,8 +58,9 @@ Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_co
 | braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 at tt, slow and fast V |
 | braze_amp | 5,755 um2 | 4,000 um2 (missed, listed in `signoff/pending`) | amp_offset: -0.005, -0.004 and -0.009 at tt, slow and fast mV |
 
-A top run at tt takes about 80 s (78 s before the blocks were extracted; not timed again on a quiet machine) on its own. The CI run of the fresh clone took 1,865 s on 8
-cores with 145 minutes of CPU time (`.ci/run` prints both), while design runs shared the machine, so the wall time is high; that run stopped after signoff/braze.toml, which failed on three items since listed in `signoff/pending`.
+A top run at tt took 78 s on its own before the blocks were extracted, and has not been timed alone
+since. The CI run of the fresh clone of b1eb071 took 1,580 s on 8 cores with 142 minutes of CPU
+time (`.ci/run` prints both), while design runs shared the machine for part of it.
 
 ## Getting started
 
@@ -96,7 +98,7 @@ Design runs that are kept out of CI are make targets, and their last results are
 | `make loop-steps` | closed-loop steps of the amplifier and pre-regulator loops at each corner |
 | `make trim-step` | the trim LSB and its drift over 0 to 110 C at each corner |
 | `make vreg-peak` | the largest vreg during the kick at fast and at ff with wcs passives, both ramps |
-| `make crossings` | the shortest bench of the core, start-up and shifters at slow, fast at 3.0 V, ss with bcs passives and ff with wcs passives |
+| `make crossings` | the shortest bench of the core, start-up, shifters, trim and comparator at slow, fast at 3.0 V, ss with bcs passives and ff with wcs passives |
 | `make sequences` | vddd held off through the vdda ramp, vddd 20 us late, a 10 us vddd dropout and a 10 us en low, at tt, slow and fast with 3 samples |
 | `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
 | `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples |
