@@ -239,8 +239,9 @@ the design runs that the README lists.
      - ``make device-voltages`` prints the largest gate-source, gate-drain and drain-source
        voltage of every hv MOS and the base-emitter and collector-emitter voltage of every
        npn13G2, with the time each stays over the kit's value (3.0 V and 1.6 V). Its first run
-       found the inner nodes of the power-on pull-up stack at -8 V, so that stack is one device
-       now (see the design notes). vhv is 0.80 of vdda, from its divider.
+       found the inner nodes of the power-on pull-up stack at -8 V. One long device in its place
+       drew 0.3 uA from vhv and kept ok low at slow, so the stack is back (see the design
+       notes). vhv is 0.73 of vdda with the run detector's load, at most 2.63 V at 3.6 V.
      - Fast, 3.6 V, on 2bee882 (``make device-voltages``): with the 1 us ramp the inner nodes of
        the power-on stack put up to 9.0 V across M29 to M40 for up to 0.9 us, the pre-regulator's
        error pair and pass mirror see up to 3.60 V drain to source for up to 1.42 us while vreg
@@ -274,14 +275,16 @@ the design runs that the README lists.
      - serious
      - A second draw stopped 4 of 20 top runs on 'timestep too small', and an en toggle at tt
        stopped at 6.9 us.
-     - The power-on pull-up of braze_startup was a stack of twelve long PMOS whose inner nodes
-       are reached only through channels that are off at the start. In a power-up at fast they
-       swung to -8 V. It is one long device now. The power-up decks keep KLU at
-       ``reltol=2e-5``, which let every run below finish.
+     - Candidates tried: the inner nodes of the power-on pull-up stack of braze_startup, which
+       swung to -8 V at fast (one long device in its place kept ok low at slow, so the stack is
+       back), and the thermal node of each npn13G2, which has no path with ``selft=0`` (with
+       self-heating on, the stops moved from Q1 of the pre-regulator to Q2 of the core). The
+       power-up decks keep KLU at ``reltol=2e-5``.
      - ``make top-second-seed`` on the circuit before the comparator and the Miller hold were
        merged: all 20 runs finished, and slow sample 20003 missed offset_trimmed (1.14 mV, raw
-       2.27 mV). It has not been repeated on the present circuit. ``make close`` stops 6 of 30
-       runs at control edges (see the design notes). Open (dr22_solver_stops in the pending list).
+       2.27 mV). It has not been repeated on the present circuit. On the present circuit CI's top
+       run stops slow sample 7, ``make sequences`` slow sample 2 and ``make close`` 6 of 30 runs,
+       each at a control edge. Open (dr22_solver_stops in the pending list).
    * - DR23
      - moderate
      - No block's bench had been run at the crossings of the specification's ranges.
