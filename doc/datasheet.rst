@@ -190,7 +190,8 @@ Known limits
   yield run is not built yet.
 - The supply rejection and both margins come from AC analyses after a transient operating
   point, some of whose readings moved with changes that should not matter. The closed-loop step
-  runs of ``make loop-steps`` back the margins.
+  runs of ``make loop-steps`` were last made before the comparator, the Miller hold and the
+  28 um Cc were merged.
 - A negative start-up time means that VREF had settled, with ready high, before vdda crossed
   3.0 V, which happens at fast on the 100 us ramp.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold

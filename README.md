@@ -48,7 +48,8 @@ reach. A negative start-up time means that VREF had settled, with ready high, be
 their reference, and is positive at DC. The AC figures (psrr and both margins) come from AC
 analyses after a transient operating point, and some of their readings moved with changes that
 should not matter, so they stay listed in `signoff/pending` (ac_after_optran). The closed-loop
-steps of `make loop-steps` back the two margins.
+steps of `make loop-steps` are meant to back the two margins, and were last run before the
+comparator, the Miller hold and the 28 um Cc were merged.
 
 Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
 `signoff/braze_amp.toml`, each with a planted layout fault that lvs catches:
