@@ -22,17 +22,14 @@ let vreg_op_v = v(xanalog.vreg)
 echo "vref_op_v = $&vref_op_v"
 echo "vreg_op_v = $&vreg_op_v"
 
-* a false operating point would read a very high rejection, so nothing is written outside 0.55 to 0.65 V
-if vref_op_v > 0.55
-  if vref_op_v < 0.65
-    ac dec 20 1 10meg
-    set wr_singlescale
-    set wr_vecnames
-    let vref = v(vref)
-    let vreg = v(xanalog.vreg)
-    let core = v(vref) / v(xanalog.vreg)
-    wrdata psrr.txt vref vreg core
-  end
-end
+* A false operating point (the zero-current state) would read a very high rejection. The row
+* psrr_vref_op judges vref_op_v, so the rejection is written at whatever point the power-up reached.
+ac dec 20 1 10meg
+set wr_singlescale
+set wr_vecnames
+let vref = v(vref)
+let vreg = v(xanalog.vreg)
+let core = v(vref) / v(xanalog.vreg)
+wrdata psrr.txt vref vreg core
 .endc
 .end

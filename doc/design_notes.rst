@@ -213,9 +213,29 @@ Long steps as the core starts
    core starts with vreg near 1.3 V, and once the first long step fails, Newton fails at every
    shorter step down to 1e-19 s. rshunt=1e12, the default gmin, itl4=40, bypass=0, a smaller
    abstol or vntol, method=trap and ideal resistors in place of the core's rppd did not help. The
-   power-up benches run with KLU at ``reltol=3e-5``, at which every run so far finished (top at
-   every corner with two samples and with a second seed of ten samples at slow and fast). It is a
-   margin, not a cure, and the floating node of DR22 was not found.
+   power-up benches run with KLU at ``reltol=2e-5``.
+
+Stops at the logic's edges
+   With the comparator and the Miller hold merged, CI's slow sample 7 of top stopped at 17.7 us,
+   2.7 ns after a clock edge, as rst fell. The log shows the npn13G2 temperature limiter receiving
+   NaN and then a singular matrix at an internal node of an rppd strip of the core, so Newton had
+   already left the circuit's range before the device named in the error. Three attempts found
+   no single node without a path:
+
+   - Every node of the run saved and read at the last accepted step. No node was beyond 5 V or
+     not a number, so the last accepted point gave no hint.
+   - Explicit 1 TOhm shunts to ground on every node of our own blocks. The sample finished. The
+     same shunts on the core alone, the amplifier alone, the pre-regulator with the start-up
+     block, the trim with the switches and the comparator, or the shifters with braze_porv, each
+     stopped at the same step. Only the core and amplifier together let it finish.
+   - ``rshunt=1e15`` stopped at the same step, and ``rshunt=1e12`` let it finish.
+
+   The stop therefore depends on the conditioning of the whole matrix at that edge rather than on
+   one floating node, and the transient benches that run the whole macro keep ``rshunt=1e12``
+   with the reason beside it. In the
+   top run at slow and fast (``signoff sim signoff/braze.toml top --corner slow,fast``) all 20
+   samples finished, VREF without mismatch moved by less than 0.1 mV, and the ends of the
+   trimmed offset range by less than 0.002 mV.
 
 Merged resistor strings
    Each series string of rppd strips is now one instance in the schematic, of length

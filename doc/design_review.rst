@@ -71,15 +71,17 @@ Findings of the first review
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
-     - psrr, loop_amp and loop_prereg print their figures only for an operating-point vref
-       between 0.55 and 0.65 V. loop_prereg also prints no margin unless its return ratio is
-       positive and above 1 at DC.
+     - psrr writes its rejection at whatever point the power-up reached and prints that point's
+       VREF, which the project's own row psrr_vref_op holds between 0.55 and 0.65 V at every
+       corner. loop_amp and loop_prereg print their margins only for an operating-point vref in
+       the same window, and loop_prereg only for a return ratio positive and above 1 at DC.
      - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
-       the core kick's gate the run detector's wrong sense, and the faults check runs psrr with
-       it. In a copy at tt the operating point sat at vref = 0.94 V, outside the window, so
-       psrr gives no figure. The faults check counts only a pass that turns into a fail, so it
-       does not count this error as caught (listed in ``signoff/pending``). With the kick's drain
-       left open instead, the core still started at tt and psrr_10k read 84.4 dB. Open.
+       the core kick's gate the run detector's wrong sense, so the kick holds vg low once the
+       core runs. In a patched copy at tt (``signoff sim signoff/braze.toml psrr --corner tt``)
+       the operating point sat at vref = 0.94 V and psrr_10k read -0.1 dB, a miss, so the
+       faults check counts it as caught. Before psrr_vref_op existed the deck wrote nothing
+       outside the window, and the faults check does not count an error as a catch. With the
+       kick's drain left open instead, the core still started at tt and psrr_10k read 84.4 dB.
    * - DR8
      - moderate
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.

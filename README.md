@@ -79,8 +79,10 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 The faults check of `signoff run` plants each fault of `tests/faults` in a copy and must see it
 fail: the Miller capacitor of the amplifier layout drawn at half its area must fail pm_amp, the
 core kick's gate on the run detector's wrong sense must fail psrr_10k, and a mirror finger of
-either layout drawn as a dummy must fail lvs. The start-up fault leaves psrr with no figure, an
-error that the check does not count as a fail, so it is listed in `signoff/pending`.
+either layout drawn as a dummy must fail lvs. The psrr bench writes its rejection at whatever
+operating point the power-up reached, and the project's own row psrr_vref_op holds that point's
+VREF between 0.55 and 0.65 V, so a reference stuck in its zero-current state fails that row
+rather than reading a false rejection.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
