@@ -190,78 +190,6 @@ C {lab_pin.sym} 1520 1030 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l220 lab=vss}
 T {ends the kick as soon as ibn rises} 1590 990 0 0 0.2 0.2 {}
 T {POWER-ON} 1940 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -400 0 0 {name=M29 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -370 0 1 {name=l221 lab=porb_1}
-C {lab_pin.sym} 1980 -400 0 0 {name=l222 lab=vss}
-C {lab_pin.sym} 2020 -430 0 1 {name=l223 lab=vhv}
-C {lab_pin.sym} 2020 -400 0 1 {name=l224 lab=vhv}
-T {weak pull-up, tens of nA} 2090 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -260 0 0 {name=M30 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 -270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -230 0 1 {name=l225 lab=porb_2}
-C {lab_pin.sym} 1980 -260 0 0 {name=l226 lab=vss}
-C {lab_pin.sym} 2020 -290 0 1 {name=l227 lab=porb_1}
-C {lab_pin.sym} 2020 -260 0 1 {name=l228 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -120 0 0 {name=M31 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -90 0 1 {name=l229 lab=porb_3}
-C {lab_pin.sym} 1980 -120 0 0 {name=l230 lab=vss}
-C {lab_pin.sym} 2020 -150 0 1 {name=l231 lab=porb_2}
-C {lab_pin.sym} 2020 -120 0 1 {name=l232 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 20 0 0 {name=M32 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 50 0 1 {name=l233 lab=porb_4}
-C {lab_pin.sym} 1980 20 0 0 {name=l234 lab=vss}
-C {lab_pin.sym} 2020 -10 0 1 {name=l235 lab=porb_3}
-C {lab_pin.sym} 2020 20 0 1 {name=l236 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 160 0 0 {name=M33 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 190 0 1 {name=l237 lab=porb_5}
-C {lab_pin.sym} 1980 160 0 0 {name=l238 lab=vss}
-C {lab_pin.sym} 2020 130 0 1 {name=l239 lab=porb_4}
-C {lab_pin.sym} 2020 160 0 1 {name=l240 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=M34 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 330 0 1 {name=l241 lab=porb_6}
-C {lab_pin.sym} 1980 300 0 0 {name=l242 lab=vss}
-C {lab_pin.sym} 2020 270 0 1 {name=l243 lab=porb_5}
-C {lab_pin.sym} 2020 300 0 1 {name=l244 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 440 0 0 {name=M35 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 430 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 470 0 1 {name=l245 lab=porb_7}
-C {lab_pin.sym} 1980 440 0 0 {name=l246 lab=vss}
-C {lab_pin.sym} 2020 410 0 1 {name=l247 lab=porb_6}
-C {lab_pin.sym} 2020 440 0 1 {name=l248 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 580 0 0 {name=M36 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 610 0 1 {name=l249 lab=porb_8}
-C {lab_pin.sym} 1980 580 0 0 {name=l250 lab=vss}
-C {lab_pin.sym} 2020 550 0 1 {name=l251 lab=porb_7}
-C {lab_pin.sym} 2020 580 0 1 {name=l252 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 720 0 0 {name=M37 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 710 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 750 0 1 {name=l253 lab=porb_9}
-C {lab_pin.sym} 1980 720 0 0 {name=l254 lab=vss}
-C {lab_pin.sym} 2020 690 0 1 {name=l255 lab=porb_8}
-C {lab_pin.sym} 2020 720 0 1 {name=l256 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 860 0 0 {name=M38 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 890 0 1 {name=l257 lab=porb_10}
-C {lab_pin.sym} 1980 860 0 0 {name=l258 lab=vss}
-C {lab_pin.sym} 2020 830 0 1 {name=l259 lab=porb_9}
-C {lab_pin.sym} 2020 860 0 1 {name=l260 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1000 0 0 {name=M39 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 990 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1030 0 1 {name=l261 lab=porb_11}
-C {lab_pin.sym} 1980 1000 0 0 {name=l262 lab=vss}
-C {lab_pin.sym} 2020 970 0 1 {name=l263 lab=porb_10}
-C {lab_pin.sym} 2020 1000 0 1 {name=l264 lab=vhv}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1140 0 0 {name=M40 l=50u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {stack of M29} 2090 1130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 1170 0 1 {name=l265 lab=porb}
-C {lab_pin.sym} 1980 1140 0 0 {name=l266 lab=vss}
-C {lab_pin.sym} 2020 1110 0 1 {name=l267 lab=porb_11}
-C {lab_pin.sym} 2020 1140 0 1 {name=l268 lab=vhv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1280 0 0 {name=M41 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1250 0 1 {name=l269 lab=porb}
 C {lab_pin.sym} 1980 1280 0 0 {name=l270 lab=tap_por}
@@ -397,6 +325,367 @@ C {sg13g2_pr/cap_cmim.sym} 3500 -120 0 0 {name=C3 w=5e-6 l=5e-6 model=cap_cmim m
 C {lab_pin.sym} 3500 -150 0 1 {name=l353 lab=vhv}
 C {lab_pin.sym} 3500 -90 0 1 {name=l354 lab=nrun}
 T {lifts nrun with the supply ramp} 3590 -130 0 0 0.2 0.2 {}
+T {POWER-ON PULL-UP} 3940 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -400 0 0 {name=MPOR1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -370 0 1 {name=l400 lab=porb_1}
+C {lab_pin.sym} 3980 -400 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 4020 -430 0 1 {name=l402 lab=vhv}
+C {lab_pin.sym} 4020 -400 0 1 {name=l403 lab=vhv}
+T {weak pull-up, about 37 nA at tt from 600 um of gate in series. Devices of 10 um, as in the run detector, keep the inner nodes within the rails in a 1 us ramp, where 50 um devices let them swing to -8 V} 4090 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -260 0 0 {name=MPOR2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -230 0 1 {name=l404 lab=porb_2}
+C {lab_pin.sym} 3980 -260 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 4020 -290 0 1 {name=l406 lab=porb_1}
+C {lab_pin.sym} 4020 -260 0 1 {name=l407 lab=vhv}
+T {stack of MPOR1} 4090 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -120 0 0 {name=MPOR3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -90 0 1 {name=l408 lab=porb_3}
+C {lab_pin.sym} 3980 -120 0 0 {name=l409 lab=vss}
+C {lab_pin.sym} 4020 -150 0 1 {name=l410 lab=porb_2}
+C {lab_pin.sym} 4020 -120 0 1 {name=l411 lab=vhv}
+T {stack of MPOR1} 4090 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 20 0 0 {name=MPOR4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 50 0 1 {name=l412 lab=porb_4}
+C {lab_pin.sym} 3980 20 0 0 {name=l413 lab=vss}
+C {lab_pin.sym} 4020 -10 0 1 {name=l414 lab=porb_3}
+C {lab_pin.sym} 4020 20 0 1 {name=l415 lab=vhv}
+T {stack of MPOR1} 4090 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 160 0 0 {name=MPOR5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 190 0 1 {name=l416 lab=porb_5}
+C {lab_pin.sym} 3980 160 0 0 {name=l417 lab=vss}
+C {lab_pin.sym} 4020 130 0 1 {name=l418 lab=porb_4}
+C {lab_pin.sym} 4020 160 0 1 {name=l419 lab=vhv}
+T {stack of MPOR1} 4090 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 300 0 0 {name=MPOR6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 330 0 1 {name=l420 lab=porb_6}
+C {lab_pin.sym} 3980 300 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 4020 270 0 1 {name=l422 lab=porb_5}
+C {lab_pin.sym} 4020 300 0 1 {name=l423 lab=vhv}
+T {stack of MPOR1} 4090 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 440 0 0 {name=MPOR7 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 470 0 1 {name=l424 lab=porb_7}
+C {lab_pin.sym} 3980 440 0 0 {name=l425 lab=vss}
+C {lab_pin.sym} 4020 410 0 1 {name=l426 lab=porb_6}
+C {lab_pin.sym} 4020 440 0 1 {name=l427 lab=vhv}
+T {stack of MPOR1} 4090 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 580 0 0 {name=MPOR8 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 610 0 1 {name=l428 lab=porb_8}
+C {lab_pin.sym} 3980 580 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 4020 550 0 1 {name=l430 lab=porb_7}
+C {lab_pin.sym} 4020 580 0 1 {name=l431 lab=vhv}
+T {stack of MPOR1} 4090 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 720 0 0 {name=MPOR9 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 750 0 1 {name=l432 lab=porb_9}
+C {lab_pin.sym} 3980 720 0 0 {name=l433 lab=vss}
+C {lab_pin.sym} 4020 690 0 1 {name=l434 lab=porb_8}
+C {lab_pin.sym} 4020 720 0 1 {name=l435 lab=vhv}
+T {stack of MPOR1} 4090 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 860 0 0 {name=MPOR10 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 890 0 1 {name=l436 lab=porb_10}
+C {lab_pin.sym} 3980 860 0 0 {name=l437 lab=vss}
+C {lab_pin.sym} 4020 830 0 1 {name=l438 lab=porb_9}
+C {lab_pin.sym} 4020 860 0 1 {name=l439 lab=vhv}
+T {stack of MPOR1} 4090 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1000 0 0 {name=MPOR11 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1030 0 1 {name=l440 lab=porb_11}
+C {lab_pin.sym} 3980 1000 0 0 {name=l441 lab=vss}
+C {lab_pin.sym} 4020 970 0 1 {name=l442 lab=porb_10}
+C {lab_pin.sym} 4020 1000 0 1 {name=l443 lab=vhv}
+T {stack of MPOR1} 4090 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 1140 0 0 {name=MPOR12 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1170 0 1 {name=l444 lab=porb_12}
+C {lab_pin.sym} 3980 1140 0 0 {name=l445 lab=vss}
+C {lab_pin.sym} 4020 1110 0 1 {name=l446 lab=porb_11}
+C {lab_pin.sym} 4020 1140 0 1 {name=l447 lab=vhv}
+T {stack of MPOR1} 4090 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -400 0 0 {name=MPOR13 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -370 0 1 {name=l448 lab=porb_13}
+C {lab_pin.sym} 4480 -400 0 0 {name=l449 lab=vss}
+C {lab_pin.sym} 4520 -430 0 1 {name=l450 lab=porb_12}
+C {lab_pin.sym} 4520 -400 0 1 {name=l451 lab=vhv}
+T {stack of MPOR1} 4590 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -260 0 0 {name=MPOR14 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -230 0 1 {name=l452 lab=porb_14}
+C {lab_pin.sym} 4480 -260 0 0 {name=l453 lab=vss}
+C {lab_pin.sym} 4520 -290 0 1 {name=l454 lab=porb_13}
+C {lab_pin.sym} 4520 -260 0 1 {name=l455 lab=vhv}
+T {stack of MPOR1} 4590 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -120 0 0 {name=MPOR15 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -90 0 1 {name=l456 lab=porb_15}
+C {lab_pin.sym} 4480 -120 0 0 {name=l457 lab=vss}
+C {lab_pin.sym} 4520 -150 0 1 {name=l458 lab=porb_14}
+C {lab_pin.sym} 4520 -120 0 1 {name=l459 lab=vhv}
+T {stack of MPOR1} 4590 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 20 0 0 {name=MPOR16 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 50 0 1 {name=l460 lab=porb_16}
+C {lab_pin.sym} 4480 20 0 0 {name=l461 lab=vss}
+C {lab_pin.sym} 4520 -10 0 1 {name=l462 lab=porb_15}
+C {lab_pin.sym} 4520 20 0 1 {name=l463 lab=vhv}
+T {stack of MPOR1} 4590 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 160 0 0 {name=MPOR17 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 190 0 1 {name=l464 lab=porb_17}
+C {lab_pin.sym} 4480 160 0 0 {name=l465 lab=vss}
+C {lab_pin.sym} 4520 130 0 1 {name=l466 lab=porb_16}
+C {lab_pin.sym} 4520 160 0 1 {name=l467 lab=vhv}
+T {stack of MPOR1} 4590 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 300 0 0 {name=MPOR18 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 330 0 1 {name=l468 lab=porb_18}
+C {lab_pin.sym} 4480 300 0 0 {name=l469 lab=vss}
+C {lab_pin.sym} 4520 270 0 1 {name=l470 lab=porb_17}
+C {lab_pin.sym} 4520 300 0 1 {name=l471 lab=vhv}
+T {stack of MPOR1} 4590 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 440 0 0 {name=MPOR19 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 470 0 1 {name=l472 lab=porb_19}
+C {lab_pin.sym} 4480 440 0 0 {name=l473 lab=vss}
+C {lab_pin.sym} 4520 410 0 1 {name=l474 lab=porb_18}
+C {lab_pin.sym} 4520 440 0 1 {name=l475 lab=vhv}
+T {stack of MPOR1} 4590 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 580 0 0 {name=MPOR20 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 610 0 1 {name=l476 lab=porb_20}
+C {lab_pin.sym} 4480 580 0 0 {name=l477 lab=vss}
+C {lab_pin.sym} 4520 550 0 1 {name=l478 lab=porb_19}
+C {lab_pin.sym} 4520 580 0 1 {name=l479 lab=vhv}
+T {stack of MPOR1} 4590 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 720 0 0 {name=MPOR21 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 750 0 1 {name=l480 lab=porb_21}
+C {lab_pin.sym} 4480 720 0 0 {name=l481 lab=vss}
+C {lab_pin.sym} 4520 690 0 1 {name=l482 lab=porb_20}
+C {lab_pin.sym} 4520 720 0 1 {name=l483 lab=vhv}
+T {stack of MPOR1} 4590 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 860 0 0 {name=MPOR22 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 890 0 1 {name=l484 lab=porb_22}
+C {lab_pin.sym} 4480 860 0 0 {name=l485 lab=vss}
+C {lab_pin.sym} 4520 830 0 1 {name=l486 lab=porb_21}
+C {lab_pin.sym} 4520 860 0 1 {name=l487 lab=vhv}
+T {stack of MPOR1} 4590 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1000 0 0 {name=MPOR23 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 1030 0 1 {name=l488 lab=porb_23}
+C {lab_pin.sym} 4480 1000 0 0 {name=l489 lab=vss}
+C {lab_pin.sym} 4520 970 0 1 {name=l490 lab=porb_22}
+C {lab_pin.sym} 4520 1000 0 1 {name=l491 lab=vhv}
+T {stack of MPOR1} 4590 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 1140 0 0 {name=MPOR24 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 1170 0 1 {name=l492 lab=porb_24}
+C {lab_pin.sym} 4480 1140 0 0 {name=l493 lab=vss}
+C {lab_pin.sym} 4520 1110 0 1 {name=l494 lab=porb_23}
+C {lab_pin.sym} 4520 1140 0 1 {name=l495 lab=vhv}
+T {stack of MPOR1} 4590 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -400 0 0 {name=MPOR25 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -370 0 1 {name=l496 lab=porb_25}
+C {lab_pin.sym} 4980 -400 0 0 {name=l497 lab=vss}
+C {lab_pin.sym} 5020 -430 0 1 {name=l498 lab=porb_24}
+C {lab_pin.sym} 5020 -400 0 1 {name=l499 lab=vhv}
+T {stack of MPOR1} 5090 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -260 0 0 {name=MPOR26 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -230 0 1 {name=l500 lab=porb_26}
+C {lab_pin.sym} 4980 -260 0 0 {name=l501 lab=vss}
+C {lab_pin.sym} 5020 -290 0 1 {name=l502 lab=porb_25}
+C {lab_pin.sym} 5020 -260 0 1 {name=l503 lab=vhv}
+T {stack of MPOR1} 5090 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -120 0 0 {name=MPOR27 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -90 0 1 {name=l504 lab=porb_27}
+C {lab_pin.sym} 4980 -120 0 0 {name=l505 lab=vss}
+C {lab_pin.sym} 5020 -150 0 1 {name=l506 lab=porb_26}
+C {lab_pin.sym} 5020 -120 0 1 {name=l507 lab=vhv}
+T {stack of MPOR1} 5090 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 20 0 0 {name=MPOR28 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 50 0 1 {name=l508 lab=porb_28}
+C {lab_pin.sym} 4980 20 0 0 {name=l509 lab=vss}
+C {lab_pin.sym} 5020 -10 0 1 {name=l510 lab=porb_27}
+C {lab_pin.sym} 5020 20 0 1 {name=l511 lab=vhv}
+T {stack of MPOR1} 5090 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 160 0 0 {name=MPOR29 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 190 0 1 {name=l512 lab=porb_29}
+C {lab_pin.sym} 4980 160 0 0 {name=l513 lab=vss}
+C {lab_pin.sym} 5020 130 0 1 {name=l514 lab=porb_28}
+C {lab_pin.sym} 5020 160 0 1 {name=l515 lab=vhv}
+T {stack of MPOR1} 5090 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 300 0 0 {name=MPOR30 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 330 0 1 {name=l516 lab=porb_30}
+C {lab_pin.sym} 4980 300 0 0 {name=l517 lab=vss}
+C {lab_pin.sym} 5020 270 0 1 {name=l518 lab=porb_29}
+C {lab_pin.sym} 5020 300 0 1 {name=l519 lab=vhv}
+T {stack of MPOR1} 5090 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 440 0 0 {name=MPOR31 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 470 0 1 {name=l520 lab=porb_31}
+C {lab_pin.sym} 4980 440 0 0 {name=l521 lab=vss}
+C {lab_pin.sym} 5020 410 0 1 {name=l522 lab=porb_30}
+C {lab_pin.sym} 5020 440 0 1 {name=l523 lab=vhv}
+T {stack of MPOR1} 5090 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 580 0 0 {name=MPOR32 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 610 0 1 {name=l524 lab=porb_32}
+C {lab_pin.sym} 4980 580 0 0 {name=l525 lab=vss}
+C {lab_pin.sym} 5020 550 0 1 {name=l526 lab=porb_31}
+C {lab_pin.sym} 5020 580 0 1 {name=l527 lab=vhv}
+T {stack of MPOR1} 5090 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 720 0 0 {name=MPOR33 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 750 0 1 {name=l528 lab=porb_33}
+C {lab_pin.sym} 4980 720 0 0 {name=l529 lab=vss}
+C {lab_pin.sym} 5020 690 0 1 {name=l530 lab=porb_32}
+C {lab_pin.sym} 5020 720 0 1 {name=l531 lab=vhv}
+T {stack of MPOR1} 5090 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 860 0 0 {name=MPOR34 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 890 0 1 {name=l532 lab=porb_34}
+C {lab_pin.sym} 4980 860 0 0 {name=l533 lab=vss}
+C {lab_pin.sym} 5020 830 0 1 {name=l534 lab=porb_33}
+C {lab_pin.sym} 5020 860 0 1 {name=l535 lab=vhv}
+T {stack of MPOR1} 5090 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 1000 0 0 {name=MPOR35 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 1030 0 1 {name=l536 lab=porb_35}
+C {lab_pin.sym} 4980 1000 0 0 {name=l537 lab=vss}
+C {lab_pin.sym} 5020 970 0 1 {name=l538 lab=porb_34}
+C {lab_pin.sym} 5020 1000 0 1 {name=l539 lab=vhv}
+T {stack of MPOR1} 5090 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 1140 0 0 {name=MPOR36 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 1170 0 1 {name=l540 lab=porb_36}
+C {lab_pin.sym} 4980 1140 0 0 {name=l541 lab=vss}
+C {lab_pin.sym} 5020 1110 0 1 {name=l542 lab=porb_35}
+C {lab_pin.sym} 5020 1140 0 1 {name=l543 lab=vhv}
+T {stack of MPOR1} 5090 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -400 0 0 {name=MPOR37 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -370 0 1 {name=l544 lab=porb_37}
+C {lab_pin.sym} 5480 -400 0 0 {name=l545 lab=vss}
+C {lab_pin.sym} 5520 -430 0 1 {name=l546 lab=porb_36}
+C {lab_pin.sym} 5520 -400 0 1 {name=l547 lab=vhv}
+T {stack of MPOR1} 5590 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -260 0 0 {name=MPOR38 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -230 0 1 {name=l548 lab=porb_38}
+C {lab_pin.sym} 5480 -260 0 0 {name=l549 lab=vss}
+C {lab_pin.sym} 5520 -290 0 1 {name=l550 lab=porb_37}
+C {lab_pin.sym} 5520 -260 0 1 {name=l551 lab=vhv}
+T {stack of MPOR1} 5590 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -120 0 0 {name=MPOR39 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -90 0 1 {name=l552 lab=porb_39}
+C {lab_pin.sym} 5480 -120 0 0 {name=l553 lab=vss}
+C {lab_pin.sym} 5520 -150 0 1 {name=l554 lab=porb_38}
+C {lab_pin.sym} 5520 -120 0 1 {name=l555 lab=vhv}
+T {stack of MPOR1} 5590 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 20 0 0 {name=MPOR40 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 50 0 1 {name=l556 lab=porb_40}
+C {lab_pin.sym} 5480 20 0 0 {name=l557 lab=vss}
+C {lab_pin.sym} 5520 -10 0 1 {name=l558 lab=porb_39}
+C {lab_pin.sym} 5520 20 0 1 {name=l559 lab=vhv}
+T {stack of MPOR1} 5590 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 160 0 0 {name=MPOR41 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 190 0 1 {name=l560 lab=porb_41}
+C {lab_pin.sym} 5480 160 0 0 {name=l561 lab=vss}
+C {lab_pin.sym} 5520 130 0 1 {name=l562 lab=porb_40}
+C {lab_pin.sym} 5520 160 0 1 {name=l563 lab=vhv}
+T {stack of MPOR1} 5590 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 300 0 0 {name=MPOR42 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 330 0 1 {name=l564 lab=porb_42}
+C {lab_pin.sym} 5480 300 0 0 {name=l565 lab=vss}
+C {lab_pin.sym} 5520 270 0 1 {name=l566 lab=porb_41}
+C {lab_pin.sym} 5520 300 0 1 {name=l567 lab=vhv}
+T {stack of MPOR1} 5590 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 440 0 0 {name=MPOR43 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 470 0 1 {name=l568 lab=porb_43}
+C {lab_pin.sym} 5480 440 0 0 {name=l569 lab=vss}
+C {lab_pin.sym} 5520 410 0 1 {name=l570 lab=porb_42}
+C {lab_pin.sym} 5520 440 0 1 {name=l571 lab=vhv}
+T {stack of MPOR1} 5590 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 580 0 0 {name=MPOR44 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 610 0 1 {name=l572 lab=porb_44}
+C {lab_pin.sym} 5480 580 0 0 {name=l573 lab=vss}
+C {lab_pin.sym} 5520 550 0 1 {name=l574 lab=porb_43}
+C {lab_pin.sym} 5520 580 0 1 {name=l575 lab=vhv}
+T {stack of MPOR1} 5590 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 720 0 0 {name=MPOR45 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 750 0 1 {name=l576 lab=porb_45}
+C {lab_pin.sym} 5480 720 0 0 {name=l577 lab=vss}
+C {lab_pin.sym} 5520 690 0 1 {name=l578 lab=porb_44}
+C {lab_pin.sym} 5520 720 0 1 {name=l579 lab=vhv}
+T {stack of MPOR1} 5590 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 860 0 0 {name=MPOR46 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 890 0 1 {name=l580 lab=porb_46}
+C {lab_pin.sym} 5480 860 0 0 {name=l581 lab=vss}
+C {lab_pin.sym} 5520 830 0 1 {name=l582 lab=porb_45}
+C {lab_pin.sym} 5520 860 0 1 {name=l583 lab=vhv}
+T {stack of MPOR1} 5590 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 1000 0 0 {name=MPOR47 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 1030 0 1 {name=l584 lab=porb_47}
+C {lab_pin.sym} 5480 1000 0 0 {name=l585 lab=vss}
+C {lab_pin.sym} 5520 970 0 1 {name=l586 lab=porb_46}
+C {lab_pin.sym} 5520 1000 0 1 {name=l587 lab=vhv}
+T {stack of MPOR1} 5590 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 1140 0 0 {name=MPOR48 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 1170 0 1 {name=l588 lab=porb_48}
+C {lab_pin.sym} 5480 1140 0 0 {name=l589 lab=vss}
+C {lab_pin.sym} 5520 1110 0 1 {name=l590 lab=porb_47}
+C {lab_pin.sym} 5520 1140 0 1 {name=l591 lab=vhv}
+T {stack of MPOR1} 5590 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -400 0 0 {name=MPOR49 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -370 0 1 {name=l592 lab=porb_49}
+C {lab_pin.sym} 5980 -400 0 0 {name=l593 lab=vss}
+C {lab_pin.sym} 6020 -430 0 1 {name=l594 lab=porb_48}
+C {lab_pin.sym} 6020 -400 0 1 {name=l595 lab=vhv}
+T {stack of MPOR1} 6090 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -260 0 0 {name=MPOR50 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -230 0 1 {name=l596 lab=porb_50}
+C {lab_pin.sym} 5980 -260 0 0 {name=l597 lab=vss}
+C {lab_pin.sym} 6020 -290 0 1 {name=l598 lab=porb_49}
+C {lab_pin.sym} 6020 -260 0 1 {name=l599 lab=vhv}
+T {stack of MPOR1} 6090 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -120 0 0 {name=MPOR51 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -90 0 1 {name=l600 lab=porb_51}
+C {lab_pin.sym} 5980 -120 0 0 {name=l601 lab=vss}
+C {lab_pin.sym} 6020 -150 0 1 {name=l602 lab=porb_50}
+C {lab_pin.sym} 6020 -120 0 1 {name=l603 lab=vhv}
+T {stack of MPOR1} 6090 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 20 0 0 {name=MPOR52 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 50 0 1 {name=l604 lab=porb_52}
+C {lab_pin.sym} 5980 20 0 0 {name=l605 lab=vss}
+C {lab_pin.sym} 6020 -10 0 1 {name=l606 lab=porb_51}
+C {lab_pin.sym} 6020 20 0 1 {name=l607 lab=vhv}
+T {stack of MPOR1} 6090 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 160 0 0 {name=MPOR53 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 190 0 1 {name=l608 lab=porb_53}
+C {lab_pin.sym} 5980 160 0 0 {name=l609 lab=vss}
+C {lab_pin.sym} 6020 130 0 1 {name=l610 lab=porb_52}
+C {lab_pin.sym} 6020 160 0 1 {name=l611 lab=vhv}
+T {stack of MPOR1} 6090 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 300 0 0 {name=MPOR54 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 330 0 1 {name=l612 lab=porb_54}
+C {lab_pin.sym} 5980 300 0 0 {name=l613 lab=vss}
+C {lab_pin.sym} 6020 270 0 1 {name=l614 lab=porb_53}
+C {lab_pin.sym} 6020 300 0 1 {name=l615 lab=vhv}
+T {stack of MPOR1} 6090 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 440 0 0 {name=MPOR55 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 470 0 1 {name=l616 lab=porb_55}
+C {lab_pin.sym} 5980 440 0 0 {name=l617 lab=vss}
+C {lab_pin.sym} 6020 410 0 1 {name=l618 lab=porb_54}
+C {lab_pin.sym} 6020 440 0 1 {name=l619 lab=vhv}
+T {stack of MPOR1} 6090 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 580 0 0 {name=MPOR56 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 610 0 1 {name=l620 lab=porb_56}
+C {lab_pin.sym} 5980 580 0 0 {name=l621 lab=vss}
+C {lab_pin.sym} 6020 550 0 1 {name=l622 lab=porb_55}
+C {lab_pin.sym} 6020 580 0 1 {name=l623 lab=vhv}
+T {stack of MPOR1} 6090 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 720 0 0 {name=MPOR57 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 750 0 1 {name=l624 lab=porb_57}
+C {lab_pin.sym} 5980 720 0 0 {name=l625 lab=vss}
+C {lab_pin.sym} 6020 690 0 1 {name=l626 lab=porb_56}
+C {lab_pin.sym} 6020 720 0 1 {name=l627 lab=vhv}
+T {stack of MPOR1} 6090 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 860 0 0 {name=MPOR58 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 890 0 1 {name=l628 lab=porb_58}
+C {lab_pin.sym} 5980 860 0 0 {name=l629 lab=vss}
+C {lab_pin.sym} 6020 830 0 1 {name=l630 lab=porb_57}
+C {lab_pin.sym} 6020 860 0 1 {name=l631 lab=vhv}
+T {stack of MPOR1} 6090 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1000 0 0 {name=MPOR59 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 1030 0 1 {name=l632 lab=porb_59}
+C {lab_pin.sym} 5980 1000 0 0 {name=l633 lab=vss}
+C {lab_pin.sym} 6020 970 0 1 {name=l634 lab=porb_58}
+C {lab_pin.sym} 6020 1000 0 1 {name=l635 lab=vhv}
+T {stack of MPOR1} 6090 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 1140 0 0 {name=MPOR60 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 1170 0 1 {name=l636 lab=porb}
+C {lab_pin.sym} 5980 1140 0 0 {name=l637 lab=vss}
+C {lab_pin.sym} 6020 1110 0 1 {name=l638 lab=porb_59}
+C {lab_pin.sym} 6020 1140 0 1 {name=l639 lab=vhv}
+T {stack of MPOR1} 6090 1130 0 0 0.2 0.2 {}
 T {One instance between taps, 0.2757 um longer for every join of 115 um strips (the two 70 Ohm contacts a join drops); layout draws 54 strips of about 60 kOhm} 90 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RTOP w=0.5e-6 l=1267.757e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l355 lab=vdda}
