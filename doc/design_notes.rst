@@ -324,18 +324,31 @@ Start-up and power-on
 ---------------------
 
 Power-on pull-up stack at -8 V
-   The power-on detector holds porb up through twelve 0.5 um by 50 um PMOS in series with their
-   gates on vss, about 36 nA. In the device-voltage run at fast with a 1 us ramp, the inner
-   nodes of that stack swung to -8 V while vhv rose through the PMOS threshold, which put 9 V
-   across the devices. Each inner node is reached only through the channels of two devices
-   that are off at the start, and the channel charge of these long devices is far larger than
-   the node's own capacitance. We drew the pull-up as one 0.5 um by 100 um PMOS with its gate
-   on the ok tap instead. Once por was high that device drew about 0.3 uA from vhv through M41,
-   which lowered vhv from 0.80 to 0.73 of vdda. At slow, 3.0 V, the ok tap then sat at 0.613 V,
-   below the untrimmed VREF of samples with a high VREF (0.629 V in slow sample 3), so ok never
-   rose and 3 of 10 slow samples did not calibrate. The stack is back, and its inner nodes are
-   still listed in ``signoff/pending``. A pull-up that replaces it must draw no more than the
-   stack from vhv.
+   The power-on detector holds porb up through a weak PMOS pull-up from vhv with its gates on
+   vss. It was first drawn as twelve 0.5 um by 50 um devices in series. In the device-voltage
+   run at fast with a 1 us ramp (on 2bee882), the inner nodes of that stack swung to -8 V while
+   vhv rose through the PMOS threshold, which put 9 V across the devices for up to 0.9 us. Each
+   inner node is reached only through the channels of two devices that are off at the start.
+   As vhv turns a device on, the model takes the drain's share of its channel charge from the
+   inner node, and for a 50 um device that charge is far larger than the node's own
+   capacitance, while the channel is too slow to refill the node within the ramp.
+
+   One 0.5 um by 100 um PMOS with its gate on the ok tap was tried in its place. Once por was high
+   it drew about 0.3 uA from vhv through M41, which lowered vhv from 0.80 to 0.73 of vdda. At
+   slow, 3.0 V, the ok tap then sat at 0.613 V, below the untrimmed VREF of samples with a high
+   VREF (0.629 V in slow sample 3), so ok never rose and 3 of 10 slow samples did not calibrate.
+
+   The pull-up is now sixty 0.5 um by 10 um PMOS in series (MPOR1 to MPOR60), the device length of
+   the run detector's stack, whose inner nodes had stayed in place. It keeps the 600 um of gate in
+   series, so it draws as much from vhv as the old stack (37.0 against 36.6 nA at tt with vhv at
+   2.41 V, 27.8 against 27.5 nA at slow and 40.1 against 39.7 nA at fast, in a DC operating point
+   of the two stacks alone). Its gate area is unchanged. In ``make device-voltages`` on d566d61
+   its inner nodes stay between -0.03 V and vhv with the 1 us ramp. In a copy of that deck cut
+   short at 8 us, por_h and vreg follow the old stack's power-up within 10 mV, while a stack of 40
+   devices of 15 um still dipped to -0.33 V and one of 30 devices of 20 um to -1.84 V, so we kept
+   10 um. On d566d61 the startup bench gives ready at 30.8, 31.2 and 29.9 us with the 1 us ramp
+   and 18.8, 18.2 and -7.9 us with the 100 us ramp at tt, slow and fast, and top at tt (no
+   samples) gives VREF 0.5990 V, as in the CI run of b1eb071, with ready at 32.7 us.
 
 ok threshold below the highest untrimmed VREF
    The ok comparator compares tap_ok with vref. The divider was sized for vhv at 0.80 of vdda,

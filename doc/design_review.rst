@@ -101,7 +101,8 @@ Findings of the first review
      - moderate
      - At 3.6 V, rail-to-rail swings on vdda put 3.6 V across gate oxide rated 3.3 V.
      - en_h and the kicks swing within vhv, a level below vdda.
-     - ``make device-voltages`` at fast, 3.6 V (DR19). Open for the pass device.
+     - ``make device-voltages`` at fast, 3.6 V (DR19). The pass devices' 3.16 V gate to drain
+       while vreg first charges is kept with DR19's reason.
    * - DR11
      - moderate
      - The npn13G2 area spread moves VREF by about 11 mV and its TC by about 60 ppm/C per sigma.
@@ -238,15 +239,40 @@ the design runs that the README lists.
        the pass device see the whole rail during power-up.
      - ``make device-voltages`` prints the largest gate-source, gate-drain and drain-source
        voltage of every hv MOS and the base-emitter and collector-emitter voltage of every
-       npn13G2, with the time each stays over the kit's value (3.0 V and 1.6 V). Its first run
-       found the inner nodes of the power-on pull-up stack at -8 V. One long device in its place
-       drew 0.3 uA from vhv and kept ok low at slow, so the stack is back (see the design
-       notes). vhv is 0.73 of vdda with the run detector's load, at most 2.63 V at 3.6 V.
-     - Fast, 3.6 V, on 2bee882 (``make device-voltages``): with the 1 us ramp the inner nodes of
-       the power-on stack put up to 9.0 V across M29 to M40 for up to 0.9 us, the pre-regulator's
-       error pair and pass mirror see up to 3.60 V drain to source for up to 1.42 us while vreg
-       charges, and braze_cmp's MDS 3.36 V for 8 ns. With the 100 us ramp no device passes 2.89 V.
-       Every npn13G2 stays under 1.6 V (1.46 V at most, the pre-regulator's Q1). Open (device_voltages in the pending list).
+       npn13G2, with the time each stays over the kit's value (3.0 V and 1.6 V). The power-on
+       pull-up of braze_startup is now sixty 0.5 um by 10 um PMOS in series (MPOR1 to MPOR60),
+       with the same 600 um of gate and the same 37 nA from vhv as the twelve 50 um devices whose
+       inner nodes swung to -8 V (see the design notes). vhv is 0.73 of vdda with the run
+       detector's load, at most 2.64 V at 3.6 V. Three cases keep their voltage, with a reason.
+
+       * The pre-regulator's pass devices (M9 to M28), its error pair (M6, M7) and its kick
+         device M2 stand off the whole rail while vreg first charges. With the 1 us ramp vdda is
+         at 3.6 V from 2.0 us, vreg stays under 0.2 V until 2.77 us and reaches 2.4 V at 3.36 us,
+         and until then the pass gate g sits within 0.4 V of vdda. This happens only in the first
+         charge at the fastest ramp, and with the 100 us ramp these devices stay at 2.86 V.
+       * braze_cmp's MDS sees 3.36 V drain to source for 8.5 ns, when iptat first rises in the
+         power-up while the comparator is still off. Its drain r0 is then tied to r1 only
+         through MDN, which barely conducts, and the channel charge of the 20 um MDS lifts r0
+         above vreg as its gate rises by about 1 V in 40 ns. It is kept as drawn, because a
+         shorter or split MDS, or a capacitor on r0, would move the 30 ns auto-zero release that
+         ``make comparator`` checks. None of these was tried.
+       * braze_cmp's ML2 sees 3.03 V for 0.2 ns when cal first rises, because the supply gate MH
+         lifts vc to vreg while the stage output c still sits 0.26 V below vss.
+     - Fast, 3.6 V, on d566d61 (``make device-voltages``). With the 1 us ramp the power-on stack
+       stays between -0.03 V and vhv, and no device of braze_startup passes 2.92 V (M22, the kick
+       cascode). The pre-regulator's devices above reach 3.60 V drain to source (M6) for up to 1.43
+       us, and 3.52 V gate to drain (M6), 3.16 V on the pass devices. braze_cmp's MDS reaches 3.36
+       V for 8.5 ns and ML2 3.03 V for 0.2 ns. No other device passes 3.0 V. With the 100 us ramp
+       no device passes 2.86 V. Every npn13G2 stays under 1.6 V (1.46 V and 1.22 V at most, the
+       pre-regulator's Q1). On 2bee882 the old stack had put 9.0 V across M29 to M40 for up to 0.9
+       us. The startup bench on d566d61 (extracted core and amplifier) gives 30.8, 31.2 and 29.9 us
+       with the 1 us ramp and 18.8, 18.2 and -7.9 us with the 100 us ramp at tt, slow and fast,
+       within 0.1 us of the CI run of b1eb071, and top at tt (no samples) gives VREF 0.5990 V and
+       ready at 32.7 us. Of ``make sequences`` only sequence_late was rerun, at slow with 2 samples
+       on d566d61. Sample 1 has ready high at the end (ready at 50.7 us), and sample 2 stopped on
+       'timestep too small' at the core's Q2 at 44.7 us (DR22), as slow sample 2 stopped on eeb3eb6
+       at the pre-regulator's Q1. Fixed for the power-on stack. The other three cases are kept with
+       the reasons above.
    * - DR20
      - moderate
      - CI took 26 to 38 minutes on 8 cores and a top run 2.6 minutes.
