@@ -10,7 +10,7 @@ DESIGN := design/braze_design.toml
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
 CROSSING_BENCHES := core_tc startup_ramp lsup_tran lsdn_tran trim_step comparator
 
-.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator close crossings top-second-seed sequences device-voltages loop-steps trim-step vreg-peak clean
+.PHONY: all build netlists layout rules top test pytest signoff core-tc comparator close crossings top-second-seed sequences device-voltages loop-steps trim-step vreg-peak tc-skew clean
 
 all: build top
 
@@ -70,6 +70,10 @@ device-voltages: build
 # A run that stops counts as a miss of its sample.
 top-second-seed: build
 	signoff sim $(DESIGN) top --corner slow,fast --seed 2 --out build/design/second_seed
+
+# the held code's drift on VREF when the trim carries 5 mV of input offset
+tc-skew: build
+	signoff sim $(DESIGN) tc_skew_pos tc_skew_neg --corner tt,slow,fast --out build/design/tc_skew
 
 comparator: build
 	signoff sim $(DESIGN) comparator --corner slow,fast,fast_low --out build/design/comparator

@@ -1,4 +1,5 @@
 """VREF against temperature with the trim code that the logic finds at 27 C, held at each of 13 temperatures from 0 to 110 C."""
+import argparse
 import os
 import re
 import subprocess
@@ -12,10 +13,17 @@ TEMPS = (0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 90, 100, 110)
 NODES = {"vref": "vref", "h": "h"}
 
 
-def copy_macro(folder):
+def copy_macro(folder, skew_mv):
     """The macro's SPICE files, with the logic model's path made absolute, as ngspice reads no $ROOT in it."""
     for name in ("braze.sp", "braze_analog.sp", "braze_logic.sp"):
-        (folder / name).write_text((ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT)))
+        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+        if name == "braze_analog.sp" and skew_mv:
+            # skewed input pair: a fixed source in series with the amplifier's positive input
+            amplifier = "xamp vreg vss inp inn"
+            if text.count(amplifier) != 1:
+                raise RuntimeError("the amplifier instance to skew is not found once in braze_analog.sp")
+            text = text.replace(amplifier, f"vskew inp_skewed inp {skew_mv}m\nxamp vreg vss inp_skewed inn")
+        (folder / name).write_text(text)
 
 
 def simulate(folder, name, text):
@@ -91,17 +99,22 @@ def sweep(folder, header, netlist, values, vddd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--skew-mv", type=float, default=0.0, help="offset added in series with the amplifier's positive input")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ["SIGNOFF_VDDD"])
     try:
-        copy_macro(folder)
+        copy_macro(folder, args.skew_mv)
         values = calibrate(folder, header, netlist, vddd)
         sweep(folder, header, netlist, values, vddd)
     except (RuntimeError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"tc: {error}", file=sys.stderr)
         return 1
     print(f"vref_cal_v = {values['end_vref']:.6f}")
+    magnitude = sum(1 << bit for bit in range(5) if values[f"code{bit}_v"] > vddd / 2)
+    print(f"code = {-magnitude if values['code5_v'] > vddd / 2 else magnitude}")
     measured = subprocess.run([sys.executable, "-m", "braze_measure.tc", str(folder / "tc.txt")],
                               cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(measured.stdout)

@@ -1,6 +1,7 @@
 startup_ramp: power-up from all nodes at zero with core, pre-regulator and start-up
 .param tramp=1u
-.options method=gear reltol=1e-4
+* 1 pA/V shunts for the solver as the core starts, as in the top bench
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLY RAMP THROUGH 10 OHM
 Vsource src 0 pwl(0 0 {tramp} {vdd})
