@@ -31,14 +31,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/braze_core.gds build/layout/braze_amp.gds
 
-build/layout/braze_core.gds: layout/braze_core.tcl
+build/layout/braze_core.gds: layout/braze_core.tcl layout/draw.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/braze_core.tcl > braze_core.log 2>&1 < /dev/null \
 		&& test -s braze_core.gds || (tail -20 braze_core.log; false)
 
 # The core's rule clears build/layout, so the amplifier comes after it and
 # is drawn in a folder of its own.
-build/layout/braze_amp.gds: layout/braze_amp.tcl build/layout/braze_core.gds
+build/layout/braze_amp.gds: layout/braze_amp.tcl layout/draw.tcl build/layout/braze_core.gds
 	@rm -rf build/layout/amp && mkdir -p build/layout/amp
 	cd build/layout/amp && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/braze_amp.tcl > braze_amp.log 2>&1 < /dev/null \
 		&& test -s braze_amp.gds || (tail -20 braze_amp.log; false)

@@ -3,6 +3,8 @@ load braze_amp -silent
 select top cell
 snap internal
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # DEVICE SIZES
 # Widths and lengths in um. A device drawn as fingers is given per finger.
 
@@ -30,58 +32,6 @@ set rz_length 35.0      ;# RZ1 and RZ2, each two strips
 # the schematic's strings add 0.2757 um for each inner pair of heads, so the
 # unit is drawn 17.62 um long to bring both strings within 1%.
 set strip_length 17.62
-
-# HELPERS
-
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        square via$level $x $y 0.2
-    }
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc port_label {name layer x y} {
-    box [grid $x] [grid $y] [grid $x] [grid $y]
-    label $name c $layer
-    port make
-}
-
-proc device {type args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type probe_$type {*}$args
-    set cell [instance list celldef probe_$type]
-    select cell probe_$type
-    delete
-    return $cell
-}
-
-proc place {cell name x y} {
-    box [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
 
 # DEVICES
 
@@ -120,21 +70,21 @@ array set leg {
 }
 
 # FLOORPLAN
-# From the bottom: the nmos rows (load mirror, cascodes, then drivers, bias
-# and switches) between two substrate ties, then one well holding the unit
-# row and the input quad, with the resistor row right of the quad. Every
-# row routes into the channels of metal2 tracks above and below it, and a
-# net found in more than one channel is joined by a metal4 column at the
-# left edge. Cc lies over the lower left corner.
+# The nmos rows sit at the bottom on one substrate tie: the load mirror with
+# the sinks right of it, then the cascodes with the drivers and switches.
+# One well above holds the unit row, its tie and the input quad, with the
+# resistor row right of the quad. The vreg tie parts the channel above the
+# unit row, so the unit row routes only below it and the quad and strings
+# only above it. A net found in more than one channel is joined by a metal4
+# column where its pads clear every upright. Cc lies over the lower left.
 
 set channels {
     C0 {vss 1.0 rail}
-    C1 {lda 8.6 sa 9.5 sb 10.4}
-    C2 {da 17.2 lda 18.1 ldb 19.0 vss 20.1 rail}
-    C3 {g2 32.5 iptat 33.4 calb 34.3 cal 35.2 rst 36.1 out 37.0 ldb 37.9 lda 38.8 pb 39.7 rstb 40.6}
-    C4 {vreg 46.8 rail out 47.8 pb 48.7 tail 49.6 lda 50.5 ldb 51.4 da 52.3 db 53.2 g2 54.1 nc 55.0}
-    C5 {inn 67.1 inp 68.0 vreg 68.9 tail 69.8 da 70.7 db 71.6}
-    C6 {inp 83.5 inn 84.4 vreg 85.5 rail}
+    C1 {lda 8.6 sa 9.5 iptat 9.5 sb 10.4 pb 10.4}
+    C2 {da 17.2 lda 18.1 ldb 19.0 g2 19.9 out 20.8}
+    C3 {tail 26.9 out 27.8 pb 28.7 vreg 29.8 rail}
+    C4 {tail 30.9 da 31.8 nc 31.8 db 32.7 g2 32.7 lda 33.6 ldb 34.5}
+    C5 {tail 58.4 da 59.3 db 60.2}
 }
 foreach {name spec} $channels {
     foreach {net y} [lsearch -all -inline -not $spec rail] {
@@ -142,13 +92,17 @@ foreach {name spec} $channels {
     }
 }
 
-set row_x 17.5
-set block_right 66.0
-set block_top 86.8
+set load_y 5.0
+set cascode_y 13.6
+set unit_y 23.8
+set quad_y 40.6
+set quad_pitch 11.7
+set block_right 55.4
+set block_top 60.8
 
 set count 0
 
-# Drawn metal1 and metal3 uprights, checked against each other at the end
+# Drawn metal1 and metal3 uprights and column pads, checked against each other at the end
 set uprights {}
 
 proc terminal {x y net channel} {
@@ -172,14 +126,27 @@ proc gate {x y w l net channel} {
     square via1 $x $ty 0.2
     lappend ends($channel,$net) $x
     lappend uprights [list metal1 $x $half $y1 $ty $net]
+    far_contact $x $y $w $l [expr {-$side}]
+}
 
-    # The generator's contact on the far side is under the metal1 minimum
-    # area on a short gate, so it is widened outward.
-    if {$l < 1.0} {
-        set y3 [expr {$y - $side * ($w / 2.0 + 0.14)}]
-        set y4 [expr {$y3 - $side * 0.3}]
-        rect metal1 [expr {$x - $half}] [expr {min($y3, $y4)}] [expr {$x + $half}] [expr {max($y3, $y4)}]
-    }
+# The generator's contact on the far side is under the metal1 minimum area
+# on a short gate, so it is widened outward.
+proc far_contact {x y w l side} {
+    if {$l >= 1.0} return
+    set half [expr {max(min($l / 2.0 - 0.02, 1.0), 0.18)}]
+    set y3 [expr {$y + $side * ($w / 2.0 + 0.14)}]
+    set y4 [expr {$y3 + $side * 0.3}]
+    rect metal1 [expr {$x - $half}] [expr {min($y3, $y4)}] [expr {$x + $half}] [expr {max($y3, $y4)}]
+}
+
+# A gate that only carries a port ends in a labelled metal1 stub
+proc stub {x y w l net side} {
+    set half [expr {max(min($l / 2.0 - 0.02, 1.0), 0.18)}]
+    set y1 [expr {$y + $side * ($w / 2.0 + 0.14)}]
+    set y2 [expr {$y1 + $side * 0.6}]
+    rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+    port_label $net metal1 $x [expr {$y2 - $side * 0.2}]
+    far_contact $x $y $w $l [expr {-$side}]
 }
 
 proc pick {net choices} {
@@ -191,7 +158,10 @@ proc pick {net choices} {
 }
 
 # One row of fingers centred on y. A leg is a name from the table or
-# "dummy", which takes the row's dummy cell with every terminal on rail.
+# "dummy", which takes the row's dummy cell with its gate tied to both sides
+# and both sides on the rail net. A gate routes to the first of its
+# channels that has the net; "-" leaves it for the caller, and a number
+# draws a labelled stub on that side.
 proc row {y legs xs sd_channels gate_channels dummy dummy_channel rail} {
     global cell size leg count
     foreach name $legs x $xs {
@@ -199,12 +169,10 @@ proc row {y legs xs sd_channels gate_channels dummy dummy_channel rail} {
             set kind $dummy
             set nets [list $rail $rail $rail]
             set sd [list $dummy_channel]
-            set gc [list $dummy_channel]
         } else {
             set kind [lindex $leg($name) 0]
             set nets [lrange $leg($name) 1 3]
             set sd $sd_channels
-            set gc $gate_channels
         }
         lassign $size($kind) w l
         set instance [expr {$name eq "dummy" ? "XDUM" : "X$name"}]
@@ -213,11 +181,18 @@ proc row {y legs xs sd_channels gate_channels dummy dummy_channel rail} {
         set offset [expr {$l / 2.0 + 0.19}]
         terminal [expr {$x - $offset}] $y $left [pick $left $sd]
         terminal [expr {$x + $offset}] $y $right [pick $right $sd]
-        gate $x $y $w $l $mid [pick $mid $gc]
+        if {$name eq "dummy"} {
+            tie_device $x $y $w $l
+        } elseif {$gate_channels eq "-"} {
+        } elseif {[string is integer $gate_channels]} {
+            stub $x $y $w $l $mid $gate_channels
+        } else {
+            gate $x $y $w $l $mid [pick $mid $gate_channels]
+        }
     }
 }
 
-# Centres of a row of legs, with 1.3 um between neighbouring gates
+# Centres of a row of legs from x, with 1.3 um between neighbouring gates
 proc centres {x legs dummy} {
     global size leg
     set xs {}
@@ -233,38 +208,82 @@ proc centres {x legs dummy} {
 }
 
 # NMOS ROWS
-# MLA and MLB, and their cascodes above them, as ABBA with a dummy at each end
+# MLA and MLB, and their cascodes above them, as ABBA with a dummy at each
+# end. The cascode dummies reach the vss rail through the load dummies under
+# them.
 
 set load_fingers {dummy MLA MLB MLB MLA dummy}
 set cascode_fingers {dummy MCA MCB MCB MCA dummy}
-set load_x [centres $row_x $load_fingers load]
-row 5.0 $load_fingers $load_x {C0 C1} {C1} load C0 vss
-row 13.6 $cascode_fingers $load_x {C2 C1} {C2} cascode C2 vss
+set load_x [centres 3.0 $load_fingers load]
+row $load_y $load_fingers $load_x {C0 C1} {C1} load C0 vss
+row $cascode_y $cascode_fingers $load_x {C2 C1} {C2} cascode C0 vss
 
-set third {MD1 MD2 MN0 MN1 MKN MKD MRN}
-row 26.4 $third [centres $row_x $third driver] {C3 C2} {C3} driver C2 vss
+# MN0 is a diode and MN1 copies it, their gates joined under the row
+set sink_x [centres 37.8 {MN0 MN1} sink]
+row $load_y {MN0 MN1} $sink_x {C1 C0} - sink C0 vss
+lassign $sink_x mn0 mn1
+set strap_y [expr {$load_y - 2.0}]
+foreach x $sink_x {
+    vwire metal1 $x $strap_y [expr {$load_y - $sink_w / 2.0 - 0.14}]
+}
+hwire metal1 $strap_y $mn0 $mn1
+set x1 [expr {$mn0 - $sink_l / 2.0 + 0.06}]
+set x2 [expr {$mn0 - $sink_l / 2.0 - 0.34}]
+rect metal1 $x2 [expr {$load_y - $sink_w / 2.0 - 0.325}] $x1 [expr {$load_y - $sink_w / 2.0 + 0.07}]
+
+# MD1 and MD2 drop their sources straight to the vss rail
+set driver_x [centres 34.8 {MD1 MD2} driver]
+row $cascode_y {MD1 MD2} $driver_x {C2 C0} {C2} driver C0 vss
+set switch_x [expr {[lindex $driver_x end] + ($driver_l + $hold_l) / 2.0 + 1.3}]
+set switches [centres $switch_x {MKN MKD MRN} hold]
+row $cascode_y {MKN MKD MRN} $switches {C2} -1 hold C0 vss
 
 # PMOS ROWS
 # The seven units in one row with a dummy at each end, MRP at its right.
-# The input pair is a cross-coupled quad, MIN and MIP on the diagonals.
+# The input pair is a cross-coupled quad, MIN and MIP on the diagonals. The
+# quad's dummies reach the vreg tie like the cascode dummies, the bottom
+# row's terminals go down, the top row's up.
 
-set units {dummy MT MS MT MP0 MS MT MS dummy MRP}
-row 43.5 $units [centres $row_x $units unit] {C4} {C3 C4} unit C4 vreg
+set units {dummy MT MS MT MP0 MS MT MS dummy}
+set unit_x [centres 3.0 $units unit]
+row $unit_y $units $unit_x {C3} {C3} unit C3 vreg
+set mrp_x [expr {[lindex $unit_x end] + ($unit_l + $reset_p_l) / 2.0 + 1.3}]
+row $unit_y {MRP} [list $mrp_x] {C2} -1 reset_p C3 vreg
 
-set pair_x [centres $row_x {dummy MIN MIP dummy} pair]
-row 61.0 {dummy MIN MIP dummy} $pair_x {C4} {C5} pair C5 vreg
-row 77.4 {dummy MIP MIN dummy} $pair_x {C5} {C6} pair C5 vreg
+set quad_top [expr {$quad_y + $quad_pitch}]
+set pair_x [centres 3.0 {dummy MIN MIP dummy} pair]
+row $quad_y {dummy MIN MIP dummy} $pair_x {C4} - pair C3 vreg
+row $quad_top {dummy MIP MIN dummy} $pair_x {C5} - pair C3 vreg
+
+# Cross-coupled gates between the two quad rows: MIN on metal1 from the
+# bottom left to the top right, MIP on metal2 from the bottom right to the
+# top left.
+lassign [lrange $pair_x 1 2] left right
+set bottom_bar [expr {$quad_y + $pair_w / 2.0 + 0.22}]
+set top_bar [expr {$quad_top - $pair_w / 2.0 - 0.22}]
+set cross_y [expr {$quad_y + $pair_w / 2.0 + 0.85}]
+vwire metal1 $left $bottom_bar $cross_y
+hwire metal1 $cross_y $left $right
+vwire metal1 $right $cross_y $top_bar
+square via1 $right $bottom_bar 0.2
+square via1 $left $top_bar 0.2
+vwire metal2 $right $bottom_bar $cross_y
+hwire metal2 $cross_y $left $right
+vwire metal2 $left $cross_y $top_bar
+port_label inn metal1 [expr {($left + $right) / 2.0}] $cross_y
+port_label inp metal2 [expr {($left + $right) / 2.0}] $cross_y
 
 # RESISTOR ROW
 # RSB (a) and RSC (b) as ABBA groups between two shorted dummies, then RZ1
 # and RZ2 as four shorter strips with a dummy at the right. Both RSB and RSC
-# end on the bottom-left and the top-right of their string.
+# end on the bottom-left and the top-right of their string. The gap before
+# RZ keeps its ends clear of the unit row's terminals.
 
-set strip_y 66.55
+set strip_y [expr {($quad_y + $quad_top) / 2.0}]
 set strip_pitch 0.98
-set strip_left 32.0
+set strip_left 21.0
 set rs_order {a b b a a b b a a b b a a b b a a b}
-set rz_left [expr {$strip_left + 21 * $strip_pitch + 1.5}]
+set rz_left 43.9
 
 proc head_y {length side} {
     global strip_y
@@ -362,8 +381,8 @@ join_strips $xs(z) $rz_strip_length 1
 string_end [lindex $xs(z) 0] $rz_strip_length -1 g2
 string_end [lindex $xs(z) end] $rz_strip_length -1 nc
 
-# RAILS
-# Substrate ties under C0 and C2, well ties under C4 and C6
+# TIES
+# The substrate tie runs under the whole of C0, the well tie under C3
 
 proc rail {y x1 x2 tap tap_x1 tap_x2} {
     rect $tap $tap_x1 [expr {$y - 0.4}] $tap_x2 [expr {$y + 0.4}]
@@ -375,27 +394,37 @@ proc rail {y x1 x2 tap tap_x1 tap_x2} {
     }
 }
 
-set pair_right [expr {[lindex $pair_x end] + 2.5}]
-rail $track(C0,vss) 0.6 $block_right hvptap 14.0 [expr {$block_right - 0.5}]
-rail $track(C2,vss) 0.6 $block_right hvptap 14.0 [expr {$block_right - 0.5}]
-rail $track(C4,vreg) 0.6 $block_right hvntap 14.5 [expr {$block_right - 1.0}]
-rail $track(C6,vreg) 0.6 $pair_right hvntap 14.5 [expr {$pair_right - 0.5}]
+set well_right [expr {$mrp_x + 1.4}]
+rail $track(C0,vss) 0.6 [expr {$block_right - 0.6}] hvptap 0.6 [expr {$block_right - 0.6}]
+rail $track(C3,vreg) 0.6 [expr {$well_right - 0.6}] hvntap 1.0 [expr {$well_right - 1.0}]
 
-rect nwell 13.5 40.5 $block_right 56.0
-rect nwell 13.5 56.0 [expr {$pair_right + 0.5}] $block_top
+# The quad's top row is beyond 20 um of the rail (LU.a), so a second well
+# tie stands right of the quad, strapped to the dummies' outer sides.
+set quad_tie [expr {[lindex $pair_x end] + 2.4}]
+set quad_bottom [expr {$quad_y - $pair_w / 2.0}]
+set quad_high [expr {$quad_top + $pair_w / 2.0}]
+rect hvntap [expr {$quad_tie - 0.4}] $quad_bottom [expr {$quad_tie + 0.4}] $quad_high
+rect hvntapc [expr {$quad_tie - 0.2}] [expr {$quad_bottom + 0.2}] [expr {$quad_tie + 0.2}] [expr {$quad_high - 0.2}]
+vwire metal1 $quad_tie $quad_bottom $quad_high 0.6
+set outer_side [expr {[lindex $pair_x end] + $pair_l / 2.0 + 0.19}]
+foreach y [list $quad_y $quad_top] {
+    hwire metal1 $y $outer_side $quad_tie
+}
+
+set well_top [expr {$track(C3,vreg) + 1.05}]
+rect nwell 0.3 [expr {$unit_y - $unit_w / 2.0 - 1.0}] $well_right $well_top
+rect nwell 0.3 $well_top [expr {$quad_tie + 1.1}] [expr {$quad_high + 1.0}]
 
 # COLUMNS
 # Each net that is in more than one channel gets a metal4 column, stacked
-# down to every track of the net.
+# down to every track of the net. Most stand over a gate of the unit row,
+# where no terminal rises.
 
-set column_nets {vss vreg lda ldb da db tail inn inp out pb g2 nc}
-set k 0
-foreach net $column_nets {
-    set column($net) [expr {0.8 + 1.0 * $k}]
-    incr k
+array set column {
+    db 3.0 out 11.41 ldb 16.0 da 18.9 lda 24.2 tail 29.5 nc 32.61 g2 34.8 pb 40.1
 }
 
-foreach net $column_nets {
+foreach net [array names column] {
     set x $column($net)
     set ys {}
     foreach {name spec} $channels {
@@ -403,52 +432,63 @@ foreach net $column_nets {
             lappend ys $track($name,$net)
             lappend ends($name,$net) $x
             stack $x $track($name,$net) 2 4
+            lappend uprights [list metal3 $x 0.2 $track($name,$net) $track($name,$net) $net]
         }
     }
-    if {$net eq "out"} {lappend ys 5.0}
-    if {$net eq "nc"} {lappend ys 23.5}
-    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    set column_ys($net) $ys
 }
 
 # TRACKS
+# Two nets may share a track height when their spans stay apart.
 foreach key [array names ends] {
     lassign [split $key ,] name net
-    hwire metal2 $track($name,$net) [tcl::mathfunc::min {*}$ends($key)] [tcl::mathfunc::max {*}$ends($key)]
+    set x1 [tcl::mathfunc::min {*}$ends($key)]
+    set x2 [tcl::mathfunc::max {*}$ends($key)]
+    set y $track($name,$net)
+    foreach {other span} [array get spans] {
+        lassign $span oy ox1 ox2
+        if {$oy == $y && $ox1 < $x2 + 0.8 && $x1 < $ox2 + 0.8} {
+            error "tracks $key and $other overlap"
+        }
+    }
+    set spans($key) [list $y $x1 $x2]
+    hwire metal2 $y $x1 $x2
 }
 
 # CAPACITOR
 # Bottom plate on metal5 to out, top plate on TopMetal1 to nc through an
-# island above the plate.
+# island right of the plate, level with its centre.
 
 set cap_x 0.3
 set cap_y 0.3
+set plate_via_y [expr {$cap_y + 4.7}]
+set island_y [expr {$cap_y + 0.6 + $cc_side / 2.0}]
 rect metal5 $cap_x $cap_y [expr {$cap_x + $cc_side + 1.2}] [expr {$cap_y + $cc_side + 1.2}]
 rect mimcap [expr {$cap_x + 0.6}] [expr {$cap_y + 0.6}] [expr {$cap_x + $cc_side + 0.6}] [expr {$cap_y + $cc_side + 0.6}]
 rect mimcc [expr {$cap_x + 0.8}] [expr {$cap_y + 0.8}] [expr {$cap_x + $cc_side + 0.4}] [expr {$cap_y + $cc_side + 0.4}]
-square via4 $column(out) 5.0 0.2
-set island_y [expr {$cap_y + $cc_side + 3.2}]
+square via4 $column(out) $plate_via_y 0.2
 square metal5 $column(nc) $island_y 1.1
 square via4 $column(nc) $island_y 0.2
 square via5 $column(nc) $island_y 0.8
-rect metal6 [expr {$column(nc) - 1.4}] [expr {$cap_y + $cc_side}] [expr {$column(nc) + 1.4}] [expr {$island_y + 1.1}]
+rect metal6 [expr {$cap_x + $cc_side}] [expr {$island_y - 1.4}] [expr {$column(nc) + 1.1}] [expr {$island_y + 1.4}]
+lappend column_ys(out) $plate_via_y
+lappend column_ys(nc) $island_y
+
+foreach net [array names column] {
+    vwire metal4 $column($net) [tcl::mathfunc::min {*}$column_ys($net)] [tcl::mathfunc::max {*}$column_ys($net)]
+}
 
 # PORTS
 proc track_label {net channel} {
     global track ends
     port_label $net metal2 [tcl::mathfunc::max {*}$ends($channel,$net)] $track($channel,$net)
 }
-port_label vreg metal2 [expr {$pair_right - 1.0}] $track(C6,vreg)
+port_label vreg metal2 [expr {$well_right - 1.0}] $track(C3,vreg)
 port_label vss metal2 [expr {$block_right - 1.0}] $track(C0,vss)
-track_label inp C6
-track_label inn C6
 track_label out C3
-track_label iptat C3
-track_label lda C3
-track_label ldb C3
-track_label cal C3
-track_label calb C3
-track_label rst C3
-track_label rstb C3
+track_label iptat C1
+track_label lda C2
+track_label ldb C2
 
 # CHECK
 # Two uprights of different nets on one layer must not overlap.
