@@ -212,6 +212,6 @@ Layout
 
 .. figure:: img/layout_braze_amp.png
 
-   braze_amp, 5,755 um2: the input quad at the top, the unit row, the second stage and the
-   load mirror below it, Cc at the lower left and the resistor strips at the upper right
-   (``doc/layout_plots.py``).
+   braze_amp, 3,368 um2: the load mirror and cascode rows at the lower left with the sinks,
+   drivers and switches to their right, the unit row across the middle, the input quad at the
+   upper left beside the resistor strips, and Cc over the lower left (``doc/layout_plots.py``).

@@ -470,43 +470,69 @@ Amplifier layout
 
 ``layout/braze_amp.tcl`` draws braze_amp in Magic with the kit's device generators. Every device
 size is set once in a table at the top of the script, so a change of Rz, Cc or a switch in the
-schematic is one edit there. ``make layout`` writes ``build/layout/braze_amp.gds``, which
-``signoff/braze_amp.toml`` judges. The block is 66.3 um by 86.8 um, 5,755 um2 of drawn area
-against the 0.004 mm2 budget, so the first cut is 44% over it.
+schematic is one edit there. The small drawing procedures (shapes, wires, via stacks, labels,
+device generation and placement) are shared with the core script in ``layout/draw.tcl``.
+``make layout`` writes ``build/layout/braze_amp.gds``, which ``signoff/braze_amp.toml`` judges.
+The block is 55.4 um by 60.8 um, 3,368 um2 of drawn area against the 0.004 mm2 budget.
+
+The first cut was 66.3 um by 86.8 um (5,755 um2). It stacked every nmos row under every pmos
+row, each row with channels of its own, and joined the channels through thirteen metal4 columns
+in a strip along the left edge. The second cut puts the groups side by side where their heights
+allow, so that they share channels, and stands the columns inside the block.
 
 From the bottom, the floorplan holds:
 
-- the load mirror row (dummy, MLA, MLB, MLB, MLA, dummy) on a substrate tie, with the cascode
-  row (dummy, MCA, MCB, MCB, MCA, dummy) above it on the same centres;
-- MD1, MD2, MN0, MN1, MKN, MKD and MRN in one row between a second substrate tie and a channel
-  of ten tracks;
-- one well, tied along the unit row and along the top, that holds the unit row (dummy, MT, MS,
-  MT, MP0, MS, MT, MS, dummy, then MRP) and the input quad;
+- one substrate tie under the whole width;
+- the load mirror row (dummy, MLA, MLB, MLB, MLA, dummy) with MN0 and MN1 to its right;
+- the cascode row (dummy, MCA, MCB, MCB, MCA, dummy) on the same centres, with MD1, MD2, MKN,
+  MKD and MRN to its right;
+- one well that holds the unit row (dummy, MT, MS, MT, MP0, MS, MT, MS, dummy, then MRP), the
+  vreg tie above it and the input quad at the left;
 - the resistor row right of the quad, outside the well.
 
-Each row reaches the channels of metal2 tracks above and below it on metal3 (sources and drains)
-and metal1 (gates). A net found in more than one channel is joined by a metal4 column at the
-left edge, and Cc (20 um square) lies over those columns in the lower left corner, on metal5 (out)
-and TopMetal1 (nc).
+Sources and drains reach the metal2 tracks of a channel on metal3, and gates on metal1. The
+routing differs from the first cut in these points:
+
+- The vreg tie parts the channel above the unit row. The unit row routes only into the part
+  below the tie, and the quad and the string ends only into the part above it, so terminals
+  that rise never cross terminals that fall.
+- A net found in more than one channel is joined by a metal4 column. Most columns stand over a
+  gate of the unit row or of the cascode row, where no terminal rises. The build stops when a
+  column's pad comes within a metal3 space of another net's upright, and when two nets that
+  share a track height overlap.
+- Every dummy has its gate tied to both sides with metal1 corners. The cascode dummies reach the
+  substrate tie through the load dummies under them, and the quad's top dummies reach the vreg
+  tie through the bottom ones, so no dummy needs a track.
+- cal, calb, rst and rstb each drive one gate, so their ports are labelled on metal1 stubs at
+  those gates rather than on tracks. MD1 and MD2 take their sources straight down to the
+  substrate tie.
+- The quad's top row lies beyond 20 um of the vreg tie (LU.a), so a second well tie stands right
+  of the quad, strapped to the outer sides of its dummies.
+- Cc (28 um square) lies over the lower left corner, on metal5 (out) and TopMetal1 (nc). The out
+  column reaches the plate 4.7 um inside its lower edge, and nc reaches the top plate through an
+  island right of the plate at its mid-height. Both follow the plate's size, so the half-size
+  capacitor of the planted fault stays connected.
 
 We matched the amplifier as follows:
 
 - MIN and MIP are two 10 um by 2 um fingers each, placed as a cross-coupled quad (MIN, MIP over
   MIP, MIN) with a dummy at each end of both rows, so both devices have their centroid at the
-  quad's centre.
+  quad's centre. The gates cross between the rows, MIN on metal1 and MIP on metal2, and inn and
+  inp are labelled there.
 - MLA and MLB are two 5 um by 4 um fingers each in the order ABBA with end dummies, and the
   cascodes MCA and MCB repeat that order directly above them.
 - RSB and RSC are nine 0.5 um by 17.62 um strips each, in four ABBA groups and a closing AB
   between two dummies. The two centroids lie 0.11 strip pitches apart, which is as close as
   two strings of nine can come in one row.
 - RZ1 and RZ2 are two 17.5 um strips each, right of the string row, with a dummy at the far end.
-  Every dummy strip is shorted and tied to the substrate above the row.
+  The gap before them keeps their ends clear of the unit row's terminals. Every dummy strip is
+  shorted and tied to the substrate above the row.
 
-The figures below are from ``signoff run signoff/braze_amp.toml`` except where named. The
-amp_offset bench holds the extracted amplifier on an ideal 2.4 V vreg and an ideal 1.5 uA iptat,
-with a servo on inn that keeps out at 1.4 V, and reads v(inn) - v(inp). Its row allows 0.5 mV of
-either sign, half the trimmed offset of the specification, because a systematic offset uses up
-trim range that mismatch needs.
+The figures below are from ``signoff run signoff/braze_amp.toml`` on the second cut except where
+named. The amp_offset bench holds the extracted amplifier on an ideal 2.4 V vreg and an ideal
+1.5 uA iptat, with a servo on inn that keeps out at 1.4 V, and reads v(inn) - v(inp). Its row
+allows 0.5 mV of either sign, half the trimmed offset of the specification, because a
+systematic offset uses up trim range that mismatch needs.
 
 .. list-table::
    :header-rows: 1
@@ -518,26 +544,48 @@ trim range that mismatch needs.
    * - lvs
      - match
    * - Drawn area
-     - 5,754.8 um2
+     - 3,368.3 um2
    * - Extracted wiring capacitance
-     - 317 fF
+     - 270 fF (329 fF in the first cut)
    * - amp_offset at tt, slow, fast
-     - -5.2, -4.5, -9.0 uV (schematic, ``signoff sim --schematic``: -3.8, -3.3, -7.2 uV)
+     - -5.2, -4.5, -9.0 uV (schematic, ``signoff sim --schematic`` on the first cut: -3.8,
+       -3.3, -7.2 uV)
    * - Supply current in amp_offset
      - 12.0 uA at every corner
    * - Planted fault (last MLA finger drawn as a dummy)
      - caught by lvs
    * - LU.b, ``make rules``
-     - 10.9 um at most from N+ to a substrate tie (limit 20 um)
+     - 17.2 um at most from N+ to a substrate tie (limit 20 um)
    * - Wide-metal spaces, ``make rules``
-     - smallest 0.60 um on Metal1, 0.50 um on Metal2, 0.38 um on Metal3, 0.60 um on Metal4 and
-       0.90 um on Metal5 (rule 0.22 um on Metal1, 0.24 um above)
+     - smallest 0.50 um on Metal1, 0.50 um on Metal2 and 0.30 um on Metal3, none under 0.96 um
+       on Metal4 and Metal5 (rule 0.22 um on Metal1, 0.24 um above)
+
+Track order and the amplifier loop
+   We checked pm_amp with the extracted amplifier through ``signoff sim signoff/braze.toml
+   loop_amp`` at each corner, one run for each corner. With the old layout in the same bench
+   it read 54.6 deg at tt and 66.7 deg at fast. The first version of the second cut read 66.9,
+   68.7 and 48.0 deg at tt, slow and fast. There out ran on the middle track of C3, between
+   tail and pb, and its coupling to pb rose from 3.8 to 6.5 fF and to tail from 0.6 to
+   3.2 fF. With out moved to the lowest track (4.8 and 2.8 fF) the same runs read 65.1, 68.6
+   and 64.8 deg. We did not separate the two couplings or find the path by which they move
+   the margin by 17 deg at fast and not at slow, and the AC readings after the transient
+   operating point are not trusted yet (``signoff/pending``, ac_after_optran). With the
+   half-size Cc of the planted fault the same bench read 37.0 deg at slow (limit 50).
+
+Concurrent extraction
+   Two ``signoff sim`` runs started in the same second from this worktree extracted braze_amp
+   from the same GDS, and one of them simulated the netlist of the old layout, which another
+   copy of the tree had extracted a few minutes before. Its figures equalled the old layout's
+   to five digits. We start such runs some seconds apart and check that the amplifier's
+   subcircuit in ``cells.spice`` of each run is the expected one.
 
 Extracted load on lda and ldb
-   lda carries 61 fF of wiring and ldb 40 fF, because lda also feeds the load mirror gates
-   and has one more track and a longer column. The DC offset does not see this. The reset
-   switch shorts lda to ldb and the trim injects into both, so the difference can show in the
-   transient after a reset, and no transient of the extracted amplifier has been run yet.
+   Summed from the coupling capacitors of the extracted netlist, lda carries 40 fF of wiring
+   and ldb 21 fF (63 and 41 fF in the first cut), because lda also feeds the load mirror gates
+   and has one more track and a longer column. da and db carry 23 and 11 fF, because da also
+   reaches the cascode gates. The DC offset does not see this. The reset switch shorts lda to
+   ldb and the trim injects into both, so the difference can show in the transient after a
+   reset, and no transient of the extracted amplifier has been run yet.
 
 Floating dummy strips
    With the dummy strips only shorted, the operating point of amp_offset found a singular matrix

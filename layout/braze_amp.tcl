@@ -78,11 +78,13 @@ array set leg {
 # only above it. A net found in more than one channel is joined by a metal4
 # column where its pads clear every upright. Cc lies over the lower left.
 
+# out keeps to the lowest track of C3, away from pb. With out between tail
+# and pb the extracted loop lost 17 deg of pm_amp at fast.
 set channels {
     C0 {vss 1.0 rail}
     C1 {lda 8.6 sa 9.5 iptat 9.5 sb 10.4 pb 10.4}
     C2 {da 17.2 lda 18.1 ldb 19.0 g2 19.9 out 20.8}
-    C3 {tail 26.9 out 27.8 pb 28.7 vreg 29.8 rail}
+    C3 {out 26.9 tail 27.8 pb 28.7 vreg 29.8 rail}
     C4 {tail 30.9 da 31.8 nc 31.8 db 32.7 g2 32.7 lda 33.6 ldb 34.5}
     C5 {tail 58.4 da 59.3 db 60.2}
 }
@@ -183,10 +185,9 @@ proc row {y legs xs sd_channels gate_channels dummy dummy_channel rail} {
         terminal [expr {$x + $offset}] $y $right [pick $right $sd]
         if {$name eq "dummy"} {
             tie_device $x $y $w $l
-        } elseif {$gate_channels eq "-"} {
         } elseif {[string is integer $gate_channels]} {
             stub $x $y $w $l $mid $gate_channels
-        } else {
+        } elseif {$gate_channels ne "-"} {
             gate $x $y $w $l $mid [pick $mid $gate_channels]
         }
     }

@@ -57,7 +57,7 @@ Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_co
 | Block | Area | Budget | Own row |
 |---|---|---|---|
 | braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 at tt, slow and fast V |
-| braze_amp | 5,755 um2 | 4,000 um2 (missed, listed in `signoff/pending`) | amp_offset: -0.005, -0.004 and -0.009 at tt, slow and fast mV |
+| braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 at tt, slow and fast mV |
 
 A top run at tt took 78 s on its own before the blocks were extracted, and has not been timed alone
 since. The CI run of the fresh clone of b1eb071 took 1,580 s on 8 cores with 142 minutes of CPU
