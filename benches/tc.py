@@ -46,8 +46,8 @@ def calibrate(folder, header, netlist, vddd):
         ".param t0=1u tramp=1u",
         f".include {ROOT}/benches/power_up.sp",
         ".temp 27",
-        # 1 pA/V shunts for the solver at the logic's edges, as in the top bench
-        ".options method=gear reltol=2e-5 gmin=1e-11 klu rshunt=1e12",
+        # trapezoidal rule at the logic's edges, as in the top bench
+        ".options method=trap reltol=2e-5 gmin=1e-11 klu",
         ".control",
         f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
         f"tran 20n {CALIBRATE_UNTIL}",

@@ -8,12 +8,10 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 * Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
-* rshunt puts 1 pA/V from every node to ground. Without it some mismatch samples stop on 'timestep too
-* small' at Q2 of the core or Q1 of the pre-regulator on a clock edge of the calibration (slow sample 7
-* at 17.7 us). Explicit 1 TOhm shunts on every node of the core and the amplifier together let that
-* sample finish, those of either block alone do not, and rshunt=1e15 does not, so no single floating
-* node is to blame and the option is kept.
-.options method=gear reltol=2e-5 gmin=1e-11 klu rshunt=1e12
+* Gear stopped 6 of 20 slow mismatch samples (CI's draw and a second one) on 'timestep too small' at
+* Q1 or Q2 within 3 ns of a clock edge of the calibration, with or without 1 TOhm shunts on every
+* node. The trapezoidal rule finished all six. In a sample that both finish VREF agrees to 3 uV.
+.options method=trap reltol=2e-5 gmin=1e-11 klu
 .tran 20n {tstop}
 
 .csparam ready_level={vddd/2}

@@ -79,9 +79,7 @@ cw_cmp_h cmp_h 0 5f
 .nodeset v(xcmp.vc)=0 v(xcmp.pbias)=0 v(xcmp.b)=0 v(xcmp.c)=0 v(cmp_h)=0 v(xcmp.r1)=0 v(xcmp.r2)=0 v(xcmp.rz)=0 v(xcmp.rzd)=0
 
 * gmin as in the power-up benches; without it the operating point at slow failed once a dummy grew by 0.1 um.
-* rshunt gives the comparator's nodes, which hang on leakage while it is off, a path for the operating
-* point, which at ff with wcs passives otherwise failed in every stepping method.
-.options method=gear reltol=1e-4 gmin=1e-11 rshunt=1e12
+.options method=gear reltol=1e-4 gmin=1e-11
 .csparam level={vddd/2}
 .csparam tfirst={tslot0}
 

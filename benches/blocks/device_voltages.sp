@@ -5,8 +5,8 @@ Braze device voltages: power-up and calibration with every node saved
 
 .include ../power_up.sp
 
-* 1 pA/V shunts for the solver at the logic's edges, as in the top bench
-.options method=gear reltol=2e-5 gmin=1e-11 klu rshunt=1e12
+* trapezoidal rule at the logic's edges, as in the top bench
+.options method=trap reltol=2e-5 gmin=1e-11 klu
 .tran 20n {t0+tramp+45u}
 
 .control

@@ -1,6 +1,7 @@
 startup_ramp: power-up from all nodes at zero with core, pre-regulator and start-up
 .param tramp=1u
-* 1 pA/V shunts for the solver as the core starts, as in the top bench
+* 1 TOhm from every node to ground: without it the run at ss with bcs passives stopped on 'timestep
+* too small' at Q1a as the core started
 .options method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLY RAMP THROUGH 10 OHM
