@@ -22,7 +22,7 @@ cload vref 0 1p
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
 * trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=2e-5 gmin=1e-11 klu
+.options method=trap reltol=1e-5 gmin=1e-11 klu
 .tran 20n 62u
 
 .csparam ready_level={vddd/2}

@@ -9,7 +9,7 @@ Braze start-up: vdda ramp of tramp from all nodes at zero, en tied high, 2 MHz c
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
 * trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=2e-5 gmin=1e-11 klu
+.options method=trap reltol=1e-5 gmin=1e-11 klu
 .tran 20n {t0+tramp*3.0/vdd+55u}
 
 .control

@@ -47,7 +47,7 @@ def calibrate(folder, header, netlist, vddd):
         f".include {ROOT}/benches/power_up.sp",
         ".temp 27",
         # trapezoidal rule at the logic's edges, as in the top bench
-        ".options method=trap reltol=2e-5 gmin=1e-11 klu",
+        ".options method=trap reltol=1e-5 gmin=1e-11 klu",
         ".control",
         f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
         f"tran 20n {CALIBRATE_UNTIL}",

@@ -8,10 +8,11 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 * Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
-* Gear stopped 6 of 20 slow mismatch samples (CI's draw and a second one) on 'timestep too small' at
-* Q1 or Q2 within 3 ns of a clock edge of the calibration, with or without 1 TOhm shunts on every
-* node. The trapezoidal rule finished all six. In a sample that both finish VREF agrees to 3 uV.
-.options method=trap reltol=2e-5 gmin=1e-11 klu
+* At reltol=2e-5 some mismatch samples stop on 'timestep too small' at Q1 or Q2 within 3 ns of a
+* clock edge of the calibration, with Gear or the trapezoidal rule, with or without 1 TOhm shunts on
+* every node, and a change anywhere in the circuit moves which samples stop. At 1e-5 every stopped
+* sample tried finished. Where both methods finish, VREF agrees to 3 uV, and trap is the faster.
+.options method=trap reltol=1e-5 gmin=1e-11 klu
 .tran 20n {tstop}
 
 .csparam ready_level={vddd/2}

@@ -6,7 +6,7 @@ Braze power-up with the highest vreg: vdda ramp of tramp from all nodes at zero,
 .include power_up.sp
 
 * trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=2e-5 gmin=1e-11 klu
+.options method=trap reltol=1e-5 gmin=1e-11 klu
 .tran 20n {t0+tramp+40u}
 
 .csparam tlate={t0+tramp+35u} tend={t0+tramp+40u}

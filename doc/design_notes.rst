@@ -219,8 +219,8 @@ Stops at the logic's edges
    With the comparator and the Miller hold merged, CI's slow sample 7 of top stopped at 17.7 us,
    2.7 ns after a clock edge, as rst fell. The log shows the npn13G2 temperature limiter receiving
    NaN and then a singular matrix at an internal node of an rppd strip of the core, so Newton had
-   already left the circuit's range before the device named in the error. Three attempts found
-   no single node without a path:
+   already left the circuit's range before the device named in the error. We looked for a node
+   without a path first:
 
    - Every node of the run saved and read at the last accepted step. No node was beyond 5 V or
      not a number, so the last accepted point gave no hint.
@@ -228,14 +228,21 @@ Stops at the logic's edges
      same shunts on the core alone, the amplifier alone, the pre-regulator with the start-up
      block, the trim with the switches and the comparator, or the shifters with braze_porv, each
      stopped at the same step. Only the core and amplifier together let it finish.
-   - ``rshunt=1e15`` stopped at the same step, and ``rshunt=1e12`` let it finish.
+   - ``rshunt=1e15`` stopped at the same step, and ``rshunt=1e12`` let it finish. With
+     ``rshunt=1e12`` all 20 samples of CI's draw finished, but the second draw (``make
+     top-second-seed``, schematics) still stopped 5 of its 10 slow samples, each within 3 ns of
+     a clock edge, at Q1 of the pre-regulator or Q1a of the core.
+   - The trapezoidal rule in place of Gear, at ``reltol=2e-5``. It finished all six samples that
+     Gear had stopped, but in the next runs, after the power-on stack and the amplifier's layout
+     changed, it stopped CI's slow samples 1, 7 and 10 and slow sample 20010 of the second draw.
 
-   The stop therefore depends on the conditioning of the whole matrix at that edge rather than on
-   one floating node, and the transient benches that run the whole macro keep ``rshunt=1e12``
-   with the reason beside it. In the
-   top run at slow and fast (``signoff sim signoff/braze.toml top --corner slow,fast``) all 20
-   samples finished, VREF without mismatch moved by less than 0.1 mV, and the ends of the
-   trimmed offset range by less than 0.002 mV.
+   The stop therefore depends on how the steps meet the logic's edges, and any change in the
+   circuit moves it to other samples. At ``reltol=1e-5`` every stopped sample we tried finished,
+   with either method (CI's slow samples 1 and 7 with both, sample 20005 of the second draw with
+   Gear and the shunts). Where both methods finish, VREF agrees to 3 uV, and the trapezoidal rule took about 20%
+   less time, so the transient benches that run the whole macro use ``method=trap reltol=1e-5``.
+   The crossing run of the start-up block (startup_ramp, ss with bcs passives) keeps Gear with
+   ``rshunt=1e12``, which let it finish.
 
 Merged resistor strings
    Each series string of rppd strips is now one instance in the schematic, of length

@@ -15,7 +15,7 @@ xbraze vdda vddd 0 en clk vref ready code0 code1 code2 code3 code4 code5 braze
 cload vref 0 1p
 
 * trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=2e-5 gmin=1e-11 klu
+.options method=trap reltol=1e-5 gmin=1e-11 klu
 .tran 20n {tstop}
 
 .csparam ready_level={vddd/2}
