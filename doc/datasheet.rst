@@ -149,14 +149,14 @@ their layouts.
      - idd, tt
    * - Phase margin, amplifier loop
      - return ratio read against vreg
-     - 54.6 deg (tt), 68.4 deg (slow), 66.7 deg (fast)
+     - 75.3 deg (tt), 75.5 deg (slow), 76.5 deg (fast)
      - 50 deg
-     - loop_amp
+     - loop_amp on abc7d87
    * - Phase margin, pre-regulator loop
      - 
-     - no figure at tt and slow (pending), 121.3 deg (fast)
+     - 68.0 deg (tt), 67.1 deg (slow), 75.4 deg (fast)
      - 50 deg
-     - loop_prereg
+     - loop_prereg on ead4d19
    * - Trim LSB and range at the amplifier input
      - 27 C
      - 0.255 mV, +-7.8 to +-8.0 mV over the corners
@@ -188,10 +188,10 @@ Known limits
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
   reach it. Over the top bench's mismatch samples VREF spans 0.577 to 0.625 V. The model's
   yield run is not built yet.
-- The supply rejection and both margins come from AC analyses after a transient operating
-  point, some of whose readings moved with changes that should not matter. The closed-loop step
-  runs of ``make loop-steps`` were last made before the comparator, the Miller hold and the
-  28 um Cc were merged.
+- The supply rejection comes from an AC analysis after a transient operating point, which takes
+  wrong npn13G2 conductances in ngspice, so its figures are not trusted yet. Both margins are
+  read from step responses in a transient, and the closed-loop steps of ``make loop-steps``
+  overshoot by 2.1 to 2.9%.
 - A negative start-up time means that VREF had settled, with ready high, before vdda crossed
   3.0 V, which happens at fast on the 100 us ramp.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold

@@ -101,7 +101,10 @@ Amplifier margin and the capacitor on vreg
    core current, and that motion adds phase to the loop, so a stiffer vreg costs margin. At tt,
    45 pF more on vreg gave 36.2 deg (a copy of the loop_amp deck), 2.5 pF gave 49.0 deg
    (loop_amp), and 1.26 and 0.6 pF gave 52.8 and 51.7 deg (copies of the deck). C2 is now
-   1.26 pF, which gives 52.8, 52.6 and 54.5 deg in loop_amp at tt, slow and fast.
+   1.26 pF, which gives 52.8, 52.6 and 54.5 deg in loop_amp at tt, slow and fast. All of these
+   were AC readings after the transient operating point, which are wrong wherever an npn13G2 is in
+   the loop (see AC analysis after the transient operating point). step_amp's overshoot of 19% at
+   5 pF backs the trend, and C2 has not been revisited with the transient reading.
 
 Trim follower with a negative margin
    The first follower for the vref-over-rppd unit was a PMOS-input pair driving an NMOS stage, a
@@ -234,29 +237,29 @@ Sample stopped at the close
    takes 78 s.
 
 AC analysis after the transient operating point
-   The loop_prereg bench at slow reads a return ratio of 12 to 19 dB with a phase of 180 deg at
-   DC, while tt and fast read 28 to 31 dB at 0 deg. From the same operating point (every node
-   voltage equal within 10 uV), the AC analysis gives 28.3 dB at 0 deg and 121 deg of margin when
-   ``option method=trap`` is set before it, and -19.2 dB at 180 deg with gear, which the benches
-   use. An AC analysis should not depend on the integration method, so at least one of the two is
-   wrong. Changes elsewhere that should not matter moved the readings too: drawing the
-   amplifier's resistor strings as one instance each moved psrr_prereg_db at tt from 24.8 to
-   41.8 dB, and turned the slow reading into 23.4 dB at 0 deg with 126 deg of margin. We have not
-   found the cause. loop_prereg now prints no margin unless the return ratio is positive and above
-   1 at DC, and the AC figures stay listed as not trusted until a transient check backs them.
+   loop_prereg read the pre-regulator's return ratio as negative at DC at tt and slow (-10 at
+   tt), while step_prereg regulated at every corner, and the AC readings moved with the
+   integration method and with changes that should not matter. The cause is ngspice's VBIC model,
+   which the kit uses for npn13G2. It keeps its small-signal conductances from its last load, and
+   in a transient load each of them holds a junction capacitance times the integration coefficient
+   (1.5/h for gear). Before an AC analysis ngspice loads every device once more to store its
+   small-signal values, but VBIC then stores only its capacitances. After a DC operating point the
+   last load is a DC one. After optran it is the last time step of the power-up, which is cut short
+   to end at the final time, so the error changes from run to run. In loop_prereg at tt, Q1 of the
+   pre-regulator showed gpi = 6.4 uS and gmu = 0.88 uS at 1.1 uA, against 57 nS and 1.2 nS from a
+   plain operating point of the same device. The divider node b then followed sense by 0.12
+   instead of 0.46, and the Brokaw pair's differential gain changed sign. In a one-device deck the
+   AC gain of an npn13G2 stage moved from 13.76 to 13.08 after optran, while a PSP MOS stage gave
+   5.797 both ways. A direct Newton solve from the optran point, which would store clean values,
+   ended at NaN after 8 minutes.
 
-   step_amp and step_prereg are that check. Each runs a power-up transient, then a voltage step in
-   series with the broken node and a current step into it, and one minus the sum of the two shares
-   is the closed-loop step T / (1 + T) of the same return ratio that the AC bench reads. With the
-   new trim unit and 5 pF on vreg, loop_prereg at slow again read 21.3 dB at 180 deg with gear,
-   while step_prereg at slow settles to 0.987 (about 38 dB) with 4.3% overshoot. Setting
-   method=trap before the AC analyses gave 28.3 dB and 120.7 deg at slow, but it also moved tt from
-   31.4 to 21.8 dB and from 114.9 to 125.5 deg, and moved pm_amp at tt from 41.4 to 36.9 deg, so
-   the benches keep gear. With 1.26 pF on vreg the gear reading at tt flipped in the same way: at
-   10 Hz the voltage and current injection ratios read -90 and -13.9, so vreg would rise with
-   sense, while the step at tt regulates with a share of 0.987. The sense input now has its own
-   current probe, which did not change this. The AC margins stay not trusted.
-
+   loop_prereg and loop_amp now power up in a transient and read the return ratio there. A voltage
+   step in series with the broken node and a current step into it give the waveforms of the two
+   Middlebrook injections, and the spectrum of each waveform is the Fourier sum of its increments
+   over a 20 us window, taken at 20 points a decade. The edge's own shape cancels in Tv and Ti, and
+   T = (Tv Ti - 1) / (Tv + Ti + 2) as before. On a linear two-pole test loop the method gave the AC
+   analysis's crossing and margin within 0.2% and 0.01 deg (29.03 and 88.13 deg). psrr still runs
+   an AC analysis after optran, and its figures are not trusted until it is read the same way.
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second

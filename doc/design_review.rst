@@ -66,14 +66,15 @@ Findings of the first review
        58.5 deg at tt, 54.3 at slow and 56.3 at fast (``signoff sim ... loop_amp``, each corner),
        with Rz at 2 x 35 um, so slow misses the 55 deg aim. The planted fault cc_half lowers it to
        20.0 deg at tt and is caught. Rz at 2 x 45 um gives 56.0, 56.6 and 57.3 deg (cc_half 20.1
-       deg) but was not kept (see the design notes). The AC readings behind these figures are
-       not yet backed by a transient check (ac_after_optran in the pending list).
+       deg) but was not kept (see the design notes). These were AC readings after the transient
+       operating point, and the transient reading of the margin is DR14's.
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
      - psrr, loop_amp and loop_prereg print their figures only for an operating-point vref
        between 0.55 and 0.65 V. loop_prereg also prints no margin unless its return ratio is
-       positive and above 1 at DC.
+       positive and above 1 at DC, and loop_amp none unless its closed-loop step has settled
+       within 0.1 of 1.
      - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
        the core kick's gate the run detector's wrong sense, and the faults check runs psrr with
        it. In a copy at tt the operating point sat at vref = 0.94 V, outside the window, so
@@ -88,7 +89,9 @@ Findings of the first review
      - psrr at every corner in CI: the pre-regulator gives 41.8 to 45.1 dB and the core with
        amplifier 38.9 to 40.0 dB, 81.8 to 84.0 dB together. An earlier version of the circuit,
        which differed only in how the amplifier's resistor strings were drawn, read 24.8 dB for
-       the pre-regulator at tt, so these AC readings are not yet trusted (see the design notes).
+       the pre-regulator at tt. These are AC analyses after the transient operating point, which
+       take wrong npn13G2 conductances, so they are not trusted until psrr is read in the
+       transient (see the design notes).
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.
@@ -184,12 +187,17 @@ the design runs that the README lists.
        is positive at DC and the margin is read the usual way. Read so, the margin with 5 pF on
        vreg was 41.4 to 46.9 deg. vreg's motion at the crossing adds phase, so C2 is now 1.26 pF.
      - With Cc at 20 um square, the merged circuit read 44.7, 46.6 and 44.4 deg, so Cc is now
-       28 um square. pm_amp in the CI run of eeb3eb6, both blocks extracted: 54.6, 68.4 and
-       66.7 deg at tt, slow and fast. step_amp (``make loop-steps``) was run before the merges
-       with the old amplifier: overshoot 15.8, 14.7 and 13.3%, which a second-order loop shows
-       at 52.4, 53.4 and 55.0 deg, and has not been repeated. The planted Miller fault now
-       halves Cc in the amplifier's layout, and with it loop_amp read 41.6, 43.5 and 37.8 deg
-       (a patched copy). Met, short of the 55 deg aim at tt.
+       28 um square. These readings, the 54.6, 68.4 and 66.7 deg of the CI run of eeb3eb6 and
+       the fault's 41.6, 43.5 and 37.8 deg were AC analyses after the transient operating point,
+       which take wrong npn13G2 conductances (design notes). loop_amp now reads the loop from
+       step responses in the transient: 75.3, 75.5 and 76.5 deg at 1.58, 1.47 and
+       1.65 MHz at tt, slow and fast (``signoff sim ... loop_amp`` on abc7d87, both blocks
+       extracted, circuit of 613b278). step_amp on 613b278 (``make loop-steps``, schematics)
+       overshoots by 2.22, 2.11 and 2.21%, which a second-order loop shows at 68.6, 68.8 and
+       68.6 deg, within 8 deg of the transient reading, where the old AC figure at tt would give
+       about 14%. With the planted Miller fault (Cc at half its area in the amplifier's layout)
+       loop_amp reads 47.8 deg at tt and 50.8 deg at fast (patched copies of abc7d87, slow not
+       run), so pm_amp still fails with it, at tt. Met, above the 55 deg aim at every corner.
    * - DR15
      - moderate
      - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
@@ -267,10 +275,14 @@ the design runs that the README lists.
        path (out to vreg through the output stage, vreg to the mirrors with vg fixed) and a pole in
        the right half-plane. The mirrors and Chold take vg against vreg, so loop_amp reads it
        against vreg, which keeps that path inside the loop.
-     - loop_amp with 1.26 pF on vreg: inner return ratio through ibn 0.0091, 0.0076 and 0.0078
-       at DC and 0.0069, 0.0063 and 0.0073 at the crossing (tt, slow, fast). Return ratio at
-       10 Hz +1.48e5, +1.44e5 and +1.12e5 against vreg, -6636, -5446 and -4542 against ground.
-       Fixed.
+     - loop_amp on abc7d87, read from step responses in the transient with both blocks
+       extracted: inner return ratio through ibn 0.0077, 0.0079 and 0.0077 at DC and
+       0.0007, 0.0006 and 0.0016 at the amplifier's crossing (tt, slow, fast), with the held
+       vref within 0.004 mV of the first power-up. The amplifier loop's closed-loop step settles
+       to 1.000 at every corner. Its DC return ratio lies beyond the 20 us window, so it is no
+       longer printed, nor is the reading against ground. pm_prereg, read the same way
+       (loop_prereg on ead4d19): 68.0, 67.1 and 75.4 deg at 8.0, 7.8 and 6.9 MHz, with a DC return
+       ratio of 73.3, 73.4 and 58.4. Fixed.
    * - DR22
      - serious
      - A second draw stopped 4 of 20 top runs on 'timestep too small', and an en toggle at tt
@@ -322,7 +334,7 @@ the design runs that the README lists.
      - serious
      - loop_amp at fast 110 C, inner loop about 19 through the npn leg.
      - As DR21.
-     - As DR21, with step_amp at every corner (``make loop-steps``). Fixed.
+     - As DR21, with step_amp at every corner (``make loop-steps`` on 613b278, DR14). Fixed.
    * - DR27
      - moderate
      - The logic samples cmp one clock after rst falls, and the synchroniser needs two more.
@@ -364,13 +376,12 @@ the design runs that the README lists.
        runs calibrate again and end within 0.0001% of the first calibration. Slow sample 2
        stopped in the first calibration (DR22). Open for that sample.
 
-The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg, the closed-loop
-step of the return ratio that loop_prereg reads, overshoots by 5.1, 4.2 and 5.8% at tt, slow and fast,
-which a second-order loop shows at 64.5, 65.7 and 63.7 deg, and settles to 0.987, 0.987 and 0.983 of
-the step (a DC return ratio of about 58 to 76). A 1 uA load step droops vreg by 4.6, 4.7 and 5.6 mV,
-with a dip of 6.3, 6.3 and 7.3 mV. loop_prereg gives 71.3 deg at slow and 120.4 deg at fast, and at
-tt its AC analysis after the transient operating point reads both injection ratios negative at 10 Hz
-(-90 and -13.9), which no working regulator shows, and prints no margin. pm_prereg at tt therefore
-has no AC figure until that analysis is mended. These step and loop figures were made before the comparator, the Miller hold
-and the 28 um Cc were merged and have not been repeated. In the CI run of eeb3eb6, loop_prereg
-prints no margin at tt or at slow, and 121.3 deg at fast.
+The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg on 613b278
+(``make loop-steps``, schematics), the closed-loop step of the return ratio that loop_prereg reads,
+overshoots by 2.37, 2.10 and 2.89% at tt, slow and fast, which a second-order loop shows at 68.4,
+68.8 and 67.6 deg, and settles to 0.986, 0.986 and 0.982 of the step (a DC return ratio of 71, 71
+and 55). A 1 uA load step droops vreg by 4.6, 4.7 and 5.6 mV, with a dip of 6.2, 6.2 and 7.1 mV.
+loop_prereg on ead4d19, both blocks extracted, gives 68.0, 67.1 and 75.4 deg, within 8 deg of the
+steps' second-order figures, and the same DC return ratio within 6%. In the CI run of eeb3eb6 its
+AC analysis after the transient operating point had printed no margin at tt and slow, and 121.3 deg
+at fast.

@@ -24,6 +24,7 @@ signoff/braze.toml`), which gave exactly the figures of the run of eeb3eb6, the 
 changed the circuit. In every bench braze_core and braze_amp are extracted from their layouts
 (capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
 not met, and every part of the specification that is not built, are listed in `signoff/pending`.
+The two margins come from later runs of their benches on the same circuit, named in their rows.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -33,8 +34,8 @@ not met, and every part of the specification that is not built, are listed in `s
 | raw offset before trim, same samples | reported | | -1.99 to +5.00 mV | -1.97 to +5.07 mV | top, extracted, mismatch |
 | tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.3 ppm/C | tc, extracted |
 | psrr_10k, DC to 10 kHz | at least 60 dB | 80.1 dB | 77.7 dB | 79.7 dB | psrr, extracted |
-| pm_amp | at least 50 deg | 54.6 deg | 68.4 deg | 66.7 deg | loop_amp, extracted |
-| pm_prereg | at least 50 deg | no figure (pending) | no figure (pending) | 121.3 deg | loop_prereg, extracted |
+| pm_amp | at least 50 deg | 75.3 deg | 75.5 deg | 76.5 deg | loop_amp on abc7d87, extracted |
+| pm_prereg | at least 50 deg | 68.0 deg | 67.1 deg | 75.4 deg | loop_prereg on ead4d19, extracted |
 | startup, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | startup, extracted |
 | startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -8.0 us | startup, extracted |
 | idd, clock stopped | at most 60 uA | 32.5 uA | | | idd, extracted |
@@ -45,11 +46,11 @@ The raw offset is read before the trim acts, in the same mismatch samples. VREF 
 0.577 to 0.625 V over those samples, mostly from the npn13G2 area spread that the trim does not
 reach. A negative start-up time means that VREF had settled, with ready high, before vdda crossed
 3.0 V. The amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as
-their reference, and is positive at DC. The AC figures (psrr and both margins) come from AC
-analyses after a transient operating point, and some of their readings moved with changes that
-should not matter, so they stay listed in `signoff/pending` (ac_after_optran). The closed-loop
-steps of `make loop-steps` are meant to back the two margins, and were last run before the
-comparator, the Miller hold and the 28 um Cc were merged.
+their reference. Both margins are read from step responses in a power-up transient, because
+ngspice's AC analysis after a transient operating point takes wrong npn13G2 conductances (design
+notes, "AC analysis after the transient operating point"). psrr is still such an AC analysis, so
+its figures stay listed in `signoff/pending` (ac_after_optran). The closed-loop steps of
+`make loop-steps` on 613b278 overshoot by 2.1 to 2.9% in both loops at every corner.
 
 Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
 `signoff/braze_amp.toml`, each with a planted layout fault that lvs catches:
