@@ -258,12 +258,15 @@ AC analysis after the transient operating point
    Middlebrook injections, and the spectrum of each waveform is the Fourier sum of its increments
    over a 20 us window, taken at 20 points a decade. The edge's own shape cancels in Tv and Ti, and
    T = (Tv Ti - 1) / (Tv + Ti + 2) as before. On a linear two-pole test loop the method gave the AC
-   analysis's crossing and margin within 0.2% and 0.01 deg (29.03 and 88.13 deg). psrr still runs
-   an AC analysis after optran, and its figures are not trusted until it is read the same way.
+   analysis's crossing and margin within 0.2% and 0.01 deg (29.03 and 88.13 deg). The break at
+   sense itself is sound: the DC return ratio read this way agrees with step_prereg's settled share
+   within 6%, and the second path from vreg through the core and ibn back to the pre-regulator has
+   a return ratio of 0.008 with vg held (loop_amp's inner figure). psrr still runs an AC analysis
+   after optran, and its figures are not trusted until it is read the same way.
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second
-   operating point. Where the held circuit is regenerative it lands elsewhere (the old design went
+   power-up. Where the held circuit is regenerative it lands elsewhere (the old design went
    to vref near 0 V and vreg of 1.73 V), so the bench prints the inner figures only when the held
    vref stays within 1 mV of the first operating point.
    The hold stays on ground: held against vreg, as the amplifier loop is now read, the amplifier's
