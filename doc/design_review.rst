@@ -186,18 +186,19 @@ the design runs that the README lists.
      - loop_amp now reads the injected voltage at vg against vreg (see DR21), so its return ratio
        is positive at DC and the margin is read the usual way. Read so, the margin with 5 pF on
        vreg was 41.4 to 46.9 deg. vreg's motion at the crossing adds phase, so C2 is now 1.26 pF.
-     - With Cc at 20 um square, the merged circuit read 44.7, 46.6 and 44.4 deg, so Cc is now
-       28 um square. These readings, the 54.6, 68.4 and 66.7 deg of the CI run of eeb3eb6 and
-       the fault's 41.6, 43.5 and 37.8 deg were AC analyses after the transient operating point,
-       which take wrong npn13G2 conductances (design notes). loop_amp now reads the loop from
-       step responses in the transient: 75.3, 75.5 and 76.5 deg at 1.58, 1.47 and
-       1.65 MHz at tt, slow and fast (``signoff sim ... loop_amp`` on abc7d87, both blocks
-       extracted, circuit of 613b278). step_amp on 613b278 (``make loop-steps``, schematics)
-       overshoots by 2.22, 2.11 and 2.21%, which a second-order loop shows at 68.6, 68.8 and
-       68.6 deg, within 8 deg of the transient reading, where the old AC figure at tt would give
-       about 14%. With the planted Miller fault (Cc at half its area in the amplifier's layout)
-       loop_amp reads 47.8 deg at tt and 50.8 deg at fast (patched copies of abc7d87, slow not
-       run), so pm_amp still fails with it, at tt. Met, above the 55 deg aim at every corner.
+     - With Cc at 20 um square, the merged circuit read 44.7, 46.6 and 44.4 deg, so Cc is now 28 um
+       square. These readings, the 54.6, 68.4 and 66.7 deg of the CI run of eeb3eb6 and the fault's
+       41.6, 43.5 and 37.8 deg were AC analyses after the transient operating point, which take
+       wrong npn13G2 conductances (design notes). loop_amp now reads the loop from step responses
+       in the transient: 75.3, 75.5 and 76.5 deg at 1.58, 1.47 and 1.65 MHz at tt, slow and fast
+       (``signoff sim ... loop_amp`` on abc7d87, both blocks extracted, circuit of 613b278).
+       step_amp on 613b278 (``make loop-steps``, schematics) overshoots by 2.22, 2.11 and 2.21%,
+       which a second-order loop shows at 68.6, 68.8 and 68.6 deg. loop_amp on the same schematics
+       reads 76.5 deg at tt (``--schematic`` on abc7d87), so the loop is not second-order, but both
+       readings are far from the old AC figure at tt, which would overshoot by about 14%. With the
+       planted Miller fault (Cc at half its area in the amplifier's layout) loop_amp reads 47.8 deg
+       at tt and 50.8 deg at fast (patched copies of abc7d87, slow not run), so pm_amp still fails
+       with it, at tt. Met, above the 55 deg aim at every corner.
    * - DR15
      - moderate
      - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
@@ -382,6 +383,7 @@ overshoots by 2.37, 2.10 and 2.89% at tt, slow and fast, which a second-order lo
 68.8 and 67.6 deg, and settles to 0.986, 0.986 and 0.982 of the step (a DC return ratio of 71, 71
 and 55). A 1 uA load step droops vreg by 4.6, 4.7 and 5.6 mV, with a dip of 6.2, 6.2 and 7.1 mV.
 loop_prereg on ead4d19, both blocks extracted, gives 68.0, 67.1 and 75.4 deg, within 8 deg of the
-steps' second-order figures, and the same DC return ratio within 6%. In the CI run of eeb3eb6 its
-AC analysis after the transient operating point had printed no margin at tt and slow, and 121.3 deg
-at fast.
+steps' second-order figures, and the same DC return ratio within 6%. On the schematics, as the
+steps are run, loop_prereg reads 68.0 deg at tt (``--schematic`` on ead4d19), against 68.4 deg from
+the step. In the CI run of eeb3eb6 its AC analysis after the transient operating point had printed
+no margin at tt and slow, and 121.3 deg at fast.
