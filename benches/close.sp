@@ -45,8 +45,8 @@ xm0 m0 m0_d vddd 0 sg13g2_buf_1
 * The whole reference has a zero-current state, so the operating point is a 60 us power-up taken by
 * optran, as in the loop bench. At reltol=2e-5, with or without KLU, some samples stopped on 'timestep
 * too small' at Q1 of the pre-regulator as a control edge arrived, as a top sample once did.
-* trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .csparam tclose={tclose}
 .csparam level={vddd}
 .csparam lsb=0.3m

@@ -21,8 +21,8 @@ cload vref 0 1p
 * Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
-* trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .tran 20n 62u
 
 .csparam ready_level={vddd/2}

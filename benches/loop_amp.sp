@@ -47,7 +47,7 @@ egfix vgfix 0 vdda_source 0 0
 
 .control
 save v(vref) v(vreg) v(vgcore) v(vgservo) i(vinject) i(vmirror) v(ibnpre) v(ibncore) i(vinner) i(vpre)
-tran 2n 100u 0 2n
+tran 5n 100u 0 5n
 linearize v(vref) v(vreg) v(vgcore) v(vgservo) i(vinject) i(vmirror)
 let dt = time[1] - time[0]
 let count = floor(window / dt)
@@ -157,7 +157,7 @@ if in_window eq 1
     let hold_gain = vg_op_v / vdd
     alter egfix gain = $&hold_gain
     alter rhold resistance = 1
-    tran 2n 140u 0 2n
+    tran 10n 140u 0 10n
     linearize v(vref) v(ibnpre) v(ibncore) i(vinner) i(vpre)
     let dt = time[1] - time[0]
     let count = floor(window / dt)

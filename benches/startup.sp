@@ -8,8 +8,8 @@ Braze start-up: vdda ramp of tramp from all nodes at zero, en tied high, 2 MHz c
 * Steps that grow long while the core starts stop the run on 'timestep too small' at Q1 or Q2, whatever the
 * shunts: at reltol 1e-4 the 100 us ramp at tt stops so, and so does the slow top run with xtrtol=7 or tmax 100n.
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
-* trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .tran 20n {t0+tramp*3.0/vdd+55u}
 
 .control

@@ -46,8 +46,8 @@ def calibrate(folder, header, netlist, vddd):
         ".param t0=1u tramp=1u",
         f".include {ROOT}/benches/power_up.sp",
         ".temp 27",
-        # trapezoidal rule at the logic's edges, as in the top bench
-        ".options method=trap reltol=1e-5 gmin=1e-11 klu",
+        # trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+        ".options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12",
         ".control",
         f"save v(ready) {' '.join(f'v(code{bit})' for bit in range(6))} {' '.join(probes.values())}",
         f"tran 20n {CALIBRATE_UNTIL}",

@@ -10,9 +10,10 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 * At 3e-5 one slow mismatch sample stopped at the close, at Q1 of the pre-regulator's Brokaw pair.
 * At reltol=2e-5 some mismatch samples stop on 'timestep too small' at Q1 or Q2 within 3 ns of a
 * clock edge of the calibration, with Gear or the trapezoidal rule, with or without 1 TOhm shunts on
-* every node, and a change anywhere in the circuit moves which samples stop. At 1e-5 every stopped
-* sample tried finished. Where both methods finish, VREF agrees to 3 uV, and trap is the faster.
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* every node, and a change anywhere in the circuit moves which samples stop. At 1e-5 the trapezoidal
+* rule still stopped 2 of 10 slow samples of a second draw, and with rshunt=1e12 added it finished
+* the one of them tried. Where both methods finish, VREF agrees to 3 uV, and trap is the faster.
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .tran 20n {tstop}
 
 .csparam ready_level={vddd/2}

@@ -5,8 +5,8 @@ Braze power-up with the highest vreg: vdda ramp of tramp from all nodes at zero,
 
 .include power_up.sp
 
-* trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .tran 20n {t0+tramp+40u}
 
 .csparam tlate={t0+tramp+35u} tend={t0+tramp+40u}

@@ -238,14 +238,20 @@ Stops at the logic's edges
    - The trapezoidal rule in place of Gear, at ``reltol=2e-5``. It finished all six samples that
      Gear had stopped, but in the next runs, after the power-on stack and the amplifier's layout
      changed, it stopped CI's slow samples 1, 7 and 10 and slow sample 20010 of the second draw.
+   - ``reltol=1e-5``. CI's slow samples 1 and 7 finished with either method, and sample 20005 of
+     the second draw with Gear and the shunts. With the trapezoidal rule alone the second draw
+     still stopped slow samples 20004 and 20006, and 20004 finished with ``rshunt=1e12`` added,
+     as it did with every rppd drawn as an ideal resistor.
 
    The stop therefore depends on how the steps meet the logic's edges, and any change in the
-   circuit moves it to other samples. At ``reltol=1e-5`` every stopped sample we tried finished,
-   with either method (CI's slow samples 1 and 7 with both, sample 20005 of the second draw with
-   Gear and the shunts). Where both methods finish, VREF agrees to 3 uV, and the trapezoidal rule took about 20%
-   less time, so the transient benches that run the whole macro use ``method=trap reltol=1e-5``.
-   The crossing run of the start-up block (startup_ramp, ss with bcs passives) keeps Gear with
-   ``rshunt=1e12``, which let it finish.
+   circuit moves it to other samples. The last stopped sample shows a singular matrix at the
+   pre-regulator's divider node b and Q1's collector before the npn13G2 NaN, and it finished with
+   ideal resistors in place of the rppd strips, so the kit's rppd model in a Newton step far from
+   the solution is a likely party. Where both methods finish, VREF agrees to 3 uV, and the
+   trapezoidal rule took about 20% less time. The transient benches that run the whole macro use
+   ``method=trap reltol=1e-5 rshunt=1e12``, which took 1.5 to 2 times as long as
+   ``reltol=2e-5`` on a shared machine. The crossing run of the start-up block (startup_ramp, ss with bcs passives)
+   keeps Gear with ``rshunt=1e12``, which let it finish.
 
 Merged resistor strings
    Each series string of rppd strips is now one instance in the schematic, of length

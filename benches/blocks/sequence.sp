@@ -14,8 +14,8 @@ rclock clock_gate clk 1k
 xbraze vdda vddd 0 en clk vref ready code0 code1 code2 code3 code4 code5 braze
 cload vref 0 1p
 
-* trapezoidal rule at the logic's edges, as in the top bench
-.options method=trap reltol=1e-5 gmin=1e-11 klu
+* trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
+.options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
 .tran 20n {tstop}
 
 .csparam ready_level={vddd/2}
