@@ -90,9 +90,8 @@ delayed vddd-good resets the logic and calibration runs again.
 Characteristics
 ---------------
 
-Unless a row names another run, each figure is from the CI run of b1eb071 (the same figures as
-the run of eeb3eb6, the last change to the circuit) with braze_core and braze_amp extracted from
-their layouts.
+Unless a row names another run, each figure is from the CI run of a fresh clone of 374ea4f with
+braze_core and braze_amp extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -119,27 +118,27 @@ their layouts.
      - tc
    * - Supply rejection, DC to 10 kHz
      - lowest over the band
-     - 80.1 dB (tt), 77.7 dB (slow), 79.7 dB (fast)
+     - 80.2 dB (tt), 78.1 dB (slow), 77.1 dB (fast)
      - 60 dB
      - psrr
    * - Supply rejection at 1 MHz
      - 
-     - 44.6 dB (tt), 45.0 dB (slow), 43.7 dB (fast)
+     - 44.8 dB (tt), 45.2 dB (slow), 43.2 dB (fast)
      - 40 dB (stretch)
      - psrr
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - 0.005 to 0.131 (9 of 10; sample 7 stopped) mV (slow), 0.024 to 0.133 mV (fast)
+     - 0.006 to 0.098 mV (slow), 0.019 to 0.184 mV (fast)
      - 1 mV
      - top with mismatch
    * - Raw amplifier offset before trim
      - same samples
-     - -1.99 to +5.00 mV (slow), -1.97 to +5.07 mV (fast)
+     - -3.45 to +0.77 mV (slow), -3.47 to +0.82 mV (fast)
      - reported
      - top with mismatch
    * - Start-up, from vdda crossing 3.0 V to VREF within 0.5% with ready high
      - 1 us and 100 us ramps
-     - 30.8 / 18.8 us (tt), 31.2 / 18.2 us (slow), 29.9 / -8.0 us (fast)
+     - 30.8 / 18.8 us (tt), 31.2 / 18.2 us (slow), 29.9 / -7.9 us (fast)
      - 40 us
      - startup
    * - Supply current, clock stopped
@@ -149,14 +148,14 @@ their layouts.
      - idd, tt
    * - Phase margin, amplifier loop
      - return ratio read against vreg
-     - 75.3 deg (tt), 75.5 deg (slow), 76.5 deg (fast)
+     - 75.3 deg (tt), 75.6 deg (slow), 76.1 deg (fast)
      - 50 deg
-     - loop_amp on abc7d87
+     - loop_amp
    * - Phase margin, pre-regulator loop
      - 
      - 68.0 deg (tt), 67.1 deg (slow), 75.4 deg (fast)
      - 50 deg
-     - loop_prereg on ead4d19
+     - loop_prereg
    * - Trim LSB and range at the amplifier input
      - 27 C
      - 0.255 mV, +-7.8 to +-8.0 mV over the corners
@@ -186,7 +185,8 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this moves VREF by about 11 mV (one sigma) and tilts its TC, and the offset trim does not
-  reach it. Over the top bench's mismatch samples VREF spans 0.577 to 0.625 V. The model's
+  reach it. Over the top bench's mismatch samples in CI VREF spans 0.577 to 0.610 V, and a
+  second draw (``make top-second-seed``, schematics) reaches 0.660 V at fast. The model's
   yield run is not built yet.
 - The supply rejection comes from an AC analysis after a transient operating point, which takes
   wrong npn13G2 conductances in ngspice, so its figures are not trusted yet. Both margins are

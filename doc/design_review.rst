@@ -177,12 +177,13 @@ the design runs that the README lists.
        down shifter's own trip on out decided, and one sign had to slew out by 0.85 V.
      - braze_cmp, an auto-zeroed comparator on the first-stage output ldb, decides each trial.
        The second stage is parted from ldb while cal is high, so out no longer moves.
-     - offset_trimmed in the CI run of eeb3eb6, core and amplifier extracted: 0.005 to
-       0.131 mV at slow and 0.024 to 0.133 mV at fast, against raw offsets of -1.99 to
-       +5.07 mV. Slow sample 7 stopped on 'timestep too small' at Q2 of the core at 17.7 us
-       and has no figure (DR22). Before the merges, with the schematics, the same row gave at
-       most 0.278 and 0.217 mV, and slow sample 5 (raw -2.07 mV), which had ended at code -16
-       and 2.54 mV, ended at code -8 and 0.13 mV. Open for the stopped sample.
+     - offset_trimmed in the CI run of 374ea4f, core and amplifier extracted: 0.006 to
+       0.098 mV at slow and 0.019 to 0.184 mV at fast, all 20 samples, against raw offsets of
+       -3.45 to +0.82 mV. The second draw (``make top-second-seed`` on 374ea4f, schematics)
+       gave 0.001 to 0.172 mV at slow in the 9 samples that finished and 0.003 to 0.150 mV at
+       fast, against raw offsets of -2.02 to +3.46 mV. Before the merges, with the schematics,
+       the same row gave at most 0.278 and 0.217 mV, and slow sample 5 (raw -2.07 mV), which
+       had ended at code -16 and 2.54 mV, ended at code -8 and 0.13 mV. Fixed.
    * - DR14
      - serious
      - pm_amp at fast 110 C is 44.6 deg, so the planted Miller fault cannot count.
@@ -201,7 +202,10 @@ the design runs that the README lists.
        readings are far from the old AC figure at tt, which would overshoot by about 14%. With the
        planted Miller fault (Cc at half its area in the amplifier's layout) loop_amp reads 47.8 deg
        at tt and 50.8 deg at fast (patched copies of abc7d87, slow not run), so pm_amp still fails
-       with it, at tt. Met, above the 55 deg aim at every corner.
+       with it, at tt. loop_amp now samples its steps at 5 ns (2 ns before) to save run time: the
+       CI run of 374ea4f reads 75.3, 75.6 and 76.1 deg, and the fault read 48.8 deg at tt in a
+       patched copy of 374ea4f, which the faults check of that CI run counted as caught. Met, above
+       the 55 deg aim at every corner.
    * - DR15
      - moderate
      - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
@@ -291,10 +295,13 @@ the design runs that the README lists.
        first 5 us of power-up, about 6,800 in the calibration, where each clock edge costs
        about 80 steps, and 1,930 after ready. Strings are single instances, and the top bench
        saves 11 vectors.
-     - The CI run of b1eb071 on a fresh clone, with both blocks extracted, took 1,580 s and
-       142 CPU-minutes (2.4 CPU-hours) on 8 cores, with design runs sharing the machine for part
-       of it, and its spec check 1,310 s. The top run at tt was not timed alone after the blocks
-       were extracted (78 s before). Open until both are timed on a quiet machine.
+     - The CI run of 374ea4f on a fresh clone, with both blocks extracted, took 1,978 s and
+       177 CPU-minutes (2.95 CPU-hours) on 8 cores, with design runs sharing the machine, and its
+       spec check 1,636 s. The loop benches now read step responses in a transient (about 5
+       and 7 minutes a corner in that run for loop_amp and loop_prereg), and the whole-macro transients run at ``reltol=1e-5`` for DR22. A top run at tt
+       alone took 181 s of CPU time (``signoff sim signoff/braze.toml top --corner tt --samples
+       0``, two other simulations on the machine), against 78 s before, so the 1.5-minute budget
+       is missed (top_run_time in the pending list). Open.
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
@@ -316,16 +323,18 @@ the design runs that the README lists.
      - serious
      - A second draw stopped 4 of 20 top runs on 'timestep too small', and an en toggle at tt
        stopped at 6.9 us.
-     - Candidates tried: the inner nodes of the power-on pull-up stack of braze_startup, which
-       swung to -8 V at fast (one long device in its place kept ok low at slow, so the stack is
-       back), and the thermal node of each npn13G2, which has no path with ``selft=0`` (with
-       self-heating on, the stops moved from Q1 of the pre-regulator to Q2 of the core). The
-       power-up decks keep KLU at ``reltol=2e-5``.
-     - ``make top-second-seed`` on the circuit before the comparator and the Miller hold were
-       merged: all 20 runs finished, and slow sample 20003 missed offset_trimmed (1.14 mV, raw
-       2.27 mV). It has not been repeated on the present circuit. On the present circuit CI's top
-       run stops slow sample 7, ``make sequences`` slow sample 2 and ``make close`` 6 of 30 runs,
-       each at a control edge. Open (dr22_solver_stops in the pending list).
+     - No node without a path was found (design notes, "Stops at the logic's edges"): shunts on
+       every node of one block at a time did not help, and the stops moved between samples with
+       every change of the circuit or the integration method. Each stop falls within 3 ns of a
+       clock edge of the calibration. The transient benches that run the whole macro use the
+       trapezoidal rule at ``reltol=1e-5`` with ``rshunt=1e12`` (1 pA/V on every node), with the
+       reason beside the option in the top bench.
+     - The CI run of 374ea4f: all 20 mismatch samples of top and every other transient
+       finished. ``make top-second-seed`` on 374ea4f: 19 of 20 finished, and slow sample 20006
+       stopped at 20.2 us at Q1 of the pre-regulator, so it counts as a miss. Before the change
+       the same draw stopped 5 of its 10 slow samples with Gear. ``make close`` and ``make
+       sequences`` were last run before the change (6 of 30 runs, and 1 of 9 in each of three
+       sequences, stopped) and were not repeated. Open (dr22_solver_stops in the pending list).
    * - DR23
      - moderate
      - No block's bench had been run at the crossings of the specification's ranges.
@@ -336,7 +345,14 @@ the design runs that the README lists.
        with a trim drift of 4.2 to 5.1% (budget 10%). core_tc first found no operating point at
        ss with bcs passives, which a loop gain of 3e3 mended (design notes). startup_ramp stops
        on 'timestep too small' at Q1a of the core at 9.4 us at ss with bcs passives, and the
-       comparator bench finds no operating point at ff with wcs passives. Open for those two.
+       comparator bench finds no operating point at ff with wcs passives. startup_ramp now runs
+       with ``rshunt=1e12`` and finished at ss with bcs passives on 8d75ad6 (``signoff sim
+       design/braze_design.toml startup_ramp --corner ss_bcs``): ok at 5.3 us, VREF 0.604 V.
+       For the comparator at ff with wcs passives, ``rshunt=1e12``, dropping the nodesets and
+       KLU each still found no operating point. A transient operating point (optran) before the
+       op found one (balance -0.11 mV), but 4 of the 8 trials were then decided with the wrong
+       sign, every decision reading the same sign. That change is not kept. Open for the
+       comparator.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.

@@ -19,50 +19,54 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of b1eb071 (`signoff run
-signoff/braze.toml`), which gave exactly the figures of the run of eeb3eb6, the last commit that
-changed the circuit. In every bench braze_core and braze_amp are extracted from their layouts
+The figures below are from the CI run of a fresh clone of 374ea4f (`signoff run
+signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
 (capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
 not met, and every part of the specification that is not built, are listed in `signoff/pending`.
-The two margins come from later runs of their benches on the same circuit, named in their rows.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5990 V | | | top, core and amplifier extracted |
 | vref_corners | 0.582 to 0.618 V | 0.5990 V | 0.6014 V | 0.5966 V | top, extracted |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.005 to 0.131 (9 of 10; sample 7 stopped) mV | 0.024 to 0.133 mV | top, extracted, mismatch |
-| raw offset before trim, same samples | reported | | -1.99 to +5.00 mV | -1.97 to +5.07 mV | top, extracted, mismatch |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.006 to 0.098 mV | 0.019 to 0.184 mV | top, extracted, mismatch |
+| raw offset before trim, same samples | reported | | -3.45 to +0.77 mV | -3.47 to +0.82 mV | top, extracted, mismatch |
 | tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.3 ppm/C | tc, extracted |
-| psrr_10k, DC to 10 kHz | at least 60 dB | 80.1 dB | 77.7 dB | 79.7 dB | psrr, extracted |
-| pm_amp | at least 50 deg | 75.3 deg | 75.5 deg | 76.5 deg | loop_amp on abc7d87, extracted |
-| pm_prereg | at least 50 deg | 68.0 deg | 67.1 deg | 75.4 deg | loop_prereg on ead4d19, extracted |
+| psrr_10k, DC to 10 kHz | at least 60 dB | 80.2 dB | 78.1 dB | 77.1 dB | psrr, extracted |
+| pm_amp | at least 50 deg | 75.3 deg | 75.6 deg | 76.1 deg | loop_amp, extracted |
+| pm_prereg | at least 50 deg | 68.0 deg | 67.1 deg | 75.4 deg | loop_prereg, extracted |
 | startup, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | startup, extracted |
-| startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -8.0 us | startup, extracted |
+| startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -7.9 us | startup, extracted |
 | idd, clock stopped | at most 60 uA | 32.5 uA | | | idd, extracted |
-| psrr_1m (stretch) | at least 40 dB | 44.6 dB | 45.0 dB | 43.7 dB | psrr, extracted |
+| psrr_1m (stretch) | at least 40 dB | 44.8 dB | 45.2 dB | 43.2 dB | psrr, extracted |
 | tc_typ (stretch) | at most 30 ppm/C | 11.0 ppm/C | | | tc, extracted |
+| psrr_vref_op (own row), VREF where psrr takes its AC analysis | 0.55 to 0.65 V | 0.5990 V | 0.6014 V | 0.5966 V | psrr, extracted |
 
 The raw offset is read before the trim acts, in the same mismatch samples. VREF itself spans
-0.577 to 0.625 V over those samples, mostly from the npn13G2 area spread that the trim does not
-reach. A negative start-up time means that VREF had settled, with ready high, before vdda crossed
-3.0 V. The amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as
-their reference. Both margins are read from step responses in a power-up transient, because
-ngspice's AC analysis after a transient operating point takes wrong npn13G2 conductances (design
-notes, "AC analysis after the transient operating point"). psrr is still such an AC analysis, so
-its figures stay listed in `signoff/pending` (ac_after_optran). The closed-loop steps of
-`make loop-steps` on 613b278 overshoot by 2.1 to 2.9% in both loops at every corner.
+0.577 to 0.610 V over those samples, mostly from the npn13G2 area spread that the trim does not
+reach (a second draw, `make top-second-seed` on schematics, reaches 0.660 V at fast). A negative
+start-up time means that VREF had settled, with ready high, before vdda crossed 3.0 V. The
+amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as their
+reference. Both margins are read from step responses in a power-up transient, because ngspice's AC
+analysis after a transient operating point takes wrong npn13G2 conductances (design notes, "AC
+analysis after the transient operating point"). psrr is still such an AC analysis, so its figures
+stay listed in `signoff/pending` (ac_after_optran). The closed-loop steps of `make loop-steps` on
+613b278 overshoot by 2.1 to 2.9% in both loops at every corner.
 
 Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
-`signoff/braze_amp.toml`, each with a planted layout fault that lvs catches:
+`signoff/braze_amp.toml` (SIGNOFF PASS in the same CI run), each with a planted layout fault that
+lvs catches:
 
 | Block | Area | Budget | Own row |
 |---|---|---|---|
-| braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 at tt, slow and fast V |
-| braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 at tt, slow and fast mV |
+| braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 V at tt, slow and fast |
+| braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 mV at tt, slow and fast |
 
-A top run at tt took 78 s on its own before the blocks were extracted, and has not been timed alone
-since. The CI run of the fresh clone of b1eb071 took 1,580 s on 8 cores with 142 minutes of CPU
-time (`.ci/run` prints both), while design runs shared the machine for part of it.
+The CI run of the fresh clone of 374ea4f took 1,978 s on 8 cores with 177 minutes of CPU time
+(`.ci/run` prints both), while design runs (`make top-second-seed`, `make tc-skew`) shared the
+machine. A top run at tt alone (`signoff sim signoff/braze.toml top --corner tt --samples 0`
+on 374ea4f) took 181 s of CPU time, twice the 1.5-minute budget (listed in `signoff/pending`). It
+took 78 s before the blocks were extracted and the whole-macro transients moved to
+`reltol=1e-5` with 1 TOhm shunts, which the solver stops of DR22 needed.
 
 ## Getting started
 
@@ -107,6 +111,7 @@ Design runs that are kept out of CI are make targets, and their last results are
 | `make sequences` | vddd held off through the vdda ramp, vddd 20 us late, a 10 us vddd dropout and a 10 us en low, at tt, slow and fast with 3 samples |
 | `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
 | `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples |
+| `make tc-skew` | tc with 5 mV of either sign in series with the amplifier's input, so the held code is large, at tt, slow and fast |
 | `make logic-bench` | self-checking Icarus bench of the calibration logic |
 
 Each goes through `signoff sim` on `design/braze_design.toml`, which repeats the specification's
