@@ -223,8 +223,12 @@ the design runs that the README lists.
        the loop, less a third of a PTAT copy.
      - trim_step at tt, slow and fast: drift 4.75, 5.17 and 4.29%, LSB 0.255, 0.252 and
        0.259 mV at 27 C, range +-7.8 to +-8.0 mV against raw offsets of -4.9 to +4.6 mV, half
-       step 0.50 LSB. A 10 mV step on the follower's input settles without overshoot. The tc
-       bench with a skewed input pair is not built. Fixed, that run open.
+       step 0.50 LSB. A 10 mV step on the follower's input settles without overshoot.
+       ``make tc-skew`` on 374ea4f (schematics) puts 5 mV in series with the amplifier's
+       positive input, so the logic finds code -19 (+5 mV) or +20 (-5 mV) at 27 C and holds it:
+       tc_box is 27.0, 46.3 and 16.4 ppm/C (+5 mV) and 6.9, 11.0 and 16.7 ppm/C (-5 mV) at tt,
+       slow and fast, against 11.0, 27.6 and 6.3 ppm/C without the skew in CI, all within the
+       specification's 80 ppm/C. Fixed.
    * - DR17
      - serious
      - Every corner: closing the hold switch dumped out's rail voltage on vg, and VREF swung from
