@@ -158,19 +158,19 @@ braze_core and braze_amp extracted from their layouts.
      - loop_prereg
    * - Trim LSB and range at the amplifier input
      - 27 C
-     - 0.255 mV, +-7.8 to +-8.0 mV over the corners
+     - 0.255 mV (tt), 0.253 mV (slow), 0.260 mV (fast), +-7.8 to +-8.1 mV over the corners
      - 
-     - ``make trim-step`` before the merge of the comparator, schematic
+     - ``make trim-step`` on 54da451, schematic
    * - Trim LSB drift
      - 0 to 110 C
-     - 4.3 to 5.2% over the corners
+     - 4.7% (tt), 5.1% (slow), 4.2% (fast)
      - 10% (budget)
-     - ``make trim-step`` before the merge of the comparator, schematic
+     - ``make trim-step`` on 54da451, schematic
    * - Close of the calibration
      - 10 mismatch samples a corner
-     - VREF within 8.7 to 14.0 mV of final, core current above 0.90 of final, VREF within 0.5% 0.95 to 1.11 us after the close begins
+     - VREF within 8.6 to 13.8 mV of final, core current above 0.90 of final, VREF within 0.5% 0.96 to 1.08 us after the close begins
      - 30 mV, 0.5, 5 us (budgets)
-     - ``make close`` on ef61745, schematic; 6 of 30 runs stopped (pending list)
+     - ``make close`` on 54da451, schematic; 21 of 30 runs finished, 9 stopped on 'timestep too small' (pending list)
 
 .. figure:: img/vref_temperature.png
 

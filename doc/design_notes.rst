@@ -55,8 +55,10 @@ Pre-regulator setpoint taken from ibn
    with temperature, from 2.25 to 2.88 V with four npn. That misses the vreg window and leaves the
    pass device out of saturation at slow. vreg is now regulated against a Brokaw pair of the
    pre-regulator's own (Q1 and eight Q2 units) on a 2.19:1 divider of vreg, and ibn only ends in a
-   diode that the start-up block reads. The inner return ratio that loop_amp prints is now about
-   1e-13 at every corner.
+   diode that the start-up block reads. loop_amp then printed an inner return ratio of about 1e-13,
+   an AC reading after the transient operating point. Read from step responses in the transient,
+   it is 0.0076 to 0.0079 at DC and 0.0010 to 0.0015 at the amplifier loop's crossing (loop_amp
+   in the CI run of 374ea4f at tt, slow and fast), well under the 0.3 that the loop needs.
 
 Pair tail mirrored from ibn
    The first Brokaw version took the error pair's tail from ibn, and the pair's offset brought the
@@ -252,6 +254,13 @@ Stops at the logic's edges
    ``method=trap reltol=1e-5 rshunt=1e12``, which took 1.5 to 2 times as long as
    ``reltol=2e-5`` on a shared machine. The crossing run of the start-up block (startup_ramp, ss with bcs passives)
    keeps Gear with ``rshunt=1e12``, which let it finish.
+
+   The close bench (``make close`` on 54da451) still stopped 9 of 30 runs, 6 of them within 5 ns
+   of cal rising, as braze_cmp powers up. While cal is low its header MH is off and the nodes vc,
+   a, b, c and the release chain have no path to either rail. In copies of three stopped runs,
+   seven 0.5/0.45 um NMOS gated by calb, pulling vc, a, b, c, r2, rz and rzd to vss, let two of
+   them finish. That change is not in the schematic yet, because it adds leakage on the sampling
+   node a and needs the comparator bench again.
 
 Merged resistor strings
    Each series string of rppd strips is now one instance in the schematic, of length

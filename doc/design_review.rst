@@ -240,7 +240,12 @@ the design runs that the README lists.
        core current above 0.915, 0.934 and 0.908 of its final value, VREF is within 0.5% 0.95 to
        1.11 us after the close begins, and kick_on stays under 1.1e-7 of vhv. 6 of the 30 runs
        (tt sample 3 and 5 slow samples) stopped on 'timestep too small' at Q2 of the core at a
-       control edge before the close, so they have no figure. Open until every sample finishes.
+       control edge before the close, so they have no figure. Repeated on 54da451 (trapezoidal
+       rule, ``reltol=1e-5``, 1 TOhm shunts): 10.2 to 11.1 mV at tt, 8.6 to 9.3 mV at slow and
+       12.1 to 13.8 mV at fast, the core current above 0.912, 0.934 and 0.908 of final, VREF within
+       0.5% 0.96 to 1.08 us after the close begins, kick_on under 1.2e-7 of vhv, all within the
+       budgets, but 9 runs (2 at tt, 7 at slow) stopped, 6 of them within 5 ns of cal rising at
+       5 us, as braze_cmp powers up. Open until every sample finishes (DR22).
    * - DR18
      - serious
      - vddd rising after vdda, or a vddd dropout after ready, left the logic unreset.
@@ -251,7 +256,9 @@ the design runs that the README lists.
        calibrates again in 8 of 9 runs, with VREF within 0.0001% of the first calibration. Slow
        sample 2 stopped on 'timestep too small' at the pre-regulator's Q1 in each sequence
        (at 30.7 us late, at 20.2 us in the first calibration otherwise), so it has no figure
-       (DR22). Open for that sample.
+       (DR22). Repeated on 54da451 (trapezoidal rule, ``reltol=1e-5``, 1 TOhm shunts): the late
+       and dropout sequences end calibrated in all 9 runs, the dropout within 0.00002% of the
+       first calibration. Fixed.
    * - DR19
      - moderate
      - Fast 3.6 V: no device voltage had been measured, and the start-up, the en_h shifter and
@@ -355,8 +362,11 @@ the design runs that the README lists.
        For the comparator at ff with wcs passives, ``rshunt=1e12``, dropping the nodesets and
        KLU each still found no operating point. A transient operating point (optran) before the
        op found one (balance -0.11 mV), but 4 of the 8 trials were then decided with the wrong
-       sign, every decision reading the same sign. That change is not kept. Open for the
-       comparator.
+       sign, every decision reading the same sign. That change is not kept. ``make crossings``
+       on 54da451: every bench gives its figures at every crossing (VREF of the core 0.594 to
+       0.605 V, start-up ok at 3.5 to 6.4 us, trim drift 4.2 to 5.1%, the comparator deciding in
+       at most 262 ns with no wrong sign at slow, fast at 3.0 V and ss with bcs passives) except
+       the comparator at ff with wcs passives. Open for the comparator.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -401,8 +411,8 @@ the design runs that the README lists.
        pull-up from vreg) drives a force input of every up shifter: en_h high and every other
        output low.
      - sequence_absent in ``make sequences`` on eeb3eb6: VREF ends uncalibrated at 0.585 to
-       0.631 V over the 9 runs, within its untrimmed spread, with en_h high and hold_h low.
-       Fixed.
+       0.631 V over the 9 runs, within its untrimmed spread, with en_h high and hold_h low. On
+       54da451: 0.582 to 0.610 V over the 9 runs. Fixed.
    * - DR29
      - moderate
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
@@ -423,7 +433,9 @@ the design runs that the README lists.
      - The logic's reset includes !en, so each rise of en starts the sequence again.
      - sequence_en in ``make sequences`` on eeb3eb6: with en low for 10 us at 60 us, 8 of 9
        runs calibrate again and end within 0.0001% of the first calibration. Slow sample 2
-       stopped in the first calibration (DR22). Open for that sample.
+       stopped in the first calibration (DR22). On 54da451: 8 of 9 runs calibrate again and end
+       within 0.00002% of the first calibration, and slow sample 1 stopped at 75.7 us, in the
+       second calibration, at Q1 of the pre-regulator. Open for that sample (DR22).
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg on 613b278
 (``make loop-steps``, schematics), the closed-loop step of the return ratio that loop_prereg reads,
