@@ -90,8 +90,9 @@ delayed vddd-good resets the logic and calibration runs again.
 Characteristics
 ---------------
 
-Unless a row names another run, each figure is from the CI run of a fresh clone of 374ea4f with
-braze_core and braze_amp extracted from their layouts.
+Unless a row names another run, each figure is from the CI run of a fresh clone of 435e862 (the
+same figures as the CI run of 374ea4f, the last change to a circuit or bench) with braze_core and
+braze_amp extracted from their layouts.
 
 .. list-table::
    :header-rows: 1

@@ -252,8 +252,8 @@ Stops at the logic's edges
    the solution is a likely party. Where both methods finish, VREF agrees to 3 uV, and the
    trapezoidal rule took about 20% less time. The transient benches that run the whole macro use
    ``method=trap reltol=1e-5 rshunt=1e12``, which took 1.5 to 2 times as long as
-   ``reltol=2e-5`` on a shared machine. The crossing run of the start-up block (startup_ramp, ss with bcs passives)
-   keeps Gear with ``rshunt=1e12``, which let it finish.
+   ``reltol=2e-5`` on a shared machine. The crossing run of the start-up block (startup_ramp, ss
+   with bcs passives) keeps Gear with ``rshunt=1e12``, which let it finish.
 
    The close bench (``make close`` on 54da451) still stopped 9 of 30 runs, 6 of them within 5 ns
    of cal rising, as braze_cmp powers up. While cal is low its header MH is off and the nodes vc,

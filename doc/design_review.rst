@@ -306,9 +306,9 @@ the design runs that the README lists.
        first 5 us of power-up, about 6,800 in the calibration, where each clock edge costs
        about 80 steps, and 1,930 after ready. Strings are single instances, and the top bench
        saves 11 vectors.
-     - The CI run of 374ea4f on a fresh clone, with both blocks extracted, took 1,978 s and
-       177 CPU-minutes (2.95 CPU-hours) on 8 cores, with design runs sharing the machine, and its
-       spec check 1,636 s. The loop benches now read step responses in a transient (about 5
+     - The CI run of 435e862 on a fresh clone, with both blocks extracted, took 1,413 s and
+       155 CPU-minutes (2.6 CPU-hours) on 8 cores on an otherwise idle machine, and its spec
+       check 1,121 s (the run of 374ea4f, with design runs sharing the machine, 1,978 s). The loop benches now read step responses in a transient (about 5
        and 7 minutes a corner in that run for loop_amp and loop_prereg), and the whole-macro transients run at ``reltol=1e-5`` for DR22. A top run at tt
        alone took 181 s of CPU time (``signoff sim signoff/braze.toml top --corner tt --samples
        0``, two other simulations on the machine), against 78 s before, so the 1.5-minute budget

@@ -19,8 +19,9 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of 374ea4f (`signoff run
-signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
+The figures below are from the CI run of a fresh clone of 435e862 (`signoff run
+signoff/braze.toml`), which gave exactly the figures of the earlier CI run of 374ea4f, the last
+commit that changed a circuit or bench. In every bench braze_core and braze_amp are extracted from their layouts
 (capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
 not met, and every part of the specification that is not built, are listed in `signoff/pending`.
 
@@ -61,9 +62,9 @@ lvs catches:
 | braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 V at tt, slow and fast |
 | braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 mV at tt, slow and fast |
 
-The CI run of the fresh clone of 374ea4f took 1,978 s on 8 cores with 177 minutes of CPU time
-(`.ci/run` prints both), while design runs (`make top-second-seed`, `make tc-skew`) shared the
-machine. A top run at tt alone (`signoff sim signoff/braze.toml top --corner tt --samples 0`
+The CI run of the fresh clone of 435e862 took 1,413 s on 8 cores with 155 minutes of CPU time
+(2.6 CPU-hours; `.ci/run` prints both) on an otherwise idle machine, and the top run at tt within
+it took 168 s. A top run at tt alone (`signoff sim signoff/braze.toml top --corner tt --samples 0`
 on 374ea4f) took 181 s of CPU time, twice the 1.5-minute budget (listed in `signoff/pending`). It
 took 78 s before the blocks were extracted and the whole-macro transients moved to
 `reltol=1e-5` with 1 TOhm shunts, which the solver stops of DR22 needed.
