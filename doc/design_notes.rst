@@ -262,6 +262,21 @@ Stops at the logic's edges
    them finish. That change is not in the schematic yet, because it adds leakage on the sampling
    node a and needs the comparator bench again.
 
+Start-up fault read as an error
+   The psrr deck wrote nothing when the operating point's VREF lay outside 0.55 to 0.65 V, so a
+   false operating point could not read a high rejection. The planted start-up fault (the core
+   kick on the run detector's wrong sense) put VREF at 0.94 V, and psrr_10k then had no value, an
+   error that the faults check does not count as a catch. The deck now writes the rejection at
+   whatever point the power-up reached, and the project's own row psrr_vref_op holds that point's
+   VREF in the window. With the fault psrr_10k reads -0.1 dB at tt and the fault is caught.
+
+Comparator bench at ff with wcs passives
+   The comparator bench finds no operating point at ff MOS with wcs passives: the first Newton
+   step meets a singular matrix at the base nodes of Q1, and gmin stepping, source stepping and
+   the transient operating point all fail. rshunt=1e12, dropping the nodesets and KLU did not
+   help. With an optran ahead of the op the point is found, but every trial then reads the same
+   sign, so that change is not kept. It stays open in the pending list.
+
 Merged resistor strings
    Each series string of rppd strips is now one instance in the schematic, of length
    N x l + (N - 1) x 0.2757 um, which keeps the resistance within 0.5 ppm because each strip end

@@ -151,9 +151,10 @@ Cases of the second review
        vref drifts about 20% and a 3-sigma code moves VREF by about 3 mV over temperature.
      - The unit current is vref over an rppd strip through an NMOS follower whose bias comes from
        the core's mirror gate, so it runs once the core does, less a third of a PTAT copy.
-     - trim_step at tt, slow and fast: 4.3 to 5.2% drift over 0 to 110 C. The follower settles
-       in a power-up at fast (vreg_peak, r within 2.3 mV of vref). The tc bench with a skewed
-       input pair is not built. Open for that run.
+     - trim_step at tt, slow and fast: 4.3 to 5.2% drift over 0 to 110 C (4.2 to 5.1% in
+       ``make trim-step`` on 54da451). The follower settles in a power-up at fast (vreg_peak, r
+       within 2.3 mV of vref). ``make tc-skew`` on 374ea4f holds codes of -19 and +20 over 0 to
+       110 C with tc_box of 6.9 to 46.3 ppm/C (DR16). Fixed.
 
 Findings of the review of the first circuit
 -------------------------------------------
@@ -308,11 +309,13 @@ the design runs that the README lists.
        saves 11 vectors.
      - The CI run of 435e862 on a fresh clone, with both blocks extracted, took 1,413 s and
        155 CPU-minutes (2.6 CPU-hours) on 8 cores on an otherwise idle machine, and its spec
-       check 1,121 s (the run of 374ea4f, with design runs sharing the machine, 1,978 s). The loop benches now read step responses in a transient (about 5
-       and 7 minutes a corner in that run for loop_amp and loop_prereg), and the whole-macro transients run at ``reltol=1e-5`` for DR22. A top run at tt
-       alone took 181 s of CPU time (``signoff sim signoff/braze.toml top --corner tt --samples
-       0``, two other simulations on the machine), against 78 s before, so the 1.5-minute budget
-       is missed (top_run_time in the pending list). Open.
+       check 1,121 s (the run of 374ea4f, with design runs sharing the machine, 1,978 s). The
+       loop benches now read step responses in a transient (about 5 and 7 minutes a corner in the
+       run of 374ea4f for loop_amp and loop_prereg), and the whole-macro transients run at
+       ``reltol=1e-5`` for DR22. A top run at tt alone took 181 s of CPU time (``signoff sim
+       signoff/braze.toml top --corner tt --samples 0`` on 374ea4f, two other simulations on the
+       machine), against 78 s before, and 168 s within the CI run of 435e862, so the 1.5-minute
+       budget is missed (top_run_time in the pending list). Open.
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
@@ -343,9 +346,10 @@ the design runs that the README lists.
      - The CI run of 374ea4f: all 20 mismatch samples of top and every other transient
        finished. ``make top-second-seed`` on 374ea4f: 19 of 20 finished, and slow sample 20006
        stopped at 20.2 us at Q1 of the pre-regulator, so it counts as a miss. Before the change
-       the same draw stopped 5 of its 10 slow samples with Gear. ``make close`` and ``make
-       sequences`` were last run before the change (6 of 30 runs, and 1 of 9 in each of three
-       sequences, stopped) and were not repeated. Open (dr22_solver_stops in the pending list).
+       the same draw stopped 5 of its 10 slow samples with Gear. On 54da451 ``make sequences``
+       finished 35 of 36 runs (sequence_en slow sample 1 stopped at 75.7 us) and ``make close``
+       21 of 30 (6 of the 9 stops within 5 ns of cal rising, DR17). Open (dr22_solver_stops in
+       the pending list).
    * - DR23
      - moderate
      - No block's bench had been run at the crossings of the specification's ranges.

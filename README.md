@@ -21,9 +21,10 @@ estimated wire loads.
 
 The figures below are from the CI run of a fresh clone of 435e862 (`signoff run
 signoff/braze.toml`), which gave exactly the figures of the earlier CI run of 374ea4f, the last
-commit that changed a circuit or bench. In every bench braze_core and braze_amp are extracted from their layouts
-(capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
-not met, and every part of the specification that is not built, are listed in `signoff/pending`.
+commit that changed a circuit or bench. In every bench braze_core and braze_amp are extracted
+from their layouts (capacitance only), and the other blocks are schematics with estimated wire
+loads. Rows that are not met, and every part of the specification that is not built, are listed
+in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
