@@ -298,8 +298,11 @@ the design runs that the README lists.
        ready at 32.7 us. Of ``make sequences`` only sequence_late was rerun, at slow with 2 samples
        on d566d61. Sample 1 has ready high at the end (ready at 50.7 us), and sample 2 stopped on
        'timestep too small' at the core's Q2 at 44.7 us (DR22), as slow sample 2 stopped on eeb3eb6
-       at the pre-regulator's Q1. Fixed for the power-on stack. The other three cases are kept with
-       the reasons above.
+       at the pre-regulator's Q1. Repeated on fef6a60 with the trapezoidal rule, ``reltol=1e-5``
+       and 1 TOhm shunts: the same devices pass 3.0 V (M6 3.60 V for 1.43 us, MDS 3.38 V for
+       8.4 ns, ML2 3.03 V for 0.2 ns), braze_startup stays at 2.92 V, every npn13G2 under 1.46 V,
+       and the 100 us ramp at 2.86 V. Fixed for the power-on stack. The other three cases are kept
+       with the reasons above.
    * - DR20
      - moderate
      - CI took 26 to 38 minutes on 8 cores and a top run 2.6 minutes.
@@ -424,7 +427,9 @@ the design runs that the README lists.
        clamp was needed.
      - vreg_peak (``make vreg-peak``) with 1.26 pF on vreg: largest vreg 2.75 V (1 us ramp) and
        2.48 V (100 us ramp) at fast, 2.61 V and 2.45 V at ff with wcs passives, all at 3.6 V.
-       Fixed for vreg. The device voltages are DR19's.
+       Repeated on fef6a60 with the trapezoidal rule, ``reltol=1e-5`` and 1 TOhm shunts: 2.70 V
+       and 2.45 V at fast, 2.57 V and 2.44 V at ff with wcs passives. Fixed for vreg. The device
+       voltages are DR19's.
    * - DR30
      - moderate
      - Doubling the rppd unit would leave R1 as two units and a coarse TC step.
