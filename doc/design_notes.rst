@@ -661,7 +661,8 @@ Extracted load on lda and ldb
    and has one more track and a longer column. da and db carry 23 and 11 fF, because da also
    reaches the cascode gates. The DC offset does not see this. The reset switch shorts lda to
    ldb and the trim injects into both, so the difference can show in the transient after a
-   reset, and no transient of the extracted amplifier has been run yet.
+   reset. The top bench in CI calibrates through the extracted amplifier and meets
+   offset_trimmed in all 20 samples, but no bench looks at the amplifier's own reset transient.
 
 Floating dummy strips
    With the dummy strips only shorted, the operating point of amp_offset found a singular matrix
