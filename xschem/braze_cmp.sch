@@ -141,3 +141,41 @@ C {lab_pin.sym} 1920 320 0 1 {name=l85 lab=rzd}
 C {lab_pin.sym} 1880 350 0 0 {name=l86 lab=rz}
 C {lab_pin.sym} 1920 380 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1920 350 0 1 {name=l88 lab=vss}
+T {OFF-STATE PULL-DOWNS} 2400 -560 0 0 0.2 0.2 {}
+T {Every inner node has a path to vss while cal is low. Left floating, they stopped the solver as cal rose.} 2400 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -400 0 0 {name=MPVC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum size} 2490 -410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -430 0 1 {name=l89 lab=vc}
+C {lab_pin.sym} 2380 -400 0 0 {name=l90 lab=calb}
+C {lab_pin.sym} 2420 -370 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2420 -400 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -250 0 0 {name=MPA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -280 0 1 {name=l93 lab=a}
+C {lab_pin.sym} 2380 -250 0 0 {name=l94 lab=calb}
+C {lab_pin.sym} 2420 -220 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2420 -250 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -100 0 0 {name=MPB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l97 lab=b}
+C {lab_pin.sym} 2380 -100 0 0 {name=l98 lab=calb}
+C {lab_pin.sym} 2420 -70 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 2420 -100 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 50 0 0 {name=MPC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 20 0 1 {name=l101 lab=c}
+C {lab_pin.sym} 2380 50 0 0 {name=l102 lab=calb}
+C {lab_pin.sym} 2420 80 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 2420 50 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MPR2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l105 lab=r2}
+C {lab_pin.sym} 2380 200 0 0 {name=l106 lab=calb}
+C {lab_pin.sym} 2420 230 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 2420 200 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 350 0 0 {name=MPRZ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 320 0 1 {name=l109 lab=rz}
+C {lab_pin.sym} 2380 350 0 0 {name=l110 lab=calb}
+C {lab_pin.sym} 2420 380 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2420 350 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 500 0 0 {name=MPRZD l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 1 {name=l113 lab=rzd}
+C {lab_pin.sym} 2380 500 0 0 {name=l114 lab=calb}
+C {lab_pin.sym} 2420 530 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2420 500 0 1 {name=l116 lab=vss}

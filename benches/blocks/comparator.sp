@@ -75,11 +75,12 @@ cw_cmp_h cmp_h 0 5f
 .nodeset v(xamp.da)={0.91+hot*(-0.1300)} v(lda)={0.71+hot*(-0.1100)} v(ldb)={0.71+hot*(-0.1100)} v(xamp.pb)={1.4+hot*(0.1100)} v(xamp.sa)={0.2+hot*(-0.0100)}
 .nodeset v(xamp.sb)={0.2+hot*(-0.0100)} v(xamp.g2)={0.71+hot*(-0.1100)} v(xamp.nc)={0.71+hot*(-0.1100)}
 .nodeset v(xtrim.nd)={0.7+hot*(-0.1000)}
-* braze_cmp is off in normal mode and its nodes hang on leakage, which once stopped the slow operating point.
+* braze_cmp is off in normal mode, with its nodes pulled to vss.
 .nodeset v(xcmp.vc)=0 v(xcmp.pbias)=0 v(xcmp.b)=0 v(xcmp.c)=0 v(cmp_h)=0 v(xcmp.r1)=0 v(xcmp.r2)=0 v(xcmp.rz)=0 v(xcmp.rzd)=0
 
 * gmin as in the power-up benches; without it the operating point at slow failed once a dummy grew by 0.1 um.
-.options method=gear reltol=1e-4 gmin=1e-11
+* With braze_cmp's pull-downs the op at ss with bcs passives needs more than the default 100 Newton steps.
+.options method=gear reltol=1e-4 gmin=1e-11 itl1=500
 .csparam level={vddd/2}
 .csparam tfirst={tslot0}
 
