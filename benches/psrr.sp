@@ -1,35 +1,44 @@
-Braze supply rejection from vdda to vref, normal mode
+Braze supply rejection from vdda to vref, read from a supply step after power-up
 .include ../spice/braze_analog.sp
 .include drivers.sp
 
-vsupply vdda 0 dc {vdd} ac 1
-vlogic vddd 0 {vddd}
+.param t0=1u tramp=1u tstep=50u tedge=50n window=30u
+
+* The step spans as much of 3.0 to 3.6 V as the corner allows, so that vref moves well above the
+* solver's tolerance: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast.
+.param dvdd={vdd < 3.15 ? 0.3 : -0.3}
+
+* SUPPLIES
+vsupply vdda_source 0 pwl(0 0 {t0} 0 {t0+tramp} {vdd} {tstep} {vdd} {tstep+tedge} {vdd+dvdd})
+rsupply vdda_source vdda 2
+vlogic vddd_source 0 pwl(0 0 0.5u {vddd})
+rlogic vddd_source vddd 2
 ren vddd en 1k
-xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_normal_levels
+
+* Normal mode with a trim code other than zero, so the trim current's own rejection counts.
+xlevels vddd 0 hold short cal rst s h m0 m1 m2 m3 m4 braze_code5_levels
 xanalog vdda vddd 0 en hold short cal rst s h m0 m1 m2 m3 m4 vref cmp ok por braze_analog
 cload vref 0 1p
 
-* The whole reference has a zero-current state and a cold DC solve of it does not converge.
-* The operating point is therefore taken by ngspice's transient op (optran): 60 us of power-up
-* from all nodes at zero with the supplies switched on, kept as the point the AC analysis uses.
-.options reltol=1e-5 gmin=1e-11
+* ngspice's AC analysis after a transient operating point takes the npn13G2 (VBIC) conductances from
+* the last time step, so the rejection is read in the transient itself. The post step takes the
+* spectrum of each waveform from its increments, and its --reltol must equal the one here.
+.options method=gear reltol=1e-5 gmin=1e-11 klu
+.tran 20n {tstep+window} 0 20n
+
+.csparam tstep={tstep}
 
 .control
-optran 0 0 0 20n 60u 0
-op
-let vref_op_v = v(vref)
-let vreg_op_v = v(xanalog.vreg)
-echo "vref_op_v = $&vref_op_v"
-echo "vreg_op_v = $&vreg_op_v"
+save v(vdda) v(xanalog.vreg) v(vref)
+run
 
-* A false operating point (the zero-current state) would read a very high rejection. The row
-* psrr_vref_op judges vref_op_v, so the rejection is written at whatever point the power-up reached.
-ac dec 20 1 10meg
+* time counted from the step
 set wr_singlescale
 set wr_vecnames
-let vref = v(vref)
+let since_step = time - $&tstep
+let vdda = v(vdda)
 let vreg = v(xanalog.vreg)
-let core = v(vref) / v(xanalog.vreg)
-wrdata psrr.txt vref vreg core
+let vref = v(vref)
+wrdata psrr.txt since_step vdda vreg vref
 .endc
 .end

@@ -318,8 +318,26 @@ AC analysis after the transient operating point
    analysis's crossing and margin within 0.2% and 0.01 deg (29.03 and 88.13 deg). The break at
    sense itself is sound: the DC return ratio read this way agrees with step_prereg's settled share
    within 6%, and the second path from vreg through the core and ibn back to the pre-regulator has
-   a return ratio of 0.008 with vg held (loop_amp's inner figure). psrr still runs an AC analysis
-   after optran, and its figures are not trusted until it is read the same way.
+   a return ratio of 0.008 with vg held (loop_amp's inner figure). psrr is now read from a supply
+   step in the same way (next note).
+
+Supply rejection from a supply step
+   psrr powers the macro up with the trim code held at +5 by kit drivers, steps vdda by 0.3 V
+   over 50 ns at 50 us, and takes the spectra of the increments of vdda, vreg and vref over the
+   30 us that follow (``braze_measure/psrr.py``). The step spans as much of 3.0 to 3.6 V as the
+   corner allows: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast. The DC
+   figure comes from the levels before the step and over the window's last eighth, and the run
+   fails unless the last two eighths agree within the resolution. At ``reltol=1e-5`` the solver's
+   tolerance at vref is about 7 uV, so a move under ten tolerances (70 uV, or 72.6 dB on 0.3 V)
+   gives only the floor that it proves, and the run log marks such a figure. At typical vref moved
+   by under 0.01 uV between the settled levels, so psrr_10k is such a floor at every corner. The
+   1 MHz figure is resolved (about 1.5 mV of dip on vref) and lies within 0.1 dB of the 100 mV sine
+   bursts that were run on the drawn blocks outside the project (46.4, 46.5 and 45.6 dB at
+   typical, slow and fast). On a linear deck with poles at 100 kHz and 1 MHz
+   (``tests/cases/psrr_method.sp``) the step reading and an AC analysis of the same deck agree
+   within 0.02 dB from 10 Hz to 1 MHz, which ``tests/test_psrr_method.py`` checks in CI. A run
+   takes about 45 s of CPU time a corner. psrr_core_db, the core's share, is a floor at every
+   corner, because vref's settled move is under the tolerance while vreg moves by about 1 mV.
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second

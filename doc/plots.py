@@ -11,9 +11,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from braze_measure import table  # noqa: E402
+from braze_measure import psrr, table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
+RELTOL = 1e-5  # the psrr deck's
 
 
 def figure(title, xlabel, ylabel):
@@ -47,12 +48,16 @@ def vref_temperature(run, out):
 
 def supply_rejection(run, out):
     fig, axes = figure("Supply rejection, vdda to vref (psrr bench, extracted)", "frequency (Hz)", "PSRR (dB)")
+    freqs = psrr.grid()
     for corner in CORNERS:
-        columns = table.read(run / "spec" / "psrr" / corner / "psrr.txt")
-        scale = columns.get("frequency")
-        rejection = [-20 * math.log10(abs(value)) for value in table.column(columns, "vref")]
-        axes.semilogx([abs(value) for value in scale], rejection, label=corner)
-    axes.legend(fontsize=8)
+        step = psrr.Step(table.read(run / "spec" / "psrr" / corner / "psrr.txt"))
+        points = psrr.readings(step, "vref", "vdda", freqs, RELTOL)[1:]
+        line, = axes.semilogx([freq for freq, _, floor in points if not floor],
+                              [db for _, db, floor in points if not floor], label=corner)
+        # floors are the least rejection that the run proves
+        axes.semilogx([freq for freq, _, floor in points if floor], [db for _, db, floor in points if floor],
+                      linestyle="none", marker="^", markersize=3, color=line.get_color())
+    axes.legend(fontsize=8, title="triangles: floors", title_fontsize=7)
     save(fig, out / "psrr.png")
 
 

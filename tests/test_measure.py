@@ -55,38 +55,50 @@ def test_tc_command_line(capsys):
 
 # SUPPLY REJECTION
 
-def test_psrr_worst_at_dc_and_at_top_of_band():
-    columns = case("psrr_two.txt")
-    freqs = columns["frequency"]
-    assert psrr.lowest_db(freqs, columns["v(falling)"]) == pytest.approx(70.0, abs=0.01)
-    # 90 dB at DC, a zero at 1 kHz: 90 - 10 log10(1 + 100) at 10 kHz, the band's top
-    assert psrr.lowest_db(freqs, columns["v(rising)"]) == pytest.approx(90 - 10 * math.log10(101), abs=0.01)
+def test_psrr_worst_at_dc():
+    figures = psrr.figures(case("psrr_falling.txt"), 1e-5)
+    assert figures["psrr_db"] == pytest.approx((70.0, False), abs=0.01)
+    assert figures["psrr_prereg_db"] == pytest.approx((40.0, False), abs=0.01)
+    assert figures["psrr_core_db"] == pytest.approx((30.0, False), abs=0.01)
+    assert figures["vref_op_v"] == pytest.approx((0.6, False), abs=1e-9)
 
 
-def test_psrr_ignores_points_above_band():
-    columns = case("psrr_two.txt")
-    rising = columns["v(rising)"]
-    assert psrr.rejection_db(rising[-1]) < 40
-    assert psrr.lowest_db(columns["frequency"], rising) > 69
+def test_psrr_worst_at_top_of_band():
+    figures = psrr.figures(case("psrr_rising.txt"), 1e-5)
+    assert figures["psrr_dc_db"] == pytest.approx((70.0, False), abs=0.01)
+    assert figures["psrr_db"] == pytest.approx((70 - 10 * math.log10((1 + (10 / 3) ** 2) / (1 + 1e-4)), False), abs=0.01)
 
 
-def test_psrr_at_one_frequency():
-    columns = case("psrr_two.txt")
-    assert psrr.at_db(columns["frequency"], columns["v(rising)"], 1e6) == pytest.approx(90 - 10 * math.log10(1 + 1e6), abs=0.05)
+def test_psrr_spectrum_at_one_megahertz():
+    step = psrr.Step(case("psrr_falling.txt"))
+    points = psrr.readings(step, "vreg", "vdda", psrr.grid(), 1e-5)
+    assert psrr.at(points, 1e6) == pytest.approx((40 + 10 * math.log10(2), False), abs=0.02)
+    rising = psrr.readings(psrr.Step(case("psrr_rising.txt")), "vref", "vdda", psrr.grid(), 1e-5)
+    expected = 70 - 10 * math.log10((1 + (1e6 / 3e3) ** 2) / 2)
+    assert psrr.at(rising, 1e6) == pytest.approx((expected, False), abs=0.02)
 
 
-def test_psrr_needs_band():
-    columns = case("psrr_short.txt")
-    with pytest.raises(ValueError, match="does not cover"):
-        psrr.lowest_db(columns["frequency"], columns["v(out)"])
+def test_psrr_small_move_gives_floor():
+    # 0.3 V over ten tolerances of 1e-5 x 0.6 V + 1 uV
+    figures = psrr.figures(case("psrr_falling.txt"), 1e-5)
+    assert figures["psrr_1mhz_db"] == pytest.approx((20 * math.log10(0.3 / 70e-6), True), abs=0.01)
+    # a looser tolerance lowers the floor under the reading itself
+    assert psrr.figures(case("psrr_falling.txt"), 1e-4)["psrr_db"][1] is True
+
+
+def test_psrr_needs_settled_window():
+    with pytest.raises(ValueError, match="not settled"):
+        psrr.figures(case("psrr_unsettled.txt"), 1e-5)
 
 
 def test_psrr_command_line(capsys):
-    assert psrr.main([str(CASES / "psrr_two.txt"), "--out", "psrr_db", "v(falling)"]) == 0
-    assert "psrr_db = 70.000" in capsys.readouterr().out
-    assert psrr.main([str(CASES / "psrr_two.txt"), "--out", "psrr_db", "v(missing)"]) == 1
-    assert psrr.main([str(CASES / "garbled.txt"), "--out", "psrr_db", "v(vref)"]) == 1
-
+    assert psrr.main([str(CASES / "psrr_falling.txt"), "--reltol", "1e-5"]) == 0
+    out = capsys.readouterr().out
+    assert "psrr_db = 70.000" in out
+    assert "psrr_1mhz_db is a floor" in out
+    assert psrr.main([str(CASES / "psrr_unsettled.txt"), "--reltol", "1e-5"]) == 1
+    assert psrr.main([str(CASES / "garbled.txt"), "--reltol", "1e-5"]) == 1
+    assert psrr.main([str(CASES / "top_negative.txt"), "--reltol", "1e-5"]) == 1
 
 # OFFSET READBACK
 

@@ -26,23 +26,49 @@ def tc_cases():
     write("tc_short.txt", ["temp-sweep", "v(vref)"], [[t, 0.6] for t in temps()[1:]])
 
 
+def pole_response(times, drive, gain, pole_hz):
+    """Exact response of gain / (1 + s / (2 pi pole_hz)) to a drive that is linear between samples."""
+    rate = 2 * math.pi * pole_hz
+    out = [gain * drive[0]]
+    for index in range(1, len(times)):
+        width = times[index] - times[index - 1]
+        slope = (drive[index] - drive[index - 1]) / width
+        steady = gain * (drive[index] - slope / rate)
+        start = gain * (drive[index - 1] - slope / rate)
+        out.append(steady + (out[-1] - start) * math.exp(-rate * width))
+    return out
+
+
+def psrr_step_case(name, vref_gain, vref_pole_hz, zero_hz=None, stop=30e-6):
+    """vdda steps from 3.3 to 3.0 V over 50 ns at time zero; vreg and vref answer through known transfers.
+
+    vreg: -40 dB with a pole at 1 MHz. vref: vref_gain with a pole at vref_pole_hz, and with zero_hz a zero
+    there too. The samples are 5 ns apart for 2 us from the step and 50 ns apart elsewhere.
+    """
+    times = [-2e-6 + 50e-9 * step for step in range(40)]
+    times += [5e-9 * step for step in range(400)]
+    times += [2e-6 + 50e-9 * step for step in range(int((stop - 2e-6) / 50e-9) + 1)]
+    drive = [0.0 if time <= 0 else -0.3 * min(1.0, time / 50e-9) for time in times]
+    vreg = [2.4 + value for value in pole_response(times, drive, 0.01, 1e6)]
+    if zero_hz is None:
+        moved = pole_response(times, drive, vref_gain, vref_pole_hz)
+    else:
+        # gain (1 + s / wz) / (1 + s / wp) = gain wp / wz + gain (1 - wp / wz) / (1 + s / wp)
+        ratio = vref_pole_hz / zero_hz
+        lagged = pole_response(times, drive, vref_gain * (1 - ratio), vref_pole_hz)
+        moved = [vref_gain * ratio * value + late for value, late in zip(drive, lagged)]
+    vref = [0.6 + value for value in moved]
+    rows = [[time, time, 3.3 + value, reg, ref] for time, value, reg, ref in zip(times, drive, vreg, vref)]
+    write(name, ["time", "since_step", "vdda", "vreg", "vref"], rows)
+
+
 def psrr_cases():
-    freqs = [10 ** (exponent / 10) for exponent in range(0, 71)]  # 1 Hz to 10 MHz
-
-    def pole(gain_dc, pole_hz):
-        return [complex(gain_dc / (1 + (f / pole_hz) ** 2), -gain_dc * (f / pole_hz) / (1 + (f / pole_hz) ** 2)) for f in freqs]
-
-    def zero(gain_dc, zero_hz):
-        return [complex(gain_dc, gain_dc * f / zero_hz) for f in freqs]
-
-    # falling transfer: worst at DC, -70 dB
-    falling = pole(10 ** (-70 / 20), 100.0)
-    # rising transfer: -90 dB at DC, a zero at 1 kHz, so about -70 dB at 10 kHz and worse above
-    rising = zero(10 ** (-90 / 20), 1e3)
-    rows = [[f, a.real, a.imag, b.real, b.imag] for f, a, b in zip(freqs, falling, rising)]
-    write("psrr_two.txt", ["frequency", "v(falling)", "v(falling)", "v(rising)", "v(rising)"], rows)
-    # stops at 5 kHz, short of the range
-    write("psrr_short.txt", ["frequency", "v(out)", "v(out)"], [[f, 1e-3, 0.0] for f in freqs if f <= 5e3])
+    # -70 dB at DC with a pole at 100 kHz: worst at DC, and under the floor at 1 MHz
+    psrr_step_case("psrr_falling.txt", 10 ** (-70 / 20), 100e3)
+    # -70 dB at DC with a zero at 3 kHz and a pole at 1 MHz: worst at 10 kHz
+    psrr_step_case("psrr_rising.txt", 10 ** (-70 / 20), 1e6, zero_hz=3e3)
+    # -40 dB with a pole at 10 kHz has not settled 30 us after the step
+    psrr_step_case("psrr_unsettled.txt", 10 ** (-40 / 20), 10e3)
 
 
 def top_case(name, raw_mv, residual_mv, bits, vref=0.6, stop=51e-6, ready=True, glitch=False):

@@ -86,10 +86,11 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 The faults check of `signoff run` plants each fault of `tests/faults` in a copy and must see it
 fail: the Miller capacitor of the amplifier layout drawn at half its area must fail pm_amp, the
 core kick's gate on the run detector's wrong sense must fail psrr_10k, and a mirror finger of
-either layout drawn as a dummy must fail lvs. The psrr bench writes its rejection at whatever
-operating point the power-up reached, and the project's own row psrr_vref_op holds that point's
-VREF between 0.55 and 0.65 V, so a reference stuck in its zero-current state fails that row
-rather than reading a false rejection.
+either layout drawn as a dummy must fail lvs. The psrr bench powers the macro up with a trim code
+held, steps vdda by 0.3 V and reads the rejection from the spectra of the step responses. It
+writes its figures at whatever state the power-up reached, and the project's own row psrr_vref_op
+holds VREF before the step between 0.55 and 0.65 V, so a reference stuck in a false state fails
+that row as well as reading a low rejection.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
