@@ -69,7 +69,7 @@ device-voltages: build
 
 # A run that stops counts as a miss of its sample.
 top-second-seed: build
-	signoff sim $(DESIGN) top --corner slow,fast --seed 2 --out build/design/second_seed
+	signoff sim $(DESIGN) top --corner slow,fast --seed 2 --at tmax=2n --out build/design/second_seed
 
 # the held code's drift on VREF when the trim carries 5 mV of input offset
 tc-skew: build

@@ -51,7 +51,9 @@ xm0 m0 m0_d vddd 0 sg13g2_buf_1
 .csparam level={vddd}
 .csparam lsb=0.3m
 
-.tran 10n 18.5u
+* Steps of at most 2 ns: with ngspice's own 10 ns, 3 of 30 runs stopped on 'timestep too small'
+* a few ns into a control edge, and each of them finished at 2 ns.
+.tran 10n 18.5u 0 2n
 
 .control
 save v(vref) v(xref.x) v(xref.y) i(vibn) v(xref.xstartup.kick_on) v(xref.vhv)

@@ -1,7 +1,7 @@
 Braze top: power-up from all nodes at zero, calibration by the logic, 20 us after ready
 .include ../spice/braze.sp
 
-.param t0=1u tramp=1u tstop=70u
+.param t0=1u tramp=1u tstop=70u tmax=20n
 
 .include power_up.sp
 
@@ -14,7 +14,9 @@ Braze top: power-up from all nodes at zero, calibration by the logic, 20 us afte
 * rule still stopped 2 of 10 slow samples of a second draw, and with rshunt=1e12 added it finished
 * the one of them tried. Where both methods finish, VREF agrees to 3 uV, and trap is the faster.
 .options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
-.tran 20n {tstop}
+* 20 ns is ngspice's own choice of the largest step here. The runs of a second draw
+* (make top-second-seed) take 2 ns, under which the samples that stopped at a control edge finish.
+.tran 20n {tstop} 0 {tmax}
 
 .csparam ready_level={vddd/2}
 

@@ -16,7 +16,8 @@ cload vref 0 1p
 
 * trapezoidal rule and 1 TOhm shunts at the logic's edges, as in the top bench
 .options method=trap reltol=1e-5 gmin=1e-11 klu rshunt=1e12
-.tran 20n {tstop}
+* steps of at most 2 ns across the control edges, as in the close bench
+.tran 20n {tstop} 0 2n
 
 .csparam ready_level={vddd/2}
 .csparam event={tevent}
