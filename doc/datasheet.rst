@@ -81,7 +81,9 @@ holds the result.
 
 Without vddd, braze_porv forces every up shifter to normal mode (enabled, hold closed, trim at
 zero), so VREF comes up uncalibrated within its untrimmed spread. When vddd returns, the
-delayed vddd-good resets the logic and calibration runs again.
+delayed vddd-good resets the logic and calibration runs again. The force of en comes from the
+vreg domain, which needs en itself, so at fast with a 100 us vdda ramp and no vddd the macro
+does not power up (see Known limits).
 
 .. figure:: img/power_up.png
 
@@ -90,9 +92,8 @@ delayed vddd-good resets the logic and calibration runs again.
 Characteristics
 ---------------
 
-Unless a row names another run, each figure is from the CI run of a fresh clone of 435e862 (the
-same figures as the CI run of 374ea4f, the last change to a circuit or bench) with braze_core and
-braze_amp extracted from their layouts.
+Unless a row names another run, each figure is from the CI run of a fresh clone of 78ddba5 with
+braze_core and braze_amp extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -114,22 +115,22 @@ braze_amp extracted from their layouts.
      - top, slow and fast
    * - Temperature coefficient, code held from 27 C
      - box method, 0 to 110 C
-     - 11.0 ppm/C (tt), 27.6 ppm/C (slow), 6.3 ppm/C (fast)
+     - 11.0 ppm/C (tt), 27.6 ppm/C (slow), 6.2 ppm/C (fast)
      - 80 ppm/C
      - tc
    * - Supply rejection, DC to 10 kHz
-     - lowest over the band
-     - 80.2 dB (tt), 78.1 dB (slow), 77.1 dB (fast)
+     - lowest over the band, 0.3 V step on vdda, code +5
+     - at least 72.7 dB (tt), 72.7 dB (slow), 72.8 dB (fast), the floor that the step resolves
      - 60 dB
      - psrr
    * - Supply rejection at 1 MHz
-     - 
-     - 44.8 dB (tt), 45.2 dB (slow), 43.2 dB (fast)
+     - same step
+     - 46.4 dB (tt), 46.6 dB (slow), 45.5 dB (fast)
      - 40 dB (stretch)
      - psrr
    * - Residual offset after calibration
      - 10 mismatch samples each at slow and fast
-     - 0.006 to 0.098 mV (slow), 0.019 to 0.184 mV (fast)
+     - 0.006 to 0.098 mV (slow), 0.020 to 0.099 mV (fast)
      - 1 mV
      - top with mismatch
    * - Raw amplifier offset before trim
@@ -149,12 +150,12 @@ braze_amp extracted from their layouts.
      - idd, tt
    * - Phase margin, amplifier loop
      - return ratio read against vreg
-     - 75.3 deg (tt), 75.6 deg (slow), 76.1 deg (fast)
+     - 74.7 deg (tt), 75.0 deg (slow), 75.6 deg (fast)
      - 50 deg
      - loop_amp
    * - Phase margin, pre-regulator loop
      - 
-     - 68.0 deg (tt), 67.1 deg (slow), 75.4 deg (fast)
+     - 67.5 deg (tt), 66.6 deg (slow), 74.9 deg (fast)
      - 50 deg
      - loop_prereg
    * - Trim LSB and range at the amplifier input
@@ -169,9 +170,9 @@ braze_amp extracted from their layouts.
      - ``make trim-step`` on 54da451, schematic
    * - Close of the calibration
      - 10 mismatch samples a corner
-     - VREF within 8.6 to 13.8 mV of final, core current above 0.90 of final, VREF within 0.5% 0.96 to 1.08 us after the close begins
+     - VREF within 8.8 to 14.6 mV of final, core current above 0.91 of final, VREF within 0.5% 0.98 to 1.24 us after the close begins
      - 30 mV, 0.5, 5 us (budgets)
-     - ``make close`` on 54da451, schematic; 21 of 30 runs finished, 9 stopped on 'timestep too small' (pending list)
+     - ``make close`` on 78ddba5, schematic, all 30 runs
 
 .. figure:: img/vref_temperature.png
 
@@ -179,7 +180,9 @@ braze_amp extracted from their layouts.
 
 .. figure:: img/psrr.png
 
-   Supply rejection from vdda to vref in normal mode (psrr bench, braze_core and braze_amp extracted).
+   Supply rejection from vdda to vref in normal mode with the code held at +5, from the spectra of
+   the responses to a 0.3 V step on vdda (psrr bench, braze_core and braze_amp extracted).
+   Triangles are floors, where vref moved by less than ten solver tolerances.
 
 Known limits
 ------------
@@ -189,10 +192,18 @@ Known limits
   reach it. Over the top bench's mismatch samples in CI VREF spans 0.577 to 0.610 V, and a
   second draw (``make top-second-seed``, schematics) reaches 0.660 V at fast. The model's
   yield run is not built yet.
-- The supply rejection comes from an AC analysis after a transient operating point, which takes
-  wrong npn13G2 conductances in ngspice, so its figures are not trusted yet. Both margins are
-  read from step responses in a transient, and the closed-loop steps of ``make loop-steps``
-  overshoot by 2.1 to 2.9%.
+- The supply rejection is read from a 0.3 V supply step in a transient, at a solver tolerance of
+  about 7 uV at vref. Up to about 30 kHz vref moves by less than ten tolerances, so the datasheet
+  gives the floor that the run proves (72.7 dB), not the rejection itself. Both margins are read
+  from step responses in a transient, and the closed-loop steps of ``make loop-steps`` overshoot
+  by 2.1 to 2.9%.
+- With vddd at 0 V and a 100 us vdda ramp at fast, en's up shifter can power up low, and VREF
+  then stays at 0 V until vddd arrives (a review run of the whole macro). The project's own runs
+  with vddd absent use the 1 us ramp and came up at every corner (``make sequences``). A force of
+  en from the vhv domain is not built yet.
+- At fast with the 100 us ramp, ready rises before vdda reaches 3.0 V (the negative start-up
+  time above), and in a review run VREF then still moved by 0.7% as the pre-regulator came into
+  regulation.
 - A negative start-up time means that VREF had settled, with ready high, before vdda crossed
   3.0 V, which happens at fast on the 100 us ramp.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold

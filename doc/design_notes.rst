@@ -262,6 +262,17 @@ Stops at the logic's edges
    them finish. That change is not in the schematic yet, because it adds leakage on the sampling
    node a and needs the comparator bench again.
 
+Top run time
+   A top run at tt took 178 s of CPU time on d642232 with the pull-downs of braze_cmp added
+   (``signoff sim signoff/braze.toml top --corner tt --samples 0``, both blocks extracted, with
+   other simulations on the machine), for about 13,100 accepted steps: 80 a microsecond while the
+   logic only clocks and 400 to 900 during the search. Three changes were each run once on a copy
+   beside it. Ending the run 6 us after ready, with the offset read from 3 to 5 us after it, gave
+   171 s; VREF and the difference of x and y had settled within 0.002 uV a microsecond after
+   ready. ``set xtrtol=7`` in place of the trtol of 1 that the XSPICE devices set gave 133 s, and
+   ``reltol=2e-5`` gave 156 s. None reaches 90 s, and the last two are settings under which
+   samples stopped before (see the previous note), so none is kept and the budget stays listed.
+
 Start-up fault read as an error
    The psrr deck wrote nothing when the operating point's VREF lay outside 0.55 to 0.65 V, so a
    false operating point could not read a high rejection. The planted start-up fault (the core
@@ -729,6 +740,9 @@ fast, so slow misses the 55 deg aim.
    * - MZN, MZD
      - 1 um and 0.6 um / 0.45 um
      - auto-zero switch and its dummy
+   * - MPVC to MPRZD
+     - 0.5 um / 0.45 um each
+     - hold the inner nodes at vss while cal is low
 
 Comparator inverters behind one supply gate
    The first braze_cmp was three CMOS inverters behind one PMOS gate on vreg. While rst was high
@@ -759,6 +773,20 @@ First-stage step as rst opens
    MZN is off, so it takes the whole of its own charge from the input. An equal dummy kicked the
    input up by 35 mV and a half-size one down by 5.6 mV at tt, which left a decision offset of
    -0.105 mV at fast. At 0.6 um the fast corner reads 0.004 mV.
+
+Comparator nodes without a path while off
+   While cal is low, braze_cmp's supply gate MH is off, and vc, a, b, c, r2, rz and rzd had no
+   path to either rail. The comparator bench then found no operating point at ff with wcs
+   passives, and 6 of the 9 close runs that stopped on 54da451 stopped within 5 ns of cal rising.
+   Seven minimum-size NMOS gated by calb (MPVC to MPRZD) now pull those nodes to vss while the
+   comparator is off. The comparator bench then found its point at ff with wcs passives and
+   decided all eight cases there, and ``make close`` finished 27 of 30 runs at ngspice's own
+   10 ns step (the other three stopped a few ns into a control edge, see "Stops at the logic's
+   edges"). The plain operating point of the comparator bench then failed at ss with bcs
+   passives, with or without the nodesets of the comparator's nodes, after gmin stepping, source
+   stepping and the transient op. With ``itl1=500`` Newton converges directly at every corner.
+   An optran ahead of the op was tried first and is not kept: every trial of the bench then read
+   the same sign at every corner, as at ff with wcs passives before.
 
 Close run stopped on the pre-regulator
    Without KLU, the close bench stopped at the close with 'timestep too small' at Q1 of the

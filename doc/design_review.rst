@@ -71,29 +71,30 @@ Findings of the first review
    * - DR7
      - moderate
      - An AC bench whose operating point sits in the zero-current state reads a high PSRR.
-     - psrr writes its rejection at whatever point the power-up reached and prints that point's
-       VREF, which the project's own row psrr_vref_op holds between 0.55 and 0.65 V at every
-       corner. loop_amp and loop_prereg print their margins only for an operating-point vref in
-       the same window. loop_prereg also prints no margin unless its return ratio is positive and
-       above 1 at DC, and loop_amp none unless its closed-loop step has settled within 0.1 of 1.
+     - psrr writes its rejection at whatever state the power-up reached and prints VREF before
+       its supply step, which the project's own row psrr_vref_op holds between 0.55 and 0.65 V at
+       every corner. loop_amp and loop_prereg print their margins only for an operating-point
+       vref in the same window. loop_prereg also prints no margin unless its return ratio is
+       positive and above 1 at DC, and loop_amp none unless its closed-loop step has settled
+       within 0.1 of 1.
      - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
        the core kick's gate the run detector's wrong sense, so the kick holds vg low once the
-       core runs. In a patched copy at tt (``signoff sim signoff/braze.toml psrr --corner tt``)
-       the operating point sat at vref = 0.94 V and psrr_10k read -0.1 dB, a miss, so the
-       faults check counts it as caught. Before psrr_vref_op existed the deck wrote nothing
-       outside the window, and the faults check does not count an error as a catch. With the
-       kick's drain left open instead, the core still started at tt and psrr_10k read 84.4 dB.
+       core runs. With psrr read from the supply step (DR32), a patched copy at tt (``signoff sim
+       signoff/braze.toml psrr --corner tt`` on 2d21d59) sat at vref = 0.946 V and read psrr_10k
+       7.7 dB, a miss, so the faults check counts it as caught. The AC reading had given -0.1 dB.
+       Before psrr_vref_op existed the deck wrote nothing outside the window, and the faults
+       check does not count an error as a catch. With the kick's drain left open instead, the
+       core still started at tt and psrr_10k read 84.4 dB (AC).
    * - DR8
      - moderate
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
      - Budgets of 30 dB (pre-regulator) and 35 dB (core with amplifier); the psrr bench prints
        both.
-     - psrr at every corner in CI: the pre-regulator gives 41.8 to 45.1 dB and the core with
-       amplifier 38.9 to 40.0 dB, 81.8 to 84.0 dB together. An earlier version of the circuit,
-       which differed only in how the amplifier's resistor strings were drawn, read 24.8 dB for
-       the pre-regulator at tt. These are AC analyses after the transient operating point, which
-       take wrong npn13G2 conductances, so they are not trusted until psrr is read in the
-       transient (see the design notes).
+     - psrr at every corner in CI, read from the supply step (DR32) on 2d21d59: the pre-regulator
+       gives 49.8, 50.4 and 48.4 dB at tt, slow and fast, and vref moves by under ten solver
+       tolerances at DC, so the whole path is a floor of at least 72.7 dB and the core's share,
+       printed as psrr_core_db, is only a floor of 22 to 24 dB. The AC readings after the
+       transient operating point had given 41.8 to 45.1 dB and 38.9 to 40.0 dB.
    * - DR9
      - moderate
      - A held code drifts with temperature because the trim step follows gm of the input pair.
@@ -246,7 +247,11 @@ the design runs that the README lists.
        12.1 to 13.8 mV at fast, the core current above 0.912, 0.934 and 0.908 of final, VREF within
        0.5% 0.96 to 1.08 us after the close begins, kick_on under 1.2e-7 of vhv, all within the
        budgets, but 9 runs (2 at tt, 7 at slow) stopped, 6 of them within 5 ns of cal rising at
-       5 us, as braze_cmp powers up. Open until every sample finishes (DR22).
+       5 us, as braze_cmp powers up. With braze_cmp's off-state pull-downs (d0a1a9a) 27 of 30
+       finished, and with steps of at most 2 ns ``make close`` on 78ddba5 finished all 30: VREF
+       within 10.3 to 11.8 mV of final at tt, 8.8 to 10.1 mV at slow and 12.7 to 14.6 mV at fast,
+       the core current above 0.913 of final, VREF within 0.5% 0.98 to 1.24 us after the close
+       begins, and kick_on under 1.3e-7 of vhv. Fixed.
    * - DR18
      - serious
      - vddd rising after vdda, or a vddd dropout after ready, left the logic unreset.
@@ -318,7 +323,9 @@ the design runs that the README lists.
        ``reltol=1e-5`` for DR22. A top run at tt alone took 181 s of CPU time (``signoff sim
        signoff/braze.toml top --corner tt --samples 0`` on 374ea4f, two other simulations on the
        machine), against 78 s before, and 168 s within the CI run of 435e862, so the 1.5-minute
-       budget is missed (top_run_time in the pending list). Open.
+       budget is missed (top_run_time in the pending list). On the tree of d0a1a9a it took 178 s,
+       and three changes each tried once on a copy gave 171, 133 and 156 s (design notes, "Top
+       run time"), none under 90 s. Open.
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of
@@ -373,7 +380,9 @@ the design runs that the README lists.
        on 54da451: every bench gives its figures at every crossing (VREF of the core 0.594 to
        0.605 V, start-up ok at 3.5 to 6.4 us, trim drift 4.2 to 5.1%, the comparator deciding in
        at most 262 ns with no wrong sign at slow, fast at 3.0 V and ss with bcs passives) except
-       the comparator at ff with wcs passives. Open for the comparator.
+       the comparator at ff with wcs passives. With braze_cmp's inner nodes pulled to vss while it
+       is off and ``itl1=500`` for the bench's operating point, ``make comparator`` run at all
+       four crossings and at fast on d0a1a9a decides every case right (see DR25). Fixed.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -394,8 +403,11 @@ the design runs that the README lists.
        decision is 224 ns at fast, 234 ns at slow, 262 ns at fast_low and 210 ns at ss with bcs
        passives after rst falls at the logic, against 400 ns. The decision's own offset, found
        by a bisection in the same run, is 0.020 mV at fast, 0.004 mV at slow and at ss with bcs
-       passives and 0.059 mV at fast_low, against 0.1 mV. At ff with wcs passives the bench finds
-       no operating point. Open for that crossing.
+       passives and 0.059 mV at fast_low, against 0.1 mV. At ff with wcs passives the bench found
+       no operating point. On d0a1a9a, with braze_cmp's off-state pull-downs, the bench at slow,
+       fast, fast_low, ss with bcs passives and ff with wcs passives decides all eight cases right
+       at each, the latest at 236, 230, 264, 206 and 244 ns, with a decision offset of 0.004,
+       0.020, 0.059, 0.004 and 0.004 mV. Fixed.
    * - DR26
      - serious
      - loop_amp at fast 110 C, inner loop about 19 through the npn leg.
@@ -456,3 +468,113 @@ steps' second-order figures, and the same DC return ratio within 6%. On the sche
 steps are run, loop_prereg reads 68.0 deg at tt (``--schematic`` on ead4d19), against 68.4 deg from
 the step. In the CI run of eeb3eb6 its AC analysis after the transient operating point had printed
 no margin at tt and slow, and 121.3 deg at fast.
+
+Findings of the review of the drawn blocks
+------------------------------------------
+
+This review read the project with braze_core and braze_amp drawn and extracted. Rows marked open
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 28 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - DR32
+     - serious
+     - psrr_10k and psrr_1m were counted from an AC analysis after the transient operating point,
+       which takes wrong npn13G2 conductances, and the trim sat at code zero.
+     - psrr powers up with the code held at +5, steps vdda by 0.3 V through its 2 Ohm source and
+       reads the rejection from the spectra of the increments of vdda, vreg and vref, with the DC
+       point from the settled levels (design notes, "Supply rejection from a supply step").
+     - ``signoff sim signoff/braze.toml psrr`` on 2d21d59, both blocks extracted: psrr_10k is at
+       least 72.73, 72.70 and 72.76 dB at tt, slow and fast (floors, DR45), psrr_1m 46.43, 46.57
+       and 45.54 dB, the pre-regulator's share 49.8, 50.4 and 48.4 dB. The 100 mV sine bursts run
+       outside the project gave 46.4, 46.5 and 45.6 dB at 1 MHz. On the linear two-pole deck of
+       ``tests/test_psrr_method.py`` the step reading agrees with an AC analysis within 0.02 dB
+       from 10 Hz to 1 MHz. The planted start-up fault reads psrr_10k 7.7 dB and psrr_vref_op
+       0.946 V at tt, so it is caught by the new reading. Fixed.
+   * - DR33
+     - serious
+     - With vddd at 0 V and the 100 us ramp at fast, en_h's shifter powers up low and VREF stays
+       at 0 V, because its force signal lives on vreg, which needs en_h.
+     - A force in the vhv domain is planned (architecture, "Enable level without vddd").
+     - Open.
+   * - DR34
+     - serious
+     - At fast on the 100 us ramp ok rises at vdda = 1.49 V and ready rises 15 us before vdda
+       crosses 3.0 V, after which VREF moves 0.7%.
+     - ok from the core running and the supply in range, against the pre-regulator's own
+       reference, is planned.
+     - Open, with DR42 and DR43.
+   * - DR35
+     - moderate
+     - en low at 3.6 V leaves the pass devices at 3.54 to 3.60 V for as long as en is low.
+     - Not yet stacked or limited.
+     - Open.
+   * - DR36
+     - moderate
+     - The startup and offset readbacks take the last rise of ready and never check that it
+       stays high.
+     - Not yet mended.
+     - Open.
+   * - DR37
+     - moderate
+     - The idd bench stops its clock while it is high, with an edge of zero time.
+     - Not yet mended.
+     - Open.
+   * - DR38
+     - moderate
+     - ``layout/rules.py`` grows ties with square corners, counts floating taps and does not
+       measure the TopMetal2 rule.
+     - Not yet mended.
+     - Open.
+   * - DR39
+     - moderate
+     - The core's 5 pF plate covers half of the resistor array, R1 is four adjacent strips and
+       the npn13G2 array has no dummy ring and sits 2.55 um from the block's edge.
+     - Not yet redrawn.
+     - Open.
+   * - DR40
+     - moderate
+     - The amplifier has one substrate tie, 17.2 um from the N+ of MD1 and MD2, and its script
+       carries a small channel router.
+     - Not yet redrawn.
+     - Open.
+   * - DR41
+     - moderate
+     - ready and code follow the co-simulated logic's random start until the first clock.
+     - ready gated with the enable term after its flop is planned.
+     - Open.
+   * - DR42
+     - serious
+     - An ok taken from the pass gate's distance to vdda cannot tell regulation from dropout over
+       temperature.
+     - The planned ok compares a vdda tap with the pre-regulator's divider node, or currents.
+     - Open, with DR34.
+   * - DR43
+     - moderate
+     - ok still compares a vdda tap with vref, so a part with an untrimmed VREF above about
+       0.66 V never calibrates at 3.0 V.
+     - The planned ok no longer compares with vref.
+     - Open, with DR34.
+   * - DR44
+     - moderate
+     - A latch skewed to power up high with 3 sigma of margin leaves about 1 part in 740 with
+       en_h low.
+     - The vhv-domain force of DR33, which wins by construction.
+     - Open, with DR33.
+   * - DR45
+     - moderate
+     - At 100 mV and reltol 1e-5 a transient rejection of 80 dB is a vref move of 10 uV, near
+       the solver's tolerance of about 7 uV.
+     - The step spans 0.3 V in the direction that the corner allows, and a figure whose move is
+       under ten tolerances (70 uV at vref) is printed as the floor that it proves, marked so in
+       the run log. A run whose last two eighths of the window differ by more than that fails.
+     - psrr in CI: psrr_10k is such a floor at every corner (vref moved by under 0.01 uV at tt).
+       pytest cases in ``tests/test_measure.py`` check the floor, a rejection worst at DC and one
+       worst at 10 kHz, and the refusal of an unsettled window. Fixed.

@@ -19,39 +19,40 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of 435e862 (`signoff run
-signoff/braze.toml`), which gave exactly the figures of the earlier CI run of 374ea4f, the last
-commit that changed a circuit or bench. In every bench braze_core and braze_amp are extracted
-from their layouts (capacitance only), and the other blocks are schematics with estimated wire
-loads. Rows that are not met, and every part of the specification that is not built, are listed
-in `signoff/pending`.
+The figures below are from the CI run of a fresh clone of 78ddba5 (`signoff run
+signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
+(capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
+not met, and every part of the specification that is not built, are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5990 V | | | top, core and amplifier extracted |
 | vref_corners | 0.582 to 0.618 V | 0.5990 V | 0.6014 V | 0.5966 V | top, extracted |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.006 to 0.098 mV | 0.019 to 0.184 mV | top, extracted, mismatch |
+| offset_trimmed, 10 samples | at most 1 mV | | 0.006 to 0.098 mV | 0.020 to 0.099 mV | top, extracted, mismatch |
 | raw offset before trim, same samples | reported | | -3.45 to +0.77 mV | -3.47 to +0.82 mV | top, extracted, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.3 ppm/C | tc, extracted |
-| psrr_10k, DC to 10 kHz | at least 60 dB | 80.2 dB | 78.1 dB | 77.1 dB | psrr, extracted |
-| pm_amp | at least 50 deg | 75.3 deg | 75.6 deg | 76.1 deg | loop_amp, extracted |
-| pm_prereg | at least 50 deg | 68.0 deg | 67.1 deg | 75.4 deg | loop_prereg, extracted |
+| tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.2 ppm/C | tc, extracted |
+| psrr_10k, DC to 10 kHz | at least 60 dB | at least 72.7 dB | at least 72.7 dB | at least 72.8 dB | psrr, supply step, extracted |
+| pm_amp | at least 50 deg | 74.7 deg | 75.0 deg | 75.6 deg | loop_amp, extracted |
+| pm_prereg | at least 50 deg | 67.5 deg | 66.6 deg | 74.9 deg | loop_prereg, extracted |
 | startup, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | startup, extracted |
 | startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -7.9 us | startup, extracted |
 | idd, clock stopped | at most 60 uA | 32.5 uA | | | idd, extracted |
-| psrr_1m (stretch) | at least 40 dB | 44.8 dB | 45.2 dB | 43.2 dB | psrr, extracted |
+| psrr_1m (stretch) | at least 40 dB | 46.4 dB | 46.6 dB | 45.5 dB | psrr, supply step, extracted |
 | tc_typ (stretch) | at most 30 ppm/C | 11.0 ppm/C | | | tc, extracted |
-| psrr_vref_op (own row), VREF where psrr takes its AC analysis | 0.55 to 0.65 V | 0.5990 V | 0.6014 V | 0.5966 V | psrr, extracted |
+| psrr_vref_op (own row), VREF before the supply step, code +5 held | 0.55 to 0.65 V | 0.5928 V | 0.5955 V | 0.5903 V | psrr, extracted |
 
 The raw offset is read before the trim acts, in the same mismatch samples. VREF itself spans
 0.577 to 0.610 V over those samples, mostly from the npn13G2 area spread that the trim does not
 reach (a second draw, `make top-second-seed` on schematics, reaches 0.660 V at fast). A negative
 start-up time means that VREF had settled, with ready high, before vdda crossed 3.0 V. The
+supply rejection is read from a 0.3 V step on vdda after power-up with the trim code held at +5,
+by the spectra of the step responses. Below 10 kHz vref moves by less than ten solver tolerances
+(70 uV), so psrr_10k is the floor that the run proves, printed as such; the 1 MHz figure is
+resolved. The pre-regulator alone rejects 49.8, 50.4 and 48.4 dB at tt, slow and fast. The
 amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as their
 reference. Both margins are read from step responses in a power-up transient, because ngspice's AC
 analysis after a transient operating point takes wrong npn13G2 conductances (design notes, "AC
-analysis after the transient operating point"). psrr is still such an AC analysis, so its figures
-stay listed in `signoff/pending` (ac_after_optran). The closed-loop steps of `make loop-steps` on
+analysis after the transient operating point"). The closed-loop steps of `make loop-steps` on
 613b278 overshoot by 2.1 to 2.9% in both loops at every corner.
 
 Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
