@@ -259,8 +259,23 @@ Stops at the logic's edges
    of cal rising, as braze_cmp powers up. While cal is low its header MH is off and the nodes vc,
    a, b, c and the release chain have no path to either rail. In copies of three stopped runs,
    seven 0.5/0.45 um NMOS gated by calb, pulling vc, a, b, c, r2, rz and rzd to vss, let two of
-   them finish. That change is not in the schematic yet, because it adds leakage on the sampling
-   node a and needs the comparator bench again.
+   them finish. These pull-downs are now in braze_cmp (see "Comparator nodes without a path while
+   off"), and ``make comparator`` passes with them.
+
+   With them, ``make close`` still stopped 3 of 30 runs a few ns into a control edge (cal rising
+   at 5.0 us, rst falling at 6.0 us, short opening at 8.0 us), each after the npn13G2 temperature
+   limiter received NaN and then on 'timestep too small' at Q2 of the core. All three finished
+   with steps of at most 2 ns, and at 5 ns the first of them still stopped. On that first sample,
+   Gear, the default solver in place of KLU and ``itl4=200`` each stopped at the same step, while
+   ``cshunt=1e-17``, ``cshunt=1e-16`` and ``xmu=0.4`` each let it finish. ``cshunt=1e-17`` in
+   every whole-macro bench then stopped close slow sample 7, which had finished before, and slow
+   sample 20008 of the second draw, so a capacitance on every node only moves the stops, and it
+   is not kept. A step that spans a control edge is what ends in the NaN: once Newton diverges
+   there, no shorter step from the last point recovers. The design runs (``make close``, ``make
+   sequences`` and ``make top-second-seed``) therefore take steps of at most 2 ns, and on 78ddba5
+   all of their runs finished: 30 of 30, 36 of 36 and 20 of 20. The CI benches keep ngspice's own
+   choice (20 ns in top), under which CI's own draw finishes. At 2 ns a slow top run takes about
+   35,600 steps against 12,700, which in every CI transient would take CI past its CPU budget.
 
 Top run time
    A top run at tt took 178 s of CPU time on d642232 with the pull-downs of braze_cmp added
@@ -349,6 +364,15 @@ Supply rejection from a supply step
    within 0.02 dB from 10 Hz to 1 MHz, which ``tests/test_psrr_method.py`` checks in CI. A run
    takes about 45 s of CPU time a corner. psrr_core_db, the core's share, is a floor at every
    corner, because vref's settled move is under the tolerance while vreg moves by about 1 mV.
+
+Steps of the amplifier loop bench 20 us apart
+   loop_amp applies its current step 20 us after its voltage step, while the amplifier loop's
+   first pole lies near 15 Hz, so the first step's tail could enter the second window. With the
+   steps 40 us apart (a copy at tt, both blocks extracted) the margin read 74.69 deg, against
+   74.72 deg in the CI run of 78ddba5, so the windows do not disturb each other. The 68.6 deg that
+   a second-order loop would give for step_amp's overshoot at tt is therefore not a fault of the
+   window. The amplifier loop has Rz's zero and more than two poles, and such a loop need not
+   follow the second-order relation between overshoot and margin.
 
 Inner loop measured from a new operating point
    loop_amp measures the vreg-ibn loop with vg held at its own level, which needs a second

@@ -206,8 +206,11 @@ the design runs that the README lists.
        at tt and 50.8 deg at fast (patched copies of abc7d87, slow not run), so pm_amp still fails
        with it, at tt. loop_amp now samples its steps at 5 ns (2 ns before) to save run time: the
        CI run of 374ea4f reads 75.3, 75.6 and 76.1 deg, and the fault read 48.8 deg at tt in a
-       patched copy of 374ea4f, which the faults check of that CI run counted as caught. Met, above
-       the 55 deg aim at every corner.
+       patched copy of 374ea4f, which the faults check of that CI run counted as caught. The CI run
+       of 78ddba5 reads 74.7, 75.0 and 75.6 deg, and its faults check read 48.3, 49.2 and 50.9 deg
+       with the fault at tt, slow and fast, caught. With the loop bench's two steps 40 us apart
+       instead of 20 us the margin at tt moved by 0.03 deg, so the windows do not explain the gap
+       to the second-order figure (design notes). Met, above the 55 deg aim at every corner.
    * - DR15
      - moderate
      - Fast: the tc bench's calibration stopped on 'timestep too small' at an rppd thermal node in
@@ -264,7 +267,8 @@ the design runs that the README lists.
        (at 30.7 us late, at 20.2 us in the first calibration otherwise), so it has no figure
        (DR22). Repeated on 54da451 (trapezoidal rule, ``reltol=1e-5``, 1 TOhm shunts): the late
        and dropout sequences end calibrated in all 9 runs, the dropout within 0.00002% of the
-       first calibration. Fixed.
+       first calibration. Repeated on 78ddba5 with steps of at most 2 ns: the same, with ready high
+       at the end of all 9 late runs and the dropout within 0.00002% in all 9. Fixed.
    * - DR19
      - moderate
      - Fast 3.6 V: no device voltage had been measured, and the start-up, the en_h shifter and
@@ -275,7 +279,7 @@ the design runs that the README lists.
        pull-up of braze_startup is now sixty 0.5 um by 10 um PMOS in series (MPOR1 to MPOR60),
        with the same 600 um of gate and the same 37 nA from vhv as the twelve 50 um devices whose
        inner nodes swung to -8 V (see the design notes). vhv is 0.73 of vdda with the run
-       detector's load, at most 2.64 V at 3.6 V. Three cases keep their voltage, with a reason.
+       detector's load, at most 2.64 V at 3.6 V. These cases kept their voltage, each with a reason.
 
        * The pre-regulator's pass devices (M9 to M28), its error pair (M6, M7) and its kick
          device M2 stand off the whole rail while vreg first charges. With the 1 us ramp vdda is
@@ -288,8 +292,9 @@ the design runs that the README lists.
          above vreg as its gate rises by about 1 V in 40 ns. It is kept as drawn, because a
          shorter or split MDS, or a capacitor on r0, would move the 30 ns auto-zero release that
          ``make comparator`` checks. None of these was tried.
-       * braze_cmp's ML2 sees 3.03 V for 0.2 ns when cal first rises, because the supply gate MH
-         lifts vc to vreg while the stage output c still sits 0.26 V below vss.
+       * braze_cmp's ML2 saw 3.03 V for 0.2 ns when cal first rose, because the supply gate MH
+         lifted vc to vreg while the stage output c still sat 0.26 V below vss. With c pulled to
+         vss while the comparator is off, it stays under 3.0 V.
      - Fast, 3.6 V, on d566d61 (``make device-voltages``). With the 1 us ramp the power-on stack
        stays between -0.03 V and vhv, and no device of braze_startup passes 2.92 V (M22, the kick
        cascode). The pre-regulator's devices above reach 3.60 V drain to source (M6) for up to 1.43
@@ -306,8 +311,12 @@ the design runs that the README lists.
        at the pre-regulator's Q1. Repeated on fef6a60 with the trapezoidal rule, ``reltol=1e-5``
        and 1 TOhm shunts: the same devices pass 3.0 V (M6 3.60 V for 1.43 us, MDS 3.38 V for
        8.4 ns, ML2 3.03 V for 0.2 ns), braze_startup stays at 2.92 V, every npn13G2 under 1.46 V,
-       and the 100 us ramp at 2.86 V. Fixed for the power-on stack. The other three cases are kept
-       with the reasons above.
+       and the 100 us ramp at 2.86 V. Repeated on 78ddba5, with braze_cmp's inner nodes pulled to
+       vss while it is off: M6 3.60 V for 1.43 us, the pass devices M9 to M28 3.51 V drain to
+       source for 1.17 us, MDS 3.10 V for 5.2 ns, and ML2 no longer over 3.0 V (2.72 V at most),
+       because c now starts from vss. braze_startup stays at 2.92 V, every npn13G2 under 1.47 V,
+       and the 100 us ramp at 2.86 V. Fixed for the power-on stack and for ML2. The other cases
+       are kept with the reasons above.
    * - DR20
      - moderate
      - CI took 26 to 38 minutes on 8 cores and a top run 2.6 minutes.
@@ -347,19 +356,19 @@ the design runs that the README lists.
      - serious
      - A second draw stopped 4 of 20 top runs on 'timestep too small', and an en toggle at tt
        stopped at 6.9 us.
-     - No node without a path was found (design notes, "Stops at the logic's edges"): shunts on
-       every node of one block at a time did not help, and the stops moved between samples with
-       every change of the circuit or the integration method. Each stop falls within 3 ns of a
-       clock edge of the calibration. The transient benches that run the whole macro use the
-       trapezoidal rule at ``reltol=1e-5`` with ``rshunt=1e12`` (1 pA/V on every node), with the
-       reason beside the option in the top bench.
-     - The CI run of 374ea4f: all 20 mismatch samples of top and every other transient
-       finished. ``make top-second-seed`` on 374ea4f: 19 of 20 finished, and slow sample 20006
-       stopped at 20.2 us at Q1 of the pre-regulator, so it counts as a miss. Before the change
-       the same draw stopped 5 of its 10 slow samples with Gear. On 54da451 ``make sequences``
-       finished 35 of 36 runs (sequence_en slow sample 1 stopped at 75.7 us) and ``make close``
-       21 of 30 (6 of the 9 stops within 5 ns of cal rising, DR17). Open (dr22_solver_stops in
-       the pending list).
+     - No node without a path was found in the core or the pre-regulator (design notes, "Stops at
+       the logic's edges"). braze_cmp's inner nodes, which had no path while it was off, are now
+       pulled to vss. The transient benches that run the whole macro use the trapezoidal rule at
+       ``reltol=1e-5`` with ``rshunt=1e12`` (1 pA/V on every node), with the reason beside the
+       option in the top bench. The stops that remained each came from a step across a control
+       edge, so the design runs take steps of at most 2 ns. The CI benches keep ngspice's own step
+       (20 ns in top), because 2 ns takes about 2.8 times as many steps.
+     - The CI run of 78ddba5: all 20 mismatch samples of top and every other transient finished.
+       On 78ddba5 with steps of at most 2 ns, ``make top-second-seed`` finished 20 of 20 (residual
+       offset 0.001 to 0.172 mV, VREF 0.583 to 0.660 V), ``make close`` 30 of 30 and ``make
+       sequences`` 36 of 36. On 374ea4f, at ngspice's own step, slow sample 20006 of the second draw
+       had stopped at 20.2 us, so a draw other than CI's can still stop at CI's step. Fixed for the
+       design runs; open for CI's step (dr22_solver_stops in the pending list).
    * - DR23
      - moderate
      - No block's bench had been run at the crossings of the specification's ranges.
@@ -431,7 +440,9 @@ the design runs that the README lists.
        output low.
      - sequence_absent in ``make sequences`` on eeb3eb6: VREF ends uncalibrated at 0.585 to
        0.631 V over the 9 runs, within its untrimmed spread, with en_h high and hold_h low. On
-       54da451: 0.582 to 0.610 V over the 9 runs. Fixed.
+       54da451: 0.582 to 0.610 V over the 9 runs. On 78ddba5 (2 ns steps): 0.582 to 0.610 V, ready
+       low, in all 9. These runs use the 1 us ramp; the 100 us ramp at fast is DR33's, which is
+       open. Fixed for the 1 us ramp.
    * - DR29
      - moderate
      - While the kick holds vg low at 3.6 V, vreg followed vdda to about 3.5 V.
@@ -456,7 +467,8 @@ the design runs that the README lists.
        runs calibrate again and end within 0.0001% of the first calibration. Slow sample 2
        stopped in the first calibration (DR22). On 54da451: 8 of 9 runs calibrate again and end
        within 0.00002% of the first calibration, and slow sample 1 stopped at 75.7 us, in the
-       second calibration, at Q1 of the pre-regulator. Open for that sample (DR22).
+       second calibration, at Q1 of the pre-regulator. On 78ddba5 with steps of at most 2 ns all 9
+       runs calibrate again and end within 0.00002% of the first calibration. Fixed.
 
 The pre-regulator loop is backed the same way, with 1.26 pF on vreg. step_prereg on 613b278
 (``make loop-steps``, schematics), the closed-loop step of the return ratio that loop_prereg reads,
