@@ -4,8 +4,8 @@ Braze supply rejection from vdda to vref, read from a supply step after power-up
 
 .param t0=1u tramp=1u tstep=50u tedge=50n window=30u
 
-* The step spans as much of 3.0 to 3.6 V as the corner allows, so that vref moves well above the
-* solver's tolerance: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast.
+* The step spans as much of 3.0 to 3.6 V as the corner allows, to give vref the largest move against
+* the solver's tolerance: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast.
 .param dvdd={vdd < 3.15 ? 0.3 : -0.3}
 
 * SUPPLIES

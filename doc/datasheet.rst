@@ -83,7 +83,7 @@ Without vddd, braze_porv forces every up shifter to normal mode (enabled, hold c
 zero), so VREF comes up uncalibrated within its untrimmed spread. When vddd returns, the
 delayed vddd-good resets the logic and calibration runs again. The force of en comes from the
 vreg domain, which needs en itself, so at fast with a 100 us vdda ramp and no vddd the macro
-does not power up (see Known limits).
+can fail to power up (see Known limits).
 
 .. figure:: img/power_up.png
 

@@ -278,7 +278,7 @@ Stops at the logic's edges
    35,600 steps against 12,700, which in every CI transient would take CI past its CPU budget.
 
 Top run time
-   A top run at tt took 178 s of CPU time on d642232 with the pull-downs of braze_cmp added
+   A top run at tt took 178 s of CPU time on d0a1a9a
    (``signoff sim signoff/braze.toml top --corner tt --samples 0``, both blocks extracted, with
    other simulations on the machine), for about 13,100 accepted steps: 80 a microsecond while the
    logic only clocks and 400 to 900 during the search. Three changes were each run once on a copy
@@ -348,18 +348,18 @@ AC analysis after the transient operating point
    step in the same way (next note).
 
 Supply rejection from a supply step
-   psrr powers the macro up with the trim code held at +5 by kit drivers, steps vdda by 0.3 V
-   over 50 ns at 50 us, and takes the spectra of the increments of vdda, vreg and vref over the
-   30 us that follow (``braze_measure/psrr.py``). The step spans as much of 3.0 to 3.6 V as the
-   corner allows: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast. The DC
-   figure comes from the levels before the step and over the window's last eighth, and the run
-   fails unless the last two eighths agree within the resolution. At ``reltol=1e-5`` the solver's
+   psrr powers the macro up with the trim code held at +5 by kit drivers, steps vdda by 0.3 V over
+   50 ns at 50 us, and takes the spectra of the increments of vdda, vreg and vref over the 30 us
+   that follow (``braze_measure/psrr.py``). The step spans as much of 3.0 to 3.6 V as the corner
+   allows: up from 3.0 V at slow, down from 3.3 V at typical and from 3.6 V at fast. The DC figure
+   comes from the levels before the step and over the window's last eighth, and the run fails
+   unless the last two eighths agree within the resolution. At ``reltol=1e-5`` the solver's
    tolerance at vref is about 7 uV, so a move under ten tolerances (70 uV, or 72.6 dB on 0.3 V)
    gives only the floor that it proves, and the run log marks such a figure. At typical vref moved
    by under 0.01 uV between the settled levels, so psrr_10k is such a floor at every corner. The
-   1 MHz figure is resolved (about 1.5 mV of dip on vref) and lies within 0.1 dB of the 100 mV sine
-   bursts that were run on the drawn blocks outside the project (46.4, 46.5 and 45.6 dB at
-   typical, slow and fast). On a linear deck with poles at 100 kHz and 1 MHz
+   1 MHz figure is resolved (vref moves by 1.1 to 1.4 mV within 0.2 us of the step) and lies within
+   0.1 dB of the 100 mV sine bursts that were run on the drawn blocks outside the project (46.4,
+   46.5 and 45.6 dB at typical, slow and fast). On a linear deck with poles at 100 kHz and 1 MHz
    (``tests/cases/psrr_method.sp``) the step reading and an AC analysis of the same deck agree
    within 0.02 dB from 10 Hz to 1 MHz, which ``tests/test_psrr_method.py`` checks in CI. A run
    takes about 45 s of CPU time a corner. psrr_core_db, the core's share, is a floor at every
@@ -808,9 +808,10 @@ Comparator nodes without a path while off
    10 ns step (the other three stopped a few ns into a control edge, see "Stops at the logic's
    edges"). The plain operating point of the comparator bench then failed at ss with bcs
    passives, with or without the nodesets of the comparator's nodes, after gmin stepping, source
-   stepping and the transient op. With ``itl1=500`` Newton converges directly at every corner.
-   An optran ahead of the op was tried first and is not kept: every trial of the bench then read
-   the same sign at every corner, as at ff with wcs passives before.
+   stepping and the transient op. With ``itl1=500`` it converges at slow, fast, fast at 3.0 V
+   and both crossings of the passives on d0a1a9a. An optran ahead of the op was tried first and
+   is not kept: every trial of the bench then read the same sign at every corner, as at ff with
+   wcs passives before.
 
 Close run stopped on the pre-regulator
    Without KLU, the close bench stopped at the close with 'timestep too small' at Q1 of the

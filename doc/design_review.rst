@@ -80,20 +80,20 @@ Findings of the first review
      - The three decks in CI. The planted fault ``tests/faults/startup_kick_sense.patch`` gives
        the core kick's gate the run detector's wrong sense, so the kick holds vg low once the
        core runs. With psrr read from the supply step (DR32), a patched copy at tt (``signoff sim
-       signoff/braze.toml psrr --corner tt`` on 2d21d59) sat at vref = 0.946 V and read psrr_10k
-       7.7 dB, a miss, so the faults check counts it as caught. The AC reading had given -0.1 dB.
-       Before psrr_vref_op existed the deck wrote nothing outside the window, and the faults
-       check does not count an error as a catch. With the kick's drain left open instead, the
-       core still started at tt and psrr_10k read 84.4 dB (AC).
+       signoff/braze.toml psrr --corner tt``, and the faults check of the CI run of 78ddba5) sat at
+       vref = 0.946 V and read psrr_10k 7.7 dB, a miss, so the faults check counts it as caught.
+       The AC reading had given -0.1 dB. Before psrr_vref_op existed the deck wrote nothing outside
+       the window, and the faults check does not count an error as a catch. With the kick's drain
+       left open instead, the core still started at tt and psrr_10k read 84.4 dB (AC).
    * - DR8
      - moderate
      - At fast 110 C the core with amplifier rejects only 38 to 44 dB at 10 kHz.
      - Budgets of 30 dB (pre-regulator) and 35 dB (core with amplifier); the psrr bench prints
        both.
-     - psrr at every corner in CI, read from the supply step (DR32) on 2d21d59: the pre-regulator
-       gives 49.8, 50.4 and 48.4 dB at tt, slow and fast, and vref moves by under ten solver
-       tolerances at DC, so the whole path is a floor of at least 72.7 dB and the core's share,
-       printed as psrr_core_db, is only a floor of 22 to 24 dB. The AC readings after the
+     - psrr at every corner in CI, read from the supply step (DR32), CI run of 78ddba5: the
+       pre-regulator gives 49.8, 50.4 and 48.4 dB at tt, slow and fast, and vref moves by under
+       ten solver tolerances at DC, so the whole path is a floor of at least 72.7 dB and the
+       core's share, printed as psrr_core_db, is only a floor of 22 to 24 dB. The AC readings after the
        transient operating point had given 41.8 to 45.1 dB and 38.9 to 40.0 dB.
    * - DR9
      - moderate
@@ -390,8 +390,9 @@ the design runs that the README lists.
        0.605 V, start-up ok at 3.5 to 6.4 us, trim drift 4.2 to 5.1%, the comparator deciding in
        at most 262 ns with no wrong sign at slow, fast at 3.0 V and ss with bcs passives) except
        the comparator at ff with wcs passives. With braze_cmp's inner nodes pulled to vss while it
-       is off and ``itl1=500`` for the bench's operating point, ``make comparator`` run at all
-       four crossings and at fast on d0a1a9a decides every case right (see DR25). Fixed.
+       is off and ``itl1=500`` for the bench's operating point, the comparator bench run at all
+       four crossings and at fast on d0a1a9a (``signoff sim design/braze_design.toml comparator``)
+       decides every case right (see DR25). Fixed.
    * - DR24
      - serious
      - A weak hold path cannot bring out to vg within 5 us without moving vg by about 30 mV.
@@ -503,18 +504,20 @@ are listed in ``signoff/pending``.
      - psrr powers up with the code held at +5, steps vdda by 0.3 V through its 2 Ohm source and
        reads the rejection from the spectra of the increments of vdda, vreg and vref, with the DC
        point from the settled levels (design notes, "Supply rejection from a supply step").
-     - ``signoff sim signoff/braze.toml psrr`` on 2d21d59, both blocks extracted: psrr_10k is at
-       least 72.73, 72.70 and 72.76 dB at tt, slow and fast (floors, DR45), psrr_1m 46.43, 46.57
-       and 45.54 dB, the pre-regulator's share 49.8, 50.4 and 48.4 dB. The 100 mV sine bursts run
-       outside the project gave 46.4, 46.5 and 45.6 dB at 1 MHz. On the linear two-pole deck of
+     - The CI run of 78ddba5, both blocks extracted: psrr_10k is at least 72.73, 72.70 and
+       72.76 dB at tt, slow and fast (floors, DR45), psrr_1m 46.43, 46.57 and 45.54 dB, the
+       pre-regulator's share 49.8, 50.4 and 48.4 dB. The 100 mV sine bursts run outside the
+       project gave 46.4, 46.5 and 45.6 dB at 1 MHz. On the linear two-pole deck of
        ``tests/test_psrr_method.py`` the step reading agrees with an AC analysis within 0.02 dB
-       from 10 Hz to 1 MHz. The planted start-up fault reads psrr_10k 7.7 dB and psrr_vref_op
-       0.946 V at tt, so it is caught by the new reading. Fixed.
+       from 10 Hz to 1 MHz. With the planted start-up fault the faults check of the same run read
+       psrr_10k of 7.0 to 11.4 dB over the corners (7.7 dB at tt, with VREF at 0.946 V before
+       the step), so it is caught by the new reading. Fixed.
    * - DR33
      - serious
      - With vddd at 0 V and the 100 us ramp at fast, en_h's shifter powers up low and VREF stays
        at 0 V, because its force signal lives on vreg, which needs en_h.
-     - A force in the vhv domain is planned (architecture, "Enable level without vddd").
+     - A force of en_h from the vhv domain, an hv NMOS with its gate on vddd against a weak pull-up
+       from vhv, is planned.
      - Open.
    * - DR34
      - serious

@@ -91,7 +91,7 @@ either layout drawn as a dummy must fail lvs. The psrr bench powers the macro up
 held, steps vdda by 0.3 V and reads the rejection from the spectra of the step responses. It
 writes its figures at whatever state the power-up reached, and the project's own row psrr_vref_op
 holds VREF before the step between 0.55 and 0.65 V, so a reference stuck in a false state fails
-that row as well as reading a low rejection.
+that row whatever rejection it reads.
 
 `make` ends with the top bench's line, which gives VREF (`vref_v`), the trim code (`code`) and the
 residual offset after calibration (`offset_mv`). To run one bench at one corner while designing:
@@ -114,7 +114,7 @@ Design runs that are kept out of CI are make targets, and their last results are
 | `make crossings` | the shortest bench of the core, start-up, shifters, trim and comparator at slow, fast at 3.0 V, ss with bcs passives and ff with wcs passives |
 | `make sequences` | vddd held off through the vdda ramp, vddd 20 us late, a 10 us vddd dropout and a 10 us en low, at tt, slow and fast with 3 samples |
 | `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
-| `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples |
+| `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples, at steps of at most 2 ns |
 | `make tc-skew` | tc with 5 mV of either sign in series with the amplifier's input, so the held code is large, at tt, slow and fast |
 | `make logic-bench` | self-checking Icarus bench of the calibration logic |
 
