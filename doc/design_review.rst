@@ -334,7 +334,9 @@ the design runs that the README lists.
        machine), against 78 s before, and 168 s within the CI run of 435e862, so the 1.5-minute
        budget is missed (top_run_time in the pending list). On the tree of d0a1a9a it took 178 s,
        and three changes each tried once on a copy gave 171, 133 and 156 s (design notes, "Top
-       run time"), none under 90 s. Open.
+       run time"), none under 90 s. The CI run of fa65ccb, with psrr read in the transient, took
+       1,507 s and 168 CPU-minutes (2.8 CPU-hours) on 8 cores on an otherwise idle machine. Open
+       for the top run's budget.
    * - DR21
      - serious
      - With the amplifier loop broken, vreg, the mirror current and ibn form a positive loop of

@@ -64,12 +64,14 @@ lvs catches:
 | braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 V at tt, slow and fast |
 | braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 mV at tt, slow and fast |
 
-The CI run of the fresh clone of 435e862 took 1,413 s on 8 cores with 155 minutes of CPU time
-(2.6 CPU-hours; `.ci/run` prints both) on an otherwise idle machine, and the top run at tt within
-it took 168 s. A top run at tt alone (`signoff sim signoff/braze.toml top --corner tt --samples 0`
-on 374ea4f) took 181 s of CPU time, twice the 1.5-minute budget (listed in `signoff/pending`). It
-took 78 s before the blocks were extracted and the whole-macro transients moved to
-`reltol=1e-5` with 1 TOhm shunts, which the solver stops of DR22 needed.
+The CI run of a fresh clone of fa65ccb, which gave exactly the figures of the run of 78ddba5 above,
+took 1,507 s on 8 cores with 168 minutes of CPU time (2.8 CPU-hours; `.ci/run` prints both) on an
+otherwise idle machine, and the top run at tt within it took 165 s of wall time. A top run at tt
+alone (`signoff sim signoff/braze.toml top --corner tt --samples 0` on d0a1a9a, other simulations
+on the machine) took 178 s of CPU time, twice the 1.5-minute budget (listed in
+`signoff/pending`, with the three changes tried). It took 78 s before the blocks were extracted and
+the whole-macro transients moved to `reltol=1e-5` with 1 TOhm shunts, which the solver stops of
+DR22 needed.
 
 ## Getting started
 
