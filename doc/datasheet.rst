@@ -93,7 +93,9 @@ Characteristics
 ---------------
 
 Unless a row names another run, each figure is from the CI run of a fresh clone of 78ddba5 with
-braze_core and braze_amp extracted from their layouts.
+braze_core and braze_amp extracted from their layouts. The curves of VREF against temperature, of
+the supply rejection and of the power-up are drawn by ``doc/plots.py`` from the tables of that
+run.
 
 .. list-table::
    :header-rows: 1

@@ -361,9 +361,18 @@ Supply rejection from a supply step
    0.1 dB of the 100 mV sine bursts that were run on the drawn blocks outside the project (46.4,
    46.5 and 45.6 dB at typical, slow and fast). On a linear deck with poles at 100 kHz and 1 MHz
    (``tests/cases/psrr_method.sp``) the step reading and an AC analysis of the same deck agree
-   within 0.02 dB from 10 Hz to 1 MHz, which ``tests/test_psrr_method.py`` checks in CI. A run
-   takes about 45 s of CPU time a corner. psrr_core_db, the core's share, is a floor at every
-   corner, because vref's settled move is under the tolerance while vreg moves by about 1 mV.
+   within 0.02 dB from 10 Hz to 1 MHz, and ``tests/test_psrr_method.py`` holds them within
+   0.05 dB in CI. A run takes about 45 s of CPU time a corner. psrr_core_db, the core's share, is
+   a floor at every corner, because vref's settled move is under the tolerance while vreg moves by
+   about 1 mV.
+
+   The settling check cannot see a slow tail whose whole size is under the resolution. A first
+   test case with a 1 kHz pole on a -70 dB path passed it and printed a floor of 72.6 dB where
+   the true rejection is 70 dB, so that case now carries -40 dB on a 10 kHz pole, which the check
+   refuses. In the CI run of fa65ccb vref stays within 0.014 uV of its final level from 20 us
+   after the step to the end of the window at every corner, and the step reading at 1 MHz matches
+   the sine bursts, but a tail slower than the 30 us window and smaller than 70 uV would still read
+   as a floor.
 
 Steps of the amplifier loop bench 20 us apart
    loop_amp applies its current step 20 us after its voltage step, while the amplifier loop's

@@ -511,7 +511,7 @@ are listed in ``signoff/pending``.
        pre-regulator's share 49.8, 50.4 and 48.4 dB. The 100 mV sine bursts run outside the
        project gave 46.4, 46.5 and 45.6 dB at 1 MHz. On the linear two-pole deck of
        ``tests/test_psrr_method.py`` the step reading agrees with an AC analysis within 0.02 dB
-       from 10 Hz to 1 MHz. With the planted start-up fault the faults check of the same run read
+       from 10 Hz to 1 MHz, and the test holds it within 0.05 dB. With the planted start-up fault the faults check of the same run read
        psrr_10k of 7.0 to 11.4 dB over the corners (7.7 dB at tt, with VREF at 0.946 V before
        the step), so it is caught by the new reading. Fixed.
    * - DR33

@@ -1,6 +1,5 @@
 """Draws the datasheet's curves from the tables of a finished signoff run."""
 import argparse
-import math
 import sys
 from pathlib import Path
 
