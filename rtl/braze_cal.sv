@@ -122,7 +122,9 @@ module braze_cal (
 
         // cal parts the second stage a clock before hold opens, so out stays at vg
         SETTLE:
-          if (count == 4'd0) begin
+          if (!ok_sync) begin
+            state   <= WAIT_OK;
+          end else if (count == 4'd0) begin
             state   <= PART;
             cal_q   <= 1'b1;
           end else begin

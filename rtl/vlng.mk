@@ -27,13 +27,12 @@ $(VLNG_DIR)/braze_cal_vlng.so: rtl/braze_cal.sv rtl/braze_cal_vlng.sv rtl/vlng.m
 	mv $(VLNG_DIR)/.so $@
 
 # LOGIC TESTBENCH
+# The same script is signoff's logic bench.
 .PHONY: logic-bench
 
-logic-bench: build/logic/braze_cal_tb.vvp
-	vvp -n $< | tee build/logic/braze_cal_tb.log
-	grep -q '^failures = 0$$' build/logic/braze_cal_tb.log
-	grep -q '^unknown_outputs = 0$$' build/logic/braze_cal_tb.log
-
-build/logic/braze_cal_tb.vvp: rtl/braze_cal.sv tests/logic/braze_cal_tb.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+logic-bench:
+	@mkdir -p build/logic
+	benches/logic.sh > build/logic/logic.log || (cat build/logic/logic.log; false)
+	@cat build/logic/logic.log
+	grep -q '^failures = 0$$' build/logic/logic.log
+	grep -q '^unknown_outputs = 0$$' build/logic/logic.log

@@ -1,0 +1,3 @@
+module braze_cal_tb;
+  initial $finish;
+endmodule
