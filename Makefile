@@ -90,6 +90,32 @@ trim-step: build
 vreg-peak: build
 	signoff sim $(DESIGN) vreg_peak --corner fast,ff_wcs --samples 0 --at tramp=1u,100u --out build/design/vreg_peak
 
+# LOGIC AND FLOW
+# The flow works in build/flow, and flow-plot draws its routed GDS into doc/img.
+.PHONY: flow flow-plot
+
+flow:
+	flow/run.sh
+
+flow-plot: flow
+	$(PYTHON_EXE) doc/layout_plots.py braze_cal
+
+# MODEL RECORDS
+# Each runs its block runs inside the command at tt and writes its record into the run folder.
+.PHONY: model-psrr model-ripple model-yield noise
+
+model-psrr: netlists
+	signoff sim $(DESIGN) model_psrr --corner tt --out build/design/model_psrr
+
+model-ripple: netlists
+	signoff sim $(DESIGN) model_ripple --corner tt --out build/design/model_ripple
+
+model-yield: netlists
+	signoff sim $(DESIGN) model_yield --corner tt --out build/design/model_yield
+
+noise: netlists
+	signoff sim $(DESIGN) noise --corner tt --out build/design/noise
+
 # TESTS
 test: build pytest rules signoff
 

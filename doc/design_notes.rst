@@ -445,6 +445,13 @@ Trial slot one clock longer than planned
    three clocks decided on the previous trial. Each trial is now four clocks (five for the last
    three), 31 clocks in all instead of 24, which adds 3.5 us to the start-up.
 
+ok dropping during the settling wait
+   The sequencer read ``ok`` only while it waited for it, so a drop of ``ok`` during the
+   eight-clock wait that follows still let the search start, with the supply possibly out of
+   range. The logic testbench's case with ``ok`` high for five clocks and then low caught it
+   (``cal`` rose with ``ok`` low). The wait now returns to waiting for ``ok`` when the
+   synchronised ``ok`` falls. ``ok`` is still ignored once the search has begun.
+
 Start-up and power-on
 ---------------------
 
@@ -847,3 +854,119 @@ Longer Rz and the close bench
    tt and 5 of 10 at slow, each as a control edge arrived (cal rising at 5.0 us, rst falling at
    6.0 us, or the close at 8.5 us). The samples that finished read as at 2 x 35 um. Rz stays at
    2 x 35 um, where every figure recorded here was made, until the failing node is found.
+
+Model of the reference
+----------------------
+
+We model VREF from the core's node equations rather than from the first-order formula. Every
+parameter comes from block runs that the ``model`` bench makes at the same corner, on the same
+netlists as the other benches (braze_core and braze_amp extracted):
+
+- With the mirrors off, x, y and vref are held together and swept. This gives the current of one
+  npn13G2 unit (Q2) and of R3 against voltage. The same sweep with vref held 70 mV lower gives
+  R2A and R2B. R1 is four strips of R2's length, and Q1 is eight units by design.
+- A sweep of the mirror gate with the ports at the model's operating point gives the mirror
+  ratios, taken as slopes, and the gate voltage for the model's current.
+- The amplifier with the trim, held by a servo at that gate voltage, gives the input offset at
+  the held code, at code 0, at +31 and -31, at each single bit and at h.
+
+The model then solves V(x) = V(y) + Vos on these curves, with the mirror currents and the sum of
+currents at vref, and is compared with braze_analog at eight temperatures from 0 to 110 C with
+code +5 held. The same trim transfer drives a copy of the logic's search (sign, five magnitude
+bits, half-LSB rounding) for the offset readback. Because Q1's size is design intent and not
+measured, a Q1 array drawn with seven units moves vref_err_mv (the planted fault reads 19.0 mV at
+tt, in a patched copy, against 0.04 mV). The first-order equation is kept as a check. It gives an
+offset gain of 4.3 V/V against 4.75 V/V from the solved core, because V_EB2 and the npn current
+ratio also move with the offset.
+
+The block runs hold vreg at its 2.45 V design level, so the VREF model has no supply term. A
+change of vdda from 3.0 to 3.6 V moved the transistor VREF by about 20 nV at tt.
+
+Mirror ratio read as a quotient
+   The gate sweep's port currents sit a constant few nA off the operating points at the same
+   bias, so a plain quotient read a 1% mirror error and a 4.8 mV model error. The ratios are
+   read as slopes of the sweep, which agree with separate operating points (1.0000).
+
+Reference sweep at slow
+   The transistor reference is one power-up at 110 C and then operating points downward in
+   temperature, each started from the one before. Going upward at tt the direct solve failed
+   between 100 and 110 C, where the por delay string moves by tenths of a volt. At slow, in 10 C
+   steps, it failed at 100, 90 and 80 C, and ngspice's own fallback stepped gmin and the
+   sources and then ran a 10 us transient, which read 0.57 mV off the settled 30 us power-up at
+   110 C and took about 50 s a point. The sweep now takes 8 temperatures (110, 90, 70, 55, 40,
+   27, 15 and 0 C), each point tries the direct solve alone, and a point that fails is taken
+   again as the tc bench's 30 us power-up. On the tree of this note every point of tt, slow and
+   fast solved directly. A planted 100 C point at slow failed, and its power-up read 0.596953 V,
+   as a separate 30 us power-up did.
+
+Supply rejection of the model
+   The model's PSRR comes from three small-signal transfers of the analog section at one
+   operating point: vdda to vreg through the pre-regulator with its real load, vreg to vref with
+   vreg held, and vdda to vref with vreg held. The operating point is a plain op from .nodeset
+   values of a 50 us power-up, because an AC analysis after a transient operating point takes
+   wrong npn13G2 conductances. The deck fails if that op falls back to a transient, leaves the
+   settled state by more than 1 mV or loads the vreg pin. vreg is tied to its settled value
+   through a 1 TH inductor, which is open to AC for the whole section and altered to 1 fH to
+   hold vreg. Each transfer is fitted with poles and residues, and PSRR(f) =
+   -20 log10 \|H_pre H_ref + H_dir\| agrees with the section's own AC run within 0.02 dB. With a
+   power-up waveform on vddd the DC op took vddd as 0 V, which asserted the vddd-absent signal,
+   so these decks use steady supplies. At slow the plain solve met a NaN in npn13G2 with
+   gmin=1e-11 and converged with rshunt=1e12, which left the tt figures unchanged.
+
+Output noise
+   Output noise is a .noise run at the same kind of operating point, in normal mode with the
+   code held. The calibration is clocked and ngspice's devices are silent in a transient, so
+   every noise figure is a .noise estimate. One rppd strip in the same run is checked against
+   4kTR (12.163 nV/rtHz both). Band integrals treat each interval of the spectrum as a power
+   law, which is exact for white and 1/f noise. The low band is dominated by flicker noise of
+   the amplifier's PMOS input pair, then its NMOS load mirror.
+
+Ripple and yield records
+   The ripple record puts a synthetic spectrum on vdda (workload and burst tones from 100 Hz to
+   100 kHz, the rail's package resonance at 1 MHz, 25 MHz clock harmonics up to 100 MHz, each
+   with its reason in ``braze_model/ripple.py``) and passes each tone through the model's PSRR.
+   The yield record draws 2,000 fixed-seed samples of the raw offset, the trim-unit currents,
+   the comparator offset, the npn13G2 areas, the mirror ratio and the rppd values. MOS mismatch
+   is sigma(Vth) of 7 mV um (n) and 4.5 mV um (p) over sqrt(W L), scaled by gm/ID from the
+   operating point. Each npn13G2 instance takes a 10% area spread, and rppd values come from
+   the kit's own mismatch model. Each sample runs the logic's search on its own trim weights.
+   VREF there is the first-order equation centred on its nominal value, so only its spread is a
+   figure, and the mismatch of M3 and M4 against M2 and of R2A against R2B is left out. The
+   comparator's decision offset is drawn with a sigma of 0.033 mV, its 0.1 mV budget taken as
+   three sigma, and is not from a run.
+
+Calibration logic bench and flow
+--------------------------------
+
+The logic testbench runs braze_cal in Icarus against a model of the amplifier, trim and
+comparator. The offset is in LSB, and the trim adds +-(m + h/2). The comparator is reset while
+rst is high and, until it resolves, shows either its last decision or the opposite of the
+coming one. It resolves in 150 ns, or in a slow setting 450 ns (950 ns in the last three
+trials), which is 50 ns before each slot's sampling edge.
+
+- Two offsets a code reach every code from -31 to +31, one rounded up and one rounded down, and
+  out-of-range offsets reach up to +-200 LSB. Each set runs with both comparators, and the bench
+  counts large opposite trials in both orders.
+- en falls during the search, during the settling wait and after ready.
+- por pulses during the search, while waiting for ok, and for 10 us after ready. por is vdda's
+  power-on joined with braze_porv's vddd-good, so a vddd dropout reaches the logic this way.
+- ok drops during the settling wait, during the search and after ready.
+- The clock stops after ready, with en low while it is stopped.
+
+The reset test starts four copies of the logic from unknown registers with en high, and counts
+outputs that are still unknown from the point where the reset has acted (the falling edge of
+por, or the first clock edge when por is low from time zero) until ready.
+
+The flow is the stock OpenROAD flow with its slang front end at 2 MHz, a 5% derate, CORNERS =
+slow fast (slow_1p08V_125C and fast_1p32V_m40C) and a hold margin of 0.2 ns. CTS_CLUSTER_SIZE is
+8 because of the Liberty fanout limit, and CTS_BUF_DISTANCE is 100 um. Tracks are laid on the
+cell grid (0.48 by 0.42 um), the global router's layer adjustment is 0.3, and the fillers have no
+decap cells. en, por, ok and cmp are asynchronous and are false paths. ``flow/slacks.tcl`` reads
+the routed block back with its extracted parasitics and times each corner on its own. The
+block is 123 by 123 um with 34 flip-flops.
+
+Slips that the logic bench does not see
+   Of the slips tried on copies, a cmp synchroniser cut to one flop changes no code, so the
+   bench cannot see it. Every other slip tried was caught (dropped rounding, the wrong sense on
+   a trial bit, a slot one clock short, settle or finish one clock short, a missing reset of s
+   or ready).
