@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from braze_measure.tc import box_tc_ppm  # noqa: E402
-from braze_model import blocks, core, trim  # noqa: E402
+from braze_model import blocks, core, psrr, trim  # noqa: E402
 from braze_model.curves import CurveError  # noqa: E402
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -276,6 +276,12 @@ def evaluate(folder, header, netlist):
     figures["model_cal_code"] = code
     figures["model_cal_residual_mv"] = residual * 1e3
 
+    # supply rejection from the pre-regulator's and the reference's small-signal runs
+    rejection = psrr.block_runs(folder, header, netlist, dict(os.environ))
+    figures["model_psrr_10k_db"] = psrr.band_minimum_db(rejection, 0, 10e3)
+    figures["model_psrr_1m_db"] = float(psrr.psrr_db([1e6], rejection)[0])
+    figures["model_prereg_dc_db"] = -20 * math.log10(abs(psrr.block_transfer([1.0], rejection["prereg"])[0]))
+
     with open(folder / "model.txt", "w") as table:
         table.write("temp model_vref transistor_vref model_vos transistor_vos\n")
         for temp in TEMPS:
@@ -289,7 +295,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         figures = evaluate(folder, header, netlist)
-    except (RunError, blocks.BlockRunError, CurveError, ValueError, subprocess.TimeoutExpired) as error:
+    except (RunError, blocks.BlockRunError, psrr.SimulationError, CurveError, KeyError, ValueError,
+            subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
