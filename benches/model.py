@@ -276,8 +276,13 @@ def evaluate(folder, header, netlist):
     figures["model_cal_code"] = code
     figures["model_cal_residual_mv"] = residual * 1e3
 
-    # supply rejection from the pre-regulator's and the reference's small-signal runs
-    rejection = psrr.block_runs(folder, header, netlist, dict(os.environ))
+    # Supply rejection from the pre-regulator's and the reference's small-signal runs, at the
+    # operating point that the reference sweep found at the corner's own temperature.
+    corner_temp = round(float(os.environ["SIGNOFF_TEMP"]))
+    if corner_temp not in TEMPS:
+        raise RunError(f"the corner's {corner_temp} C is not a temperature of the reference sweep")
+    settled = psrr.settled_voltages(folder / f"reference_{corner_temp}c.raw")
+    rejection = psrr.block_runs(folder, header, netlist, dict(os.environ), settled)
     figures["model_psrr_10k_db"] = psrr.band_minimum_db(rejection, 0, 10e3)
     figures["model_psrr_1m_db"] = float(psrr.psrr_db([1e6], rejection)[0])
     figures["model_prereg_dc_db"] = -20 * math.log10(abs(psrr.block_transfer([1.0], rejection["prereg"])[0]))

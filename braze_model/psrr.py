@@ -127,11 +127,16 @@ def settle(folder, header, netlist):
         "write settle.raw",
         ".endc", ".end", ""])
     simulate(folder, "settle", text)
+    return settled_voltages(Path(folder) / "settle.raw")
+
+
+def settled_voltages(path):
+    """Node voltages of the last point of a raw file, for .nodeset values, with vref in its window."""
     voltages = {name[2:-1] if name.startswith("v(") else name: value
-                for name, value in read_raw(Path(folder) / "settle.raw").items()
+                for name, value in read_raw(path).items()
                 if "#" not in name and not name.startswith("i(") and name != "time"}
     if "vref" not in voltages or not VREF_WINDOW[0] <= voltages["vref"] <= VREF_WINDOW[1]:
-        raise SimulationError(f"the power-up did not settle with vref in {VREF_WINDOW}: {voltages.get('vref')}")
+        raise SimulationError(f"{path} has no settled state with vref in {VREF_WINDOW}: {voltages.get('vref')}")
     return voltages
 
 
@@ -237,12 +242,14 @@ def settled_point(found, voltages):
             "settled_moves": moves}
 
 
-def block_runs(folder, header, netlist, environment):
+def block_runs(folder, header, netlist, environment, voltages=None):
     """Settled power-up, then three AC runs at one plain operating point: the whole section from vdda,
-    the reference from vreg with vreg held, and vdda with vreg held. Returns the model's parameters."""
+    the reference from vreg with vreg held, and vdda with vreg held. Returns the model's parameters.
+    voltages, a settled state of the same section at the same corner, stands in for the power-up."""
     folder = Path(folder)
     copy_macro(folder)
-    voltages = settle(folder, header, netlist)
+    if voltages is None:
+        voltages = settle(folder, header, netlist)
     sweep = f"ac dec {PER_DECADE} {FREQ_LOW} {FREQ_HIGH}"
     control = [
         "save vdda vreg vref",
