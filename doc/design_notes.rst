@@ -450,7 +450,9 @@ ok dropping during the settling wait
    eight-clock wait that follows still let the search start, with the supply possibly out of
    range. The logic testbench's case with ``ok`` high for five clocks and then low caught it
    (``cal`` rose with ``ok`` low). The wait now returns to waiting for ``ok`` when the
-   synchronised ``ok`` falls. ``ok`` is still ignored once the search has begun.
+   synchronised ``ok`` falls. ``ok`` is still ignored once the search has begun. At fast on the
+   100 us ramp, where ok rises before vdda reaches 3.0 V (DR34), the startup bench's figure moved
+   from -7.9 us to 18.4 us with this change (CI runs of 78ddba5 and 44d13cb).
 
 Start-up and power-on
 ---------------------
@@ -879,8 +881,19 @@ tt, in a patched copy, against 0.04 mV). The first-order equation is kept as a c
 offset gain of 4.3 V/V against 4.75 V/V from the solved core, because V_EB2 and the npn current
 ratio also move with the offset.
 
-The block runs hold vreg at its 2.45 V design level, so the VREF model has no supply term. A
-change of vdda from 3.0 to 3.6 V moved the transistor VREF by about 20 nV at tt.
+The block runs hold vreg at its 2.45 V design level, so the VREF equation has no supply term. A
+change of vdda from 3.0 to 3.6 V moved the transistor VREF by about 20 nV at tt. VREF against
+vdda is the model's supply rejection instead, which the same bench takes from the pre-regulator's
+and the reference's small-signal runs (below), at the settled point that the reference sweep
+found at the corner's own temperature, and prints as model_psrr_10k_db, model_psrr_1m_db and
+model_prereg_dc_db.
+
+Model bench over the CPU budget
+   With a 50 us power-up of its own for the small-signal runs, the model bench took about 70 s
+   more a corner, and the CI run of a fresh clone of 671fb2a took 3.57 CPU-hours, over the 3.5
+   that lets a 2-core machine finish within 120 minutes. The small-signal runs now start from
+   the reference sweep's settled point at the corner's temperature, which gave the same
+   rejection to 0.01 dB at tt and slow and brought the bench back to about 110 s a corner.
 
 Mirror ratio read as a quotient
    The gate sweep's port currents sit a constant few nA off the operating points at the same

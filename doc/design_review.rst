@@ -113,7 +113,9 @@ Findings of the first review
      - moderate
      - The npn13G2 area spread moves VREF by about 11 mV and its TC by about 60 ppm/C per sigma.
      - Recorded as a known limit; no row holds VREF or TC over mismatch.
-     - The model's yield run and the datasheet, both not built yet. Open.
+     - ``make model-yield`` on c02a711 (model, schematic block runs at tt): VREF spread of
+       13.8 mV before and 12.2 mV after calibration (one sigma, 2,000 samples), stated in the
+       datasheet's known limits. Recorded; a second trim on the PTAT term is later work.
    * - DR12
      - moderate
      - CI time with about 30 long top runs.
@@ -527,7 +529,10 @@ are listed in ``signoff/pending``.
        crosses 3.0 V, after which VREF moves 0.7%.
      - ok from the core running and the supply in range, against the pre-regulator's own
        reference, is planned.
-     - Open, with DR42 and DR43.
+     - Open, with DR42 and DR43. Since the logic returns to waiting for ok when ok drops during
+       its settling wait (design notes), the startup bench at fast on the 100 us ramp has ready
+       18.4 us after vdda crosses 3.0 V (CI run of 44d13cb), where it read -7.9 us before. ok
+       itself still rises early, so the fix of the plan stays open.
    * - DR35
      - moderate
      - en low at 3.6 V leaves the pass devices at 3.54 to 3.60 V for as long as en is low.

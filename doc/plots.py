@@ -123,7 +123,7 @@ def offsets(run, out):
         for line in csv.DictReader(handle):
             if line["row"] in found:
                 found[line["row"]][line["where"]] = float(line["value"])
-    fig, axes = figure("Amplifier offset before and after calibration (top bench, extracted)",
+    fig, axes = figure("Offset before and after calibration (top bench, extracted)",
                        "mismatch sample", "offset (mV)")
     for corner, marker in (("slow", "o"), ("fast", "s")):
         samples = sorted((int(where.split()[-1]), where) for where in found["offset_raw"] if where.startswith(corner))

@@ -19,41 +19,59 @@ estimated wire loads.
 
 ## Results
 
-The figures below are from the CI run of a fresh clone of 78ddba5 (`signoff run
-signoff/braze.toml`). In every bench braze_core and braze_amp are extracted from their layouts
-(capacitance only), and the other blocks are schematics with estimated wire loads. Rows that are
-not met, and every part of the specification that is not built, are listed in `signoff/pending`.
+The table below is written by `doc/tables.py` from the `spec/values.csv` files that `signoff run`
+leaves. In every transistor bench braze_core and braze_amp are extracted from their layouts
+(capacitance only), and the other blocks are schematics with estimated wire loads. In that run
+`signoff/braze.toml`, `signoff/braze_core.toml` and `signoff/braze_amp.toml` each ended SIGNOFF
+PASS, with every planted fault caught. The project's own open items are listed in
+`signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| vref_typ, VREF after calibration | 0.594 to 0.606 V | 0.5990 V | | | top, core and amplifier extracted |
-| vref_corners | 0.582 to 0.618 V | 0.5990 V | 0.6014 V | 0.5966 V | top, extracted |
-| offset_trimmed, 10 samples | at most 1 mV | | 0.006 to 0.098 mV | 0.020 to 0.099 mV | top, extracted, mismatch |
-| raw offset before trim, same samples | reported | | -3.45 to +0.77 mV | -3.47 to +0.82 mV | top, extracted, mismatch |
-| tc_box, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.2 ppm/C | tc, extracted |
-| psrr_10k, DC to 10 kHz | at least 60 dB | at least 72.7 dB | at least 72.7 dB | at least 72.8 dB | psrr, supply step, extracted |
-| pm_amp | at least 50 deg | 74.7 deg | 75.0 deg | 75.6 deg | loop_amp, extracted |
-| pm_prereg | at least 50 deg | 67.5 deg | 66.6 deg | 74.9 deg | loop_prereg, extracted |
-| startup, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | startup, extracted |
-| startup, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | -7.9 us | startup, extracted |
-| idd, clock stopped | at most 60 uA | 32.5 uA | | | idd, extracted |
-| psrr_1m (stretch) | at least 40 dB | 46.4 dB | 46.6 dB | 45.5 dB | psrr, supply step, extracted |
-| tc_typ (stretch) | at most 30 ppm/C | 11.0 ppm/C | | | tc, extracted |
-| psrr_vref_op (own row), VREF before the supply step, code +5 held | 0.55 to 0.65 V | 0.5928 V | 0.5955 V | 0.5903 V | psrr, extracted |
+<!-- results: written by doc/tables.py from the run's values.csv -->
 
-The raw offset is read before the trim acts, in the same mismatch samples. VREF itself spans
-0.577 to 0.610 V over those samples, mostly from the npn13G2 area spread that the trim does not
-reach (a second draw, `make top-second-seed` on schematics, reaches 0.660 V at fast). A negative
-start-up time means that VREF had settled, with ready high, before vdda crossed 3.0 V. The
+Figures from the CI run of a fresh clone of 44d13cb.
+
+| Row | Condition | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| vref_typ | whole macro, tt | 0.594 to 0.606 V | 0.5990 V |  |  | transistors, core and amplifier extracted |
+| vref_corners | whole macro, every corner | 0.582 to 0.618 V | 0.5990 V | 0.6014 V | 0.5966 V | transistors, core and amplifier extracted |
+| offset_trimmed | 10 mismatch samples | at most 1 mV |  | 0.006 to 0.098 mV | 0.020 to 0.099 mV | transistors, core and amplifier extracted |
+| offset_raw | same samples | -7.8 to 7.8 mV |  | -3.450 to 0.772 mV | -3.470 to 0.815 mV | transistors, core and amplifier extracted |
+| tc_box | 0 to 110 C, code held from 27 C | at most 80 ppm/C | 11.0 ppm/C | 27.6 ppm/C | 6.2 ppm/C | transistors, core and amplifier extracted |
+| tc_typ | same sweep | at most 30 ppm/C (stretch) | 11.0 ppm/C |  |  | transistors, core and amplifier extracted |
+| psrr_10k | 0.3 V step on vdda, code +5 held | at least 60 dB | at least 72.7 dB | at least 72.7 dB | at least 72.8 dB | transistors, core and amplifier extracted |
+| psrr_1m | same step | at least 40 dB (stretch) | 46.4 dB | 46.6 dB | 45.5 dB | transistors, core and amplifier extracted |
+| psrr_vref_op | code +5 held | 0.55 to 0.65 V | 0.5928 V | 0.5955 V | 0.5903 V | transistors, core and amplifier extracted |
+| pm_amp | return ratio against vreg | at least 50 deg | 74.7 deg | 75.0 deg | 75.6 deg | transistors, core and amplifier extracted |
+| pm_prereg |  | at least 50 deg | 67.5 deg | 66.6 deg | 74.9 deg | transistors, core and amplifier extracted |
+| startup | en high, 2 MHz clock, 1 us ramp | at most 40 us | 30.8 us | 31.2 us | 29.9 us | transistors, core and amplifier extracted |
+| startup | en high, 2 MHz clock, 100 us ramp | at most 40 us | 18.8 us | 18.2 us | 18.4 us | transistors, core and amplifier extracted |
+| idd | 3.3 V, 27 C | at most 60 uA | 32.5 uA |  |  | transistors, core and amplifier extracted |
+| model_vref | code held | at most 1.5 mV | 0.037 mV | 0.057 mV | 0.017 mV | model against transistors |
+| logic_bench |  | at most 0 | 0 |  |  | RTL in Icarus |
+| logic_reset | en high from time zero | at most 0 | 0 |  |  | RTL in Icarus |
+| flow_routed | sg13g2_stdcell, 2 MHz | at most 0 | 0 |  |  | OpenROAD flow |
+| flow_setup_slow | slow_1p08V_125C, 5% derate | at least 0 ns | 398.39 ns |  |  | OpenROAD flow |
+| flow_hold_slow | slow_1p08V_125C, 5% derate | at least 0 ns | 0.47 ns |  |  | OpenROAD flow |
+| flow_setup_fast | fast_1p32V_m40C, 5% derate | at least 0 ns | 399.24 ns |  |  | OpenROAD flow |
+| flow_hold_fast | fast_1p32V_m40C, 5% derate | at least 0 ns | 0.19 ns |  |  | OpenROAD flow |
+| core_vref | ideal 2.4 V vreg and amplifier | 0.582 to 0.618 V | 0.5989 V | 0.6014 V | 0.5966 V | core extracted |
+| amp_offset | no mismatch | -0.5 to 0.5 mV | -0.005 mV | -0.004 mV | -0.009 mV | amplifier extracted |
+
+<!-- end of results -->
+
+offset_raw is the amplifier's offset before the trim acts, read in the same mismatch samples as
+offset_trimmed. VREF itself spans 0.577 to 0.610 V over those samples, mostly from the npn13G2
+area spread that the trim does not reach. The model's 2,000-sample yield (`make model-yield` on
+c02a711) gives a VREF spread of 13.8 mV before and 12.2 mV after calibration (one sigma). The
 supply rejection is read from a 0.3 V step on vdda after power-up with the trim code held at +5,
 by the spectra of the step responses. Below 10 kHz vref moves by less than ten solver tolerances
 (70 uV), so psrr_10k is the floor that the run proves, printed as such; the 1 MHz figure is
-resolved. The pre-regulator alone rejects 49.8, 50.4 and 48.4 dB at tt, slow and fast. The
-amplifier loop's return ratio is read against vreg, which the mirrors and Chold take as their
-reference. Both margins are read from step responses in a power-up transient, because ngspice's AC
+resolved. The model bench reads 83.0, 81.5 and 82.4 dB from DC to 10 kHz and 46.5, 46.6 and
+45.7 dB at 1 MHz at tt, slow and fast, and the pre-regulator alone rejects 50.9, 49.0 and 48.9 dB
+at DC. Both margins are read from step responses in a power-up transient, because ngspice's AC
 analysis after a transient operating point takes wrong npn13G2 conductances (design notes, "AC
-analysis after the transient operating point"). The closed-loop steps of `make loop-steps` on
-613b278 overshoot by 2.1 to 2.9% in both loops at every corner.
+analysis after the transient operating point"). The model_vref row compares the model with
+braze_analog at eight temperatures from 0 to 110 C with code +5 held.
 
 Both drawn blocks pass drc (the kit's KLayout deck) and lvs in `signoff/braze_core.toml` and
 `signoff/braze_amp.toml` (SIGNOFF PASS in the same CI run), each with a planted layout fault that
@@ -64,19 +82,19 @@ lvs catches:
 | braze_core | 9,711 um2 | 12,000 um2 | core_vref, the extracted core on an ideal vreg: 0.5989, 0.6014 and 0.5966 V at tt, slow and fast |
 | braze_amp | 3,368 um2 | 4,000 um2 | amp_offset: -0.005, -0.004 and -0.009 mV at tt, slow and fast |
 
-The CI run of a fresh clone of fa65ccb, which gave exactly the figures of the run of 78ddba5 above,
-took 1,507 s on 8 cores with 168 minutes of CPU time (2.8 CPU-hours; `.ci/run` prints both) on an
-otherwise idle machine, and the top run at tt within it took 165 s of wall time. A top run at tt
+The CI run of a fresh clone of 44d13cb took 2,100 s on 8 cores, with 209.5 minutes of CPU time
+(3.49 CPU-hours; `.ci/run` prints both) on an otherwise idle machine. That is over the 30-minute
+aim and under the 45-minute ceiling, and a 2-core machine needs at least 105 minutes for it. The
+top run at tt within it took 212 s of wall time (the times of its run folder). A top run at tt
 alone (`signoff sim signoff/braze.toml top --corner tt --samples 0` on d0a1a9a, other simulations
 on the machine) took 178 s of CPU time, twice the 1.5-minute budget (listed in
-`signoff/pending`, with the three changes tried). It took 78 s before the blocks were extracted and
-the whole-macro transients moved to `reltol=1e-5` with 1 TOhm shunts, which the solver stops of
-DR22 needed.
+`signoff/pending`, with the three changes tried).
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
-xschem, Verilator, Icarus Verilog, Python 3 with pytest, and the `signoff` command. `signoff` is
+xschem, Magic, KLayout, Verilator, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` (with
+Yosys and OpenROAD), Python 3 with pytest, and the `signoff` command. `signoff` is
 the project's sign-off: it runs every bench at every corner and holds each figure to its limit.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
@@ -88,8 +106,9 @@ make test     # what CI runs: build, pytest, then signoff run on each configurat
 
 The faults check of `signoff run` plants each fault of `tests/faults` in a copy and must see it
 fail: the Miller capacitor of the amplifier layout drawn at half its area must fail pm_amp, the
-core kick's gate on the run detector's wrong sense must fail psrr_10k, and a mirror finger of
-either layout drawn as a dummy must fail lvs. The psrr bench powers the macro up with a trim code
+core kick's gate on the run detector's wrong sense must fail psrr_10k, Q1 of the core drawn with
+seven units must fail model_vref, the logic's rounding step on the wrong comparator sense must
+fail logic_bench, and a mirror finger of either layout drawn as a dummy must fail lvs. The psrr bench powers the macro up with a trim code
 held, steps vdda by 0.3 V and reads the rejection from the spectra of the step responses. It
 writes its figures at whatever state the power-up reached, and the project's own row psrr_vref_op
 holds VREF before the step between 0.55 and 0.65 V, so a reference stuck in a false state fails
@@ -118,12 +137,27 @@ Design runs that are kept out of CI are make targets, and their last results are
 | `make device-voltages` | largest terminal voltages of every hv MOS and npn13G2 in a power-up at fast, 1 us and 100 us ramps |
 | `make top-second-seed` | the top bench at slow and fast with a second draw of 10 samples, at steps of at most 2 ns |
 | `make tc-skew` | tc with 5 mV of either sign in series with the amplifier's input, so the held code is large, at tt, slow and fast |
-| `make logic-bench` | self-checking Icarus bench of the calibration logic |
+| `make logic-bench` | the logic bench of CI alone: the self-checking Icarus testbench of the calibration logic and its reset test |
+| `make flow` | the stock OpenROAD flow of the calibration logic alone, into `build/flow`; `make flow-plot` draws its routed GDS |
+| `make model-psrr` | the model's supply rejection from 1 Hz to 100 MHz, tt |
+| `make model-ripple` | VREF ripple from the model under a synthetic processor load spectrum on vdda, tt |
+| `make model-yield` | 2,000-sample calibration yield from the model, tt |
+| `make noise` | output noise of the reference from a .noise run, tt |
 
 Each goes through `signoff sim` on `design/braze_design.toml`, which repeats the specification's
 corners and adds the crossings. `make layout` builds both drawn blocks into `build/layout`, and
 `make rules` measures LU.b and the spaces beside wide metal on them (`layout/rules.py`).
 
+The model of VREF and its supply rejection is the Python package `braze_model`. The `model`
+bench (`benches/model.py`) takes its parameters from block runs at each corner (the npn13G2
+branch and resistors of the core, the mirror ratios, the amplifier's offset against trim code and
+its gain, the pre-regulator's and the reference's small-signal transfers) and compares its VREF
+with braze_analog over 0 to 110 C with a code held. The `logic` bench (`benches/logic.sh`) runs
+the self-checking testbench and the reset test of `tests/logic` in Icarus, and the `flow` bench
+(`flow/run.sh`) routes braze_cal through the stock OpenROAD flow and times it at slow and fast.
+
+`doc/tables.py` writes the results table above and the datasheet's electrical table from the
+`spec/values.csv` files of a finished `signoff run`.
 `doc/plots.py` (which needs matplotlib) draws the datasheet's curves from the tables of a finished
 `signoff run --out DIR`, and `doc/layout_plots.py` (run with `$PYTHON_EXE`, which has KLayout's
 module) draws both layouts from `build/layout`.
