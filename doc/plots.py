@@ -33,14 +33,19 @@ def save(fig, path):
     print(f"wrote {path}")
 
 
+def corner_tables(run, bench, name):
+    """(corner, columns) of a bench's table at each corner that has one."""
+    for corner in CORNERS:
+        path = run / "spec" / bench / corner / name
+        if path.is_file():
+            yield corner, table.read(path)
+        else:
+            print(f"no {bench} table at {corner}, left out of the plot")
+
+
 def vref_temperature(run, out):
     fig, axes = figure("VREF, code held from 27 C (tc bench, extracted)", "temperature (C)", "VREF (V)")
-    for corner in CORNERS:
-        path = run / "spec" / "tc" / corner / "tc.txt"
-        if not path.is_file():
-            print(f"no tc table at {corner}, left out of the plot")
-            continue
-        columns = table.read(path)
+    for corner, columns in corner_tables(run, "tc", "tc.txt"):
         axes.plot(columns["temp"], table.column(columns, "v(vref)"), marker="o", markersize=3, label=corner)
     axes.legend(fontsize=8)
     save(fig, out / "vref_temperature.png")
@@ -49,12 +54,7 @@ def vref_temperature(run, out):
 def model_vref(run, out):
     """VREF of the model and of the transistors with code +5 held, from the model bench's tables."""
     fig, axes = figure("VREF, code +5 held: transistors (dots) and model (lines)", "temperature (C)", "VREF (V)")
-    for corner in CORNERS:
-        path = run / "spec" / "model" / corner / "model.txt"
-        if not path.is_file():
-            print(f"no model table at {corner}, left out of the plot")
-            continue
-        columns = table.read(path)
+    for corner, columns in corner_tables(run, "model", "model.txt"):
         line, = axes.plot(columns["temp"], columns["model_vref"], label=corner)
         axes.plot(columns["temp"], columns["transistor_vref"], linestyle="none", marker="o", markersize=3,
                   color=line.get_color())
