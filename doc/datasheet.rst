@@ -181,8 +181,8 @@ amplifier's input pair.
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` from the tables of the CI run and of ``make
-model-psrr``.
+The curves are drawn by ``doc/plots.py`` from the tables of the CI run of a fresh clone of 44d13cb
+and of ``make model-psrr`` on c02a711.
 
 .. figure:: img/model_vref.png
 
@@ -210,8 +210,8 @@ Known limits
 
 - The kit gives each npn13G2 instance a 10% area spread. With Q1 as eight units and Q2 as one,
   this spreads VREF by 13.8 mV (one sigma, model yield) and tilts its TC, and the offset trim
-  does not reach it (12.2 mV after calibration). Over the top bench's mismatch samples in CI
-  VREF spans 0.577 to 0.610 V, and a second draw (``make top-second-seed``, schematics) reaches
+  does not reach it (12.2 mV after calibration). Over the top bench's mismatch samples in the CI
+  run of 44d13cb VREF spans 0.577 to 0.610 V, and a second draw (``make top-second-seed``, schematics) reaches
   0.660 V at fast. A second trim on the PTAT term is later work.
 - There is no curvature correction of the npn13G2 base-emitter voltage yet.
 - The supply rejection is read from a 0.3 V supply step in a transient, at a solver tolerance of
@@ -223,11 +223,12 @@ Known limits
   and ngspice has no periodic noise analysis.
 - With vddd at 0 V and a 100 us vdda ramp at fast, en's up shifter can power up low, and VREF
   then stays at 0 V until vddd arrives (a review run of the whole macro). The project's own runs
-  with vddd absent use the 1 us ramp and came up at every corner (``make sequences``). A force of
+  with vddd absent use the 1 us ramp and came up at every corner (``make sequences`` on
+  78ddba5). A force of
   en from the vhv domain is not built yet.
 - ok still compares a vdda tap with vref, so at fast on the 100 us ramp it rises before vdda
   reaches 3.0 V (at 1.49 V in a review run). The logic returns to waiting when ok drops during
-  its settling wait, and in CI ready rose 18.4 us after the crossing there, but a supply-in-range
+  its settling wait, and in the CI run of 44d13cb ready rose 18.4 us after the crossing there, but a supply-in-range
   ok is not built yet.
 - From a random power-up state, ready is high for about 0.2 us before the reset takes hold
   (visible at the left of the power-up plot).
@@ -240,17 +241,18 @@ Layout
 
 .. figure:: img/layout_braze_core.png
 
-   braze_core, 9,711 um2: the mirror row with two fingers a leg along the top, the 3x3
+   braze_core, 9,711 um2 (area printed by the CI run of 44d13cb): the mirror row with two fingers a leg along the top, the 3x3
    npn13G2 array at the right, the 5 pF capacitor over the left half and the rppd strip row at
    the bottom (``doc/layout_plots.py``).
 
 .. figure:: img/layout_braze_amp.png
 
-   braze_amp, 3,368 um2: the load mirror and cascode rows at the lower left with the sinks,
+   braze_amp, 3,368 um2 (same run): the load mirror and cascode rows at the lower left with the sinks,
    drivers and switches to their right, the unit row across the middle, the input quad at the
    upper left beside the resistor strips, and Cc over the lower left (``doc/layout_plots.py``).
 
 .. figure:: img/layout_braze_cal.png
 
-   braze_cal, the calibration logic in sg13g2_stdcell after the stock OpenROAD flow, 123 by
-   123 um with 34 flip-flops (``make flow-plot``).
+   braze_cal, the calibration logic in sg13g2_stdcell after the stock OpenROAD flow, a die of
+   124.6 by 124.6 um with 34 flip-flops (``make flow-plot`` on c9c067b, whose slacks equal the
+   CI run's).

@@ -876,13 +876,16 @@ The model then solves V(x) = V(y) + Vos on these curves, with the mirror current
 currents at vref, and is compared with braze_analog at eight temperatures from 0 to 110 C with
 code +5 held. The same trim transfer drives a copy of the logic's search (sign, five magnitude
 bits, half-LSB rounding) for the offset readback. Because Q1's size is design intent and not
-measured, a Q1 array drawn with seven units moves vref_err_mv (the planted fault reads 19.0 mV at
-tt, in a patched copy, against 0.04 mV). The first-order equation is kept as a check. It gives an
-offset gain of 4.3 V/V against 4.75 V/V from the solved core, because V_EB2 and the npn current
-ratio also move with the offset.
+measured, a Q1 array drawn with seven units moves vref_err_mv. In the faults check of the CI run
+of 44d13cb that planted fault reads 19.03, 19.07 and 19.06 mV at tt, slow and fast against 0.037,
+0.057 and 0.017 mV, and the logic's planted rounding fault gives 266 failures. The first-order
+equation is kept as a check. It gives an offset gain of 4.29 V/V against 4.75 V/V from the solved
+core at tt (model bench, CI run of 44d13cb), because V_EB2 and the npn current ratio also move
+with the offset.
 
 The block runs hold vreg at its 2.45 V design level, so the VREF equation has no supply term. A
-change of vdda from 3.0 to 3.6 V moved the transistor VREF by about 20 nV at tt. VREF against
+change of vdda from 3.0 to 3.6 V moved the transistor VREF by about 20 nV at tt (a trial deck while the
+bench was written, not kept). VREF against
 vdda is the model's supply rejection instead, which the same bench takes from the pre-regulator's
 and the reference's small-signal runs (below), at the settled point that the reference sweep
 found at the corner's own temperature, and prints as model_psrr_10k_db, model_psrr_1m_db and
@@ -890,14 +893,18 @@ model_prereg_dc_db.
 
 Model bench over the CPU budget
    With a 50 us power-up of its own for the small-signal runs, the model bench took about 70 s
-   more a corner, and the CI run of a fresh clone of 671fb2a took 3.57 CPU-hours, over the 3.5
-   that lets a 2-core machine finish within 120 minutes. The small-signal runs now start from
-   the reference sweep's settled point at the corner's temperature, which gave the same
-   rejection to 0.01 dB at tt and slow and brought the bench back to about 110 s a corner.
+   more a corner (run folder times of the CI run of a fresh clone of 671fb2a), and that run took
+   3.57 CPU-hours, over the 3.5 that lets a 2-core machine finish within 120 minutes. The
+   small-signal runs now start from the reference sweep's settled point at the corner's
+   temperature, which gave the same rejection to 0.01 dB at tt and slow (``signoff sim ... model``
+   on the tree of 44d13cb) and brought the bench back to about 110 s a corner in those runs. The
+   CI run of 44d13cb took 3.49 CPU-hours, and three CI runs of nearly the same work varied by
+   about 15 CPU-minutes.
 
 Mirror ratio read as a quotient
    The gate sweep's port currents sit a constant few nA off the operating points at the same
-   bias, so a plain quotient read a 1% mirror error and a 4.8 mV model error. The ratios are
+   bias, so a plain quotient read a 1% mirror error and a 4.8 mV model error
+   (trial runs at tt while the bench was written). The ratios are
    read as slopes of the sweep, which agree with separate operating points (1.0000).
 
 Reference sweep at slow
@@ -908,8 +915,9 @@ Reference sweep at slow
    sources and then ran a 10 us transient, which read 0.57 mV off the settled 30 us power-up at
    110 C and took about 50 s a point. The sweep now takes 8 temperatures (110, 90, 70, 55, 40,
    27, 15 and 0 C), each point tries the direct solve alone, and a point that fails is taken
-   again as the tc bench's 30 us power-up. On the tree of this note every point of tt, slow and
-   fast solved directly. A planted 100 C point at slow failed, and its power-up read 0.596953 V,
+   again as the tc bench's 30 us power-up. In the CI run of 44d13cb every point of tt, slow
+   and fast solved directly (reference_fallbacks 0). A 100 C point added in a trial copy at slow
+   failed, and its power-up read 0.596953 V,
    as a separate 30 us power-up did.
 
 Supply rejection of the model
@@ -921,7 +929,8 @@ Supply rejection of the model
    settled state by more than 1 mV or loads the vreg pin. vreg is tied to its settled value
    through a 1 TH inductor, which is open to AC for the whole section and altered to 1 fH to
    hold vreg. Each transfer is fitted with poles and residues, and PSRR(f) =
-   -20 log10 \|H_pre H_ref + H_dir\| agrees with the section's own AC run within 0.02 dB. With a
+   -20 log10 \|H_pre H_ref + H_dir\| agrees with the section's own AC run within 0.02 dB (``make
+   model-psrr`` on c02a711 at tt, and trial runs at slow and fast). With a
    power-up waveform on vddd the DC op took vddd as 0 V, which asserted the vddd-absent signal,
    so these decks use steady supplies. At slow the plain solve met a NaN in npn13G2 with
    gmin=1e-11 and converged with rshunt=1e12, which left the tt figures unchanged.
@@ -930,7 +939,7 @@ Output noise
    Output noise is a .noise run at the same kind of operating point, in normal mode with the
    code held. The calibration is clocked and ngspice's devices are silent in a transient, so
    every noise figure is a .noise estimate. One rppd strip in the same run is checked against
-   4kTR (12.163 nV/rtHz both). Band integrals treat each interval of the spectrum as a power
+   4kTR (12.163 nV/rtHz both, ``make noise`` on c02a711). Band integrals treat each interval of the spectrum as a power
    law, which is exact for white and 1/f noise. The low band is dominated by flicker noise of
    the amplifier's PMOS input pair, then its NMOS load mirror.
 
@@ -976,7 +985,7 @@ slow fast (slow_1p08V_125C and fast_1p32V_m40C) and a hold margin of 0.2 ns. CTS
 cell grid (0.48 by 0.42 um), the global router's layer adjustment is 0.3, and the fillers have no
 decap cells. en, por, ok and cmp are asynchronous and are false paths. ``flow/slacks.tcl`` reads
 the routed block back with its extracted parasitics and times each corner on its own. The
-block is 123 by 123 um with 34 flip-flops.
+block is a die of 124.6 by 124.6 um with 34 flip-flops (``make flow`` on c9c067b).
 
 Slips that the logic bench does not see
    Of the slips tried on copies, a cmp synchroniser cut to one flop changes no code, so the
