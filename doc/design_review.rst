@@ -600,3 +600,9 @@ are listed in ``signoff/pending``.
      - psrr in CI: psrr_10k is such a floor at every corner (vref moved by under 0.01 uV at tt).
        pytest cases in ``tests/test_measure.py`` check the floor, a rejection worst at DC and one
        worst at 10 kHz, and the refusal of an unsettled window. Fixed.
+   * - DOC1
+     - moderate
+     - A user's own deck loads no logic: ngspice leaves ``$ROOT`` in the d_cosim path unexpanded,
+       so the macro never calibrates.
+     - The README says to use a copy with the absolute path.
+     - Documents only. Fixed.

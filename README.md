@@ -169,6 +169,9 @@ first placement was typed out by small scripts that are not kept; the schematics
 sources.
 The upper levels `braze_analog` and `braze` are SPICE in `spice/`, and the calibration logic is
 `rtl/braze_cal.sv`, run in ngspice through d_cosim and Verilator.
+In `spice/braze_logic.sp`, `$ROOT` stands for the project's root. ngspice does not expand it in a
+d_cosim path, so a deck outside `signoff` must use a copy with the absolute path written in, or
+ngspice runs on without the logic.
 
 | Cell | Ports | Contents |
 |---|---|---|
