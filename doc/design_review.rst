@@ -35,8 +35,8 @@ Findings of the first review
        a fixed seed.
      - Random start: top, startup, idd and tc in CI. braze_porv now joins a delayed vddd-good to
        the reset, and the runs with vddd late, with a vddd dropout and with en toggled are
-       DR18's and DR31's. The Icarus reset test (logic_reset row) is not a command bench yet.
-       Open for that test.
+       DR18's and DR31's. The Icarus reset test runs in the logic bench (logic_reset row) and
+       read 0 unknown outputs in the CI run of a7cfada. Fixed.
    * - DR3
      - serious
      - A first-stage output left clamped from the previous trial decides the last bits on stale
@@ -435,8 +435,8 @@ the design runs that the README lists.
      - ``make logic-bench`` passes with the new sequence (cal one clock before hold, hold held for
        32 clocks, the search 31 of them). The latest decision in the comparator bench is DR25's.
        ready rises at 32.2 us in the top run at tt, 33.7 us at slow and 31.7 to 32.2 us at fast,
-       counted from time zero with the 1 us ramp starting at 1 us. The startup bench was not run
-       with this sequence.
+       counted from time zero with the 1 us ramp starting at 1 us. The startup bench in CI runs
+       this sequence.
    * - DR28
      - moderate
      - With vddd at 0 V both inputs of each up shifter sit at 0 V, so it powers up either way.
@@ -603,6 +603,6 @@ are listed in ``signoff/pending``.
    * - DOC1
      - moderate
      - A user's own deck loads no logic: ngspice leaves ``$ROOT`` in the d_cosim path unexpanded,
-       so the macro never calibrates.
-     - The README says to use a copy with the absolute path.
-     - Documents only. Fixed.
+       so the macro never calibrates and ready never rises.
+     - The README says to use a copy with the absolute path written in.
+     - No test; the project's benches write the path out. Fixed in the README.
